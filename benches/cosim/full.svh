@@ -1,0 +1,4 @@
+`define COSIM_WINDOWED     1'b0
+`define COSIM_PIXEL_ENABLE 4'b1111
+`define COSIM_WINDOW_TICKS 8'd255
+`define COSIM_STARTS       {9{8'd255}}

@@ -1,0 +1,23 @@
+.subckt photodiode PD VSS LEVEL scale=1n
+* photocurrent of scale amperes for each volt on LEVEL
+gphoto PD VSS LEVEL 0 {scale}
+cjunction PD VSS 20f
+.ends photodiode
+
+.subckt ramp_dac B7 B6 B5 B4 B3 B2 B1 B0 OUT zero=0.49 lsb=2.5m
+abits [B7 B6 B5 B4 B3 B2 B1 B0] [v7 v6 v5 v4 v3 v2 v1 v0] ramp_dac_bit
+.model ramp_dac_bit dac_bridge out_low=0 out_high=1 out_undef=0 t_rise=1n t_fall=1n
+bstair stair 0 v = {zero} + {lsb} * (128*v(v7) + 64*v(v6) + 32*v(v5) + 16*v(v4)
++ + 8*v(v3) + 4*v(v2) + 2*v(v1) + v(v0))
+rsource stair OUT 1k
+.ends ramp_dac
+
+.subckt reference OUT level=0.5
+vlevel source 0 {level}
+rsource source OUT 200
+.ends reference
+
+.subckt clock OUT period=50n edge=1n
+vclock source 0 pulse(0 {vdd} 0 {edge} {edge} {period/2 - edge} {period})
+rsource source OUT 50
+.ends clock
