@@ -5,7 +5,7 @@ IVFLAGS  := -g2012 -Wall -Wno-timescale
 RTL   := rtl/conv_ctrl.sv
 COSIM := build/cosim
 
-.PHONY: cosim test-logic clean
+.PHONY: cosim test test-logic test-scripts main9 clean
 
 cosim: $(COSIM)/main9.vvp $(COSIM)/frame.vvp $(COSIM)/supply.vvp $(COSIM)/codes.vvp
 
@@ -25,6 +25,15 @@ build/logic/conv_ctrl_tb.vvp: $(RTL) tests/logic/conv_ctrl_tb.sv
 
 test-logic: build/logic/conv_ctrl_tb.vvp
 	$(VVP) -n $<
+
+test: test-scripts test-logic
+
+test-scripts:
+	python3 -m pytest -q tests
+
+# nine-level staircase on four pixels at typical, with its code table
+main9: cosim
+	signoff sim signoff/olapex.toml main9 --corner tt
 
 clean:
 	rm -rf build

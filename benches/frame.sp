@@ -1,0 +1,33 @@
+olapex one four-pixel frame, full ramps, logic in the loop
+
+.include $ROOT/top/olapex.spice
+.include $ROOT/benches/models.inc
+.model conv_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/frame.vvp"]
+.include $ROOT/benches/logic_harness.inc
+.include $ROOT/benches/element.inc
+
+* levels in nA, from near dark to near full scale
+* they sit near the centres of codes 15, 90, 165 and 240 at typical
+.param level1=0.1322 level2=1.0854 level3=2.0386 level4=2.9919
+vlight1 light1 0 {level1}
+vlight2 light2 0 {level2}
+vlight3 light3 0 {level3}
+vlight4 light4 0 {level4}
+
+* pixel p's cycle starts at 150 ns + (p - 1) x 366 ticks, and its CDS output is
+* held on Y from read-back tick 96 until tick 107
+.param cycle=18.3u readback=5.225u
+.tran 10n 73.5u
+.meas tran iph_0_1 param='level1*1n'
+.meas tran iph_0_2 param='level2*1n'
+.meas tran iph_0_3 param='level3*1n'
+.meas tran iph_0_4 param='level4*1n'
+.meas tran vs_0_1 find v(xtop.xcore.y) at={150n + readback}
+.meas tran vs_0_2 find v(xtop.xcore.y) at={150n + cycle + readback}
+.meas tran vs_0_3 find v(xtop.xcore.y) at={150n + 2*cycle + readback}
+.meas tran vs_0_4 find v(xtop.xcore.y) at={150n + 3*cycle + readback}
+
+.save v(xtop.xcore.y) v(EOC) v(RAMP)
+.option klu
+
+.end
