@@ -1,0 +1,44 @@
+ramp buffer static bend over the ramp range, one mismatch sample
+
+.param mc_mm_switch=1
+
+vsup vdda 0 {vdd}
+xbias vdda 0 vbp vcp vcn vcp1 vcn1 vbn ibuf bias_gen
+xbuffer vdda 0 in out ibuf ramp_buffer
+cload out 0 4p
+cvbp vbp 0 0.5p
+cvcp vcp 0 0.5p
+cvcn vcn 0 0.5p
+cvcp1 vcp1 0 0.5p
+cvcn1 vcn1 0 0.5p
+cvbn vbn 0 0.5p
+
+vdac dac 0 0.81
+rdac dac in 1k
+
+.control
+dc vdac 0.49 1.1275 0.0025
+let error=v(out)-v(in)
+let last=length(error)-1
+
+* the first pass checks the bend measure on a tilted parabola that bends by 0.1016 at mid-range
+let parabola=0.2+0.5*(v(in)-0.49)+(v(in)-0.49)*(1.1275-v(in))
+foreach pass 1 2
+  if $pass = 1
+    let sample=parabola
+  else
+    let sample=error
+  end
+  let line=sample[0]+(sample[last]-sample[0])*(v(in)-v(in)[0])/(v(in)[last]-v(in)[0])
+  let bend=vecmax(abs(sample-line))
+  if $pass = 1
+    if abs(bend-0.1016) > 1e-5
+      echo "error: bend measure reads $&bend on a known parabola, 0.1016 expected"
+    end
+  end
+end
+let bend_lsb=bend/2.5e-3
+let offset_mv=error[128]*1e3
+print bend_lsb offset_mv
+.endc
+.end

@@ -1,0 +1,92 @@
+ramp buffer settling and static error over the ramp range
+
+vsup vdda 0 {vdd}
+xbias vdda 0 vbp vcp vcn vcp1 vcn1 vbn ibuf bias_gen
+xbuffer vdda 0 in out ibuf ramp_buffer
+cload out 0 4p
+
+* bias lines as wired across the array
+cvbp vbp 0 0.5p
+cvcp vcp 0 0.5p
+cvcn vcn 0 0.5p
+cvcp1 vcp1 0 0.5p
+cvcn1 vcn1 0 0.5p
+cvbn vbn 0 0.5p
+
+* dac model, 2 ns edges through 1 kohm
+* at 0.49, 0.65, 0.81, 0.97 and 1.13 V the code falls one LSB at 500 ns and returns at 750 ns;
+* settling is timed from the start of each edge
+vdac dac 0 pwl(0 0.49
++ 500n 0.49 502n 0.4875 750n 0.4875 752n 0.49
++ 1000n 0.49 1002n 0.65 1500n 0.65 1502n 0.6475 1750n 0.6475 1752n 0.65
++ 2000n 0.65 2002n 0.81 2500n 0.81 2502n 0.8075 2750n 0.8075 2752n 0.81
++ 3000n 0.81 3002n 0.97 3500n 0.97 3502n 0.9675 3750n 0.9675 3752n 0.97
++ 4000n 0.97 4002n 1.13 4500n 1.13 4502n 1.1275 4750n 1.1275 4752n 1.13 5000n 1.13)
+rdac dac in 1k
+
+* known answer for the settling measure
+* a 10 ns RC comes within 0.1 of a 2 ns ramp step 24.04 ns after the step starts
+rcheck dac check 2.5k
+ccheck check 0 4p
+
+.control
+dc vdac 0.49 1.13 0.01
+let error=v(out)-v(in)
+let last=length(error)-1
+let offset_lo_mv=error[0]*1e3
+let offset_hi_mv=error[last]*1e3
+meas dc mid_error find error at=0.81
+let offset_mid_mv=mid_error*1e3
+
+* the first pass checks the bend measure on a tilted parabola that bends by 0.1024 at 0.81 V
+let parabola=0.2+0.5*(v(in)-0.49)+(v(in)-0.49)*(1.13-v(in))
+foreach pass 1 2
+  if $pass = 1
+    let sample=parabola
+  else
+    let sample=error
+  end
+  let line=sample[0]+(sample[last]-sample[0])*(v(in)-v(in)[0])/(v(in)[last]-v(in)[0])
+  let bend=vecmax(abs(sample-line))
+  if $pass = 1
+    if abs(bend-0.1024) > 1e-6
+      echo "error: bend measure reads $&bend on a known parabola, 0.1024 expected"
+    end
+  end
+end
+let bend=bend/2.5e-3
+set static=( $&offset_lo_mv $&offset_mid_mv $&offset_hi_mv $&bend )
+
+* the first pass checks the settling measure on the RC
+tran 0.1n 5000n 0 0.1n
+set probes=( check out )
+let settle_ns=0
+foreach start 500n 750n 1500n 1750n 2500n 2750n 3500n 3750n 4500n 4750n
+  foreach pass 1 2
+    meas tran final avg v($probes[$pass]) from={$start+200n} to={$start+248n}
+    let distance=abs(v($probes[$pass])-final)
+    meas tran settled when distance=0.25m fall=last from=$start to={$start+248n}
+    meas tran drift max distance from={$start+200n} to={$start+248n}
+    let delay=(settled-$start)*1e9
+    if $pass = 1
+      if abs(delay-24.04) > 0.2
+        echo "error: settling measure reads $&delay ns on a 10 ns RC, 24.04 ns expected"
+      end
+    else
+      if drift > 0.1m
+        echo "error: the output still moves 200 ns after the step at $start"
+      end
+      echo "step at $start settles in $&delay ns"
+      if delay > settle_ns
+        let settle_ns=delay
+      end
+    end
+  end
+end
+let offset_lo_mv=$static[1]
+let offset_mid_mv=$static[2]
+let offset_hi_mv=$static[3]
+let bend_lsb=$static[4]
+print settle_ns offset_lo_mv offset_mid_mv offset_hi_mv bend_lsb
+.endc
+.end

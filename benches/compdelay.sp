@@ -1,0 +1,87 @@
+compdelay: comparator decision delay for a 1 LSB ramp step centred on the stored level
+
+.include pe_phases.inc
+.include pe_bias_stub.inc
+
+.param lsb=2.5m iph=1.8n
+.param hold=1.1275 slope=2.5m stair=0
+
+vdd vdd 0 {vdd}
+xbias vdd 0 vbp vcp vcn vcp1 vcn1 vbn pe_bias_stub
+cvbp vbp 0 0.5p
+cvcp vcp 0 0.5p
+cvcn vcn 0 0.5p
+cvcp1 vcp1 0 0.5p
+cvcn1 vcn1 0 0.5p
+cvbn vbn 0 0.5p
+
+xdut vdd 0 pd1 pd2 pd3 pd4 rstn1 rstn2 rstn3 rstn4 seln1 seln2 seln3 seln4
++ acq az ref wr1 wr2 wr3 wr4 ena rd crst conv enk comp vref ramp vbp vcp vcn vcp1 vcn1 vbn eoc
++ pe_core
+
+* photodiodes
+ipd1 pd1 0 {iph}
+cpd1 pd1 0 20f
+cpd2 pd2 0 20f
+cpd3 pd3 0 20f
+cpd4 pd4 0 20f
+
+* reference
+vrefsrc vrefs 0 0.5
+rref vrefs vref 1k
+cref vref 0 0.5p
+
+* ramp: a hold then a linear fall from tick 108, plus a staircase around the hold level
+vlinear r1 0 pwl(0 {hold} {tk(108)} {hold} {tk(400)} {hold-292*slope})
+vstair r2 r1 pwl(0 {5.5*stair} {tk(109)} {5.5*stair} {tk(109)+phase_edge} {4.5*stair}
++ {tk(110)} {4.5*stair} {tk(110)+phase_edge} {3.5*stair} {tk(111)} {3.5*stair} {tk(111)+phase_edge} {2.5*stair}
++ {tk(112)} {2.5*stair} {tk(112)+phase_edge} {1.5*stair} {tk(113)} {1.5*stair} {tk(113)+phase_edge} {0.5*stair}
++ {tk(114)} {0.5*stair} {tk(114)+phase_edge} {-0.5*stair} {tk(115)} {-0.5*stair} {tk(115)+phase_edge} {-1.5*stair})
+rramp r2 ramp 200
+cramp ramp 0 4p
+
+* logic input on EOC
+xload eoc 0 0 vdd vdd eocload sky130_fd_sc_hd__buf_2
+
+.control
+save v(ramp) v(eoc) v(xdut.y)
+let half = 0.5*@vdd[dc]
+let tick = 50n
+let start = 200n
+let tread = start + 105*tick
+let tsample = start + 104.5*tick
+let tfall = start + 210*tick
+let tstair = start + 120*tick
+
+* stored level as read back on Y
+tran 0.5n $&tread
+meas tran vs find v(xdut.y) at=$&tsample
+set stored = $&vs
+let hold2 = vs + 5*2.5m
+alterparam hold=$&hold2
+alterparam slope=0.25m
+reset
+
+* decision level from a fall of 0.1 LSB a tick
+tran 0.5n $&tfall
+meas tran tfine when v(eoc)=$&half fall=1
+meas tran level find v(ramp) at=$&tfine
+set decided = $&level
+alterparam hold=$&level
+alterparam slope=0
+alterparam stair=2.5m
+reset
+
+* staircase through the level
+tran 0.2n $&tstair
+meas tran tstep when v(ramp)=$decided fall=1
+meas tran tdecide when v(eoc)=$&half fall=1
+let delay_ns = (tdecide - tstep)*1e9
+let offset_mv = ($decided - $stored)*1e3
+echo "compdelay.delay_ns = $&delay_ns"
+echo "compdelay.level_v = $decided"
+echo "compdelay.offset_mv = $&offset_mv"
+.endc
+
+
+.end

@@ -1,0 +1,87 @@
+* four-pixel processing element: pixels, CDS amplifier, comparator
+
+.subckt pe_core VDD VSS PD1 PD2 PD3 PD4 RSTN1 RSTN2 RSTN3 RSTN4 SELN1 SELN2 SELN3 SELN4
++ ACQ AZ REF WR1 WR2 WR3 WR4 ENA RD CRST CONV ENK COMP VREF RAMP VBP VCP VCN VCP1 VCN1 VBN EOC
+
+* pixels
+xpix1 VDD PD1 RSTN1 SELN1 COL pixel
+xpix2 VDD PD2 RSTN2 SELN2 COL pixel
+xpix3 VDD PD3 RSTN3 SELN3 COL pixel
+xpix4 VDD PD4 RSTN4 SELN4 COL pixel
+
+* junction of the followers' shared p-well (about 4 x 8 um) to its deep n-well, as its
+* capacitance at 1 V reverse, because the kit's pw2dn diode model stalls the transient
+cwell COL VDD 12f
+
+* column sink, 1 uA
+xsink COL VBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* phase drivers
+xdacq ACQ acqon acqoff VDD VSS tgdrive
+xdaz AZ azon azoff VDD VSS tgdrive
+xdref REF refon yson ysoff VDD VSS refdrive
+xdwr1 WR1 wx1 wy1 wyb1 VDD VSS wrdrive
+xdwr2 WR2 wx2 wy2 wyb2 VDD VSS wrdrive
+xdwr3 WR3 wx3 wy3 wyb3 VDD VSS wrdrive
+xdwr4 WR4 wx4 wy4 wyb4 VDD VSS wrdrive
+xdena ENA enaon enaoff VDD VSS tgdrive
+xdrd RD rdon rdoff VDD VSS tgdrive
+xdcrst CRST crston crstoff VDD VSS tgdrive
+xdconv CONV convon convoff VDD VSS tgdrive
+xdenk ENK enkon enkoff VDD VSS tgdrive
+
+* C, top plate on Z, bottom plate switched between COL, Y and RAMP
+xc Z plate sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85
+xsacq plate COL acqon acqoff VDD VSS tgate
+xsrd plate Y rdon rdoff VDD VSS tgate
+xsconv plate RAMP convon convoff VDD VSS tgate
+xsx Z X acqon VSS nswitch
+
+* amplifier A and its auto-zero
+xa VDD VSS X Y VBP VCP VCN enaon enaoff dcinv
+xsaz X Y azon VSS nswitch
+
+* state capacitors, top plates on X, bottom plates on the shared node YS
+xcs1 X1 B1 sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85
+xcs2 X2 B2 sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85
+xcs3 X3 B3 sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85
+xcs4 X4 B4 sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85
+xsx1 X1 X wx1 VSS nswitch
+xsx2 X2 X wx2 VSS nswitch
+xsx3 X3 X wx3 VSS nswitch
+xsx4 X4 X wx4 VSS nswitch
+xsy1 B1 YS wy1 wyb1 VDD VSS tgate
+xsy2 B2 YS wy2 wyb2 VDD VSS tgate
+xsy3 B3 YS wy3 wyb3 VDD VSS tgate
+xsy4 B4 YS wy4 wyb4 VDD VSS tgate
+xsref YS VREF refon VSS nswitch
+xsys YS Y yson ysoff VDD VSS tgate
+
+* comparator: K1 auto-zeroed on C, K2 at full gain, latch-off through the enables
+* K1's output is held low while ENK is low because it drives K2's pfet enable
+xk1 VDD VSS Z k1out VBP VCP1 VCN1 k2out enkoff dcinv
+xscrst Z k1out crston VSS nswitch
+xk1low k1out enkoff VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xk2 VDD VSS k1out k2out VBP VCP VCN COMP k1out dcinv
+
+* end of conversion
+xcrossed k2out crossed VDD VSS inverter
+xeoc COMP crossed eocb VDD VSS nand2
+xeob1 eocb eocn VDD VSS inverter
+xeob2 eocn EOC VDD VSS inverter
+
+* estimated wiring and bottom-plate loads
+cwcol COL VSS 10f
+cwplate plate VSS 8f
+cwz Z VSS 3f
+cwx X VSS 4f
+cwy Y VSS 5f
+cwys YS VSS 4f
+cwb1 B1 VSS 5f
+cwb2 B2 VSS 5f
+cwb3 B3 VSS 5f
+cwb4 B4 VSS 5f
+cwk1 k1out VSS 2f
+cwk2 k2out VSS 2f
+
+.ends pe_core
