@@ -1,9 +1,9 @@
 compdelay: comparator decision delay for a 1 LSB ramp step centred on the stored level
 
-.include pe_phases.inc
-.include pe_bias_stub.inc
+.include $ROOT/benches/pe_phases.inc
+.include $ROOT/benches/pe_bias_stub.inc
 
-.param lsb=2.5m iph=1.8n
+.param iph=1.8n
 .param hold=1.1275 slope=2.5m stair=0
 
 vdd vdd 0 {vdd}
@@ -78,9 +78,9 @@ meas tran tstep when v(ramp)=$decided fall=1
 meas tran tdecide when v(eoc)=$&half fall=1
 let delay_ns = (tdecide - tstep)*1e9
 let offset_mv = ($decided - $stored)*1e3
-echo "compdelay.delay_ns = $&delay_ns"
-echo "compdelay.level_v = $decided"
-echo "compdelay.offset_mv = $&offset_mv"
+echo "delay_ns = $&delay_ns"
+echo "level_v = $decided"
+echo "offset_mv = $&offset_mv"
 .endc
 
 

@@ -17,10 +17,10 @@ xcp1en cq1 VSS VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.5
 xcp1r cq1 cq2 VSS sky130_fd_pr__res_high_po W=0.35 L=49
 xcp1 VCP1 VCP1 cq2 VDD sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* VCN: 40 kohm over the enable leaves 0.2 V on the input device
+* VCN: 42 kohm over the enable leaves 0.21 V on the input device
 icn VDD VCN 5u
-xcn VCN VCN cn2 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcnr cn1 cn2 VSS sky130_fd_pr__res_high_po W=0.35 L=39
+xcn VCN VCN cn2 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcnr cn1 cn2 VSS sky130_fd_pr__res_high_po W=0.35 L=42
 xcnen cn1 VDD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * VCN1 at the rail runs K1's nfet cascode fully on

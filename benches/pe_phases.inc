@@ -1,5 +1,4 @@
-* pixel 1 acquisition and conversion cycle for pe_core, through kit buffers
-* the deck supplies nodes vdd and 0 and the parameter vdd; tick 0 is at phase_start
+* pixel 1 phases through kit buffers; needs nodes vdd and 0 and the parameter vdd
 
 .param phase_tick=50n phase_start=200n phase_edge=1n
 .func tk(n) {phase_start+n*phase_tick}

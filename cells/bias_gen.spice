@@ -31,7 +31,7 @@ xmo5 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd
 * cascode lines
 * each replica copies a gain stage's enable, cascode and source devices at 5 uA, with a
 * high-po resistor in place of the source device, so the drop tracks the 0.1 V across xr1
-* over resistor corners: 50 kohm leaves 0.25 V on the load, 40 kohm 0.2 V on the input
+* over resistor corners: 50 kohm leaves 0.25 V on the load, 43 kohm 0.21 V on the input
 xmo6 VCP N1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmo7e CP1 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xr2 CP1 CP2 VSS sky130_fd_pr__res_high_po w=0.35 l=49
@@ -43,8 +43,8 @@ xr3 CQ1 CQ2 VSS sky130_fd_pr__res_high_po w=0.35 l=49
 xmo9 VCP1 VCP1 CQ2 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 xmo10 VCN PG VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=2 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-xmo11 VCN VCN CN2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xr4 CN1 CN2 VSS sky130_fd_pr__res_high_po w=0.35 l=39
+xmo11 VCN VCN CN2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xr4 CN1 CN2 VSS sky130_fd_pr__res_high_po w=0.35 l=42
 xmo11e CN1 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * K1's nfet cascode is held fully on

@@ -1,5 +1,3 @@
-* double-cascode inverter gain stage with enable devices
-
 .subckt dcinv VDD VSS IN OUT VBP VCP VCN EN ENB
 
 * enables
@@ -11,9 +9,9 @@ xps p2 VBP p1 VDD sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.5
 xpc OUT VCP p2 VDD sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * input and its cascode, 0.2 V left on the input device
-* the cascode is kept small because K1 runs it fully on (VCN1 at the rail) and its
-* channel then loads K1's output
-xnc OUT VCN n2 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xni n2 IN n1 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* the cascode is kept small because K1 runs it fully on (VCN1 at the rail), so its
+* channel loads K1's output and sets much of the decision delay
+xnc OUT VCN n2 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xni n2 IN n1 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends dcinv

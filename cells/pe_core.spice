@@ -1,5 +1,3 @@
-* four-pixel processing element: pixels, CDS amplifier, comparator
-
 .subckt pe_core VDD VSS PD1 PD2 PD3 PD4 RSTN1 RSTN2 RSTN3 RSTN4 SELN1 SELN2 SELN3 SELN4
 + ACQ AZ REF WR1 WR2 WR3 WR4 ENA RD CRST CONV ENK COMP VREF RAMP VBP VCP VCN VCP1 VCN1 VBN EOC
 
@@ -34,7 +32,8 @@ xdenk ENK enkon enkoff VDD VSS tgdrive
 xc Z plate sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85
 xsacq plate COL acqon acqoff VDD VSS tgate
 xsrd plate Y rdon rdoff VDD VSS tgate
-xsconv plate RAMP convon convoff VDD VSS tgate
+* wide, because its resistance with C delays every ramp step at the plate
+xsconv plate RAMP convon convoff VDD VSS tgate w=2
 xsx Z X acqon VSS nswitch
 
 * amplifier A and its auto-zero
@@ -57,17 +56,19 @@ xsy4 B4 YS wy4 wyb4 VDD VSS tgate
 xsref YS VREF refon VSS nswitch
 xsys YS Y yson ysoff VDD VSS tgate
 
-* comparator: K1 auto-zeroed on C, K2 at full gain, latch-off through the enables
-* K1's output is held low while ENK is low because it drives K2's pfet enable
+* comparator: K1 auto-zeroed on C, K2 at full gain
+* after the crossing K2 turns K1's nfet side off and the gate below turns K2's pfet side
+* off, so both stop drawing current until COMP falls
 xk1 VDD VSS Z k1out VBP VCP1 VCN1 k2out enkoff dcinv
 xscrst Z k1out crston VSS nswitch
 xk1low k1out enkoff VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xk2 VDD VSS k1out k2out VBP VCP VCN COMP k1out dcinv
+xk2 VDD VSS k1out k2out VBP VCP VCN COMP latched dcinv
 
 * end of conversion
 xcrossed k2out crossed VDD VSS inverter
-xeoc COMP crossed eocb VDD VSS nand2
-xeob1 eocb eocn VDD VSS inverter
+xeoc COMP crossed eocraw VDD VSS nand2
+xlatch eocraw latched VDD VSS inverter
+xeob1 eocraw eocn VDD VSS inverter
 xeob2 eocn EOC VDD VSS inverter
 
 * estimated wiring and bottom-plate loads

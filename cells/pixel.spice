@@ -1,5 +1,3 @@
-* 3T pixel with a pfet reset and a drain-side pfet select
-
 .subckt pixel VDD PD RSTN SELN COL
 
 * long reset to keep its off current at ff_hot well below 1 pA

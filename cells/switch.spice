@@ -1,5 +1,3 @@
-* switches and their local drivers
-
 .subckt inverter A Y VDD VSS
 xn Y A VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xp Y A VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -36,9 +34,11 @@ xp4 Y a3 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=1 ad=0.244 as=0.244 pd=2.26 ps
 xn A G B VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends nswitch
 
-.subckt tgate A B G GB VDD VSS
-xn A G B VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xp A GB B VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+.subckt tgate A B G GB VDD VSS w=0.42
+* lvt halves, because the standard pair leaves a gap near mid-supply at 1.7 V and -20 C
+* (about 750 kohm at 0.9 V); only bottom plates sit on these, so their off current is harmless
+xn A G B VSS sky130_fd_pr__nfet_01v8_lvt W={w} L=0.15 ad={0.29*w} as={0.29*w} pd={2*w+0.58} ps={2*w+0.58}
+xp A GB B VDD sky130_fd_pr__pfet_01v8_lvt W={w} L=0.35 ad={0.29*w} as={0.29*w} pd={2*w+0.58} ps={2*w+0.58}
 .ends tgate
 
 * buffered gate and its complement

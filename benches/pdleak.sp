@@ -1,0 +1,61 @@
+pdleak: photodiode node leakage during integration
+
+.option gmin=1e-15
+
+vdd vdd 0 {vdd}
+xbias vdd 0 vbp vcp vcn vcp1 vcn1 vbn pe_bias_stub
+
+* integration on pixel 1: reset released, pixel selected, A closed on C_S
+xrstn1 rstn1 vdd phase_level level={vdd}
+xseln1 seln1 vdd phase_level level=0
+xacq acq vdd phase_level level={vdd}
+xena ena vdd phase_level level={vdd}
+xwr1 wr1 vdd phase_level level={vdd}
+xrstn2 rstn2 vdd phase_level level=0
+xrstn3 rstn3 vdd phase_level level=0
+xrstn4 rstn4 vdd phase_level level=0
+xseln2 seln2 vdd phase_level level={vdd}
+xseln3 seln3 vdd phase_level level={vdd}
+xseln4 seln4 vdd phase_level level={vdd}
+xidle1 az vdd phase_level level=0
+xidle2 ref vdd phase_level level=0
+xidle3 wr2 vdd phase_level level=0
+xidle4 wr3 vdd phase_level level=0
+xidle5 wr4 vdd phase_level level=0
+xidle6 rd vdd phase_level level=0
+xidle7 crst vdd phase_level level=0
+xidle8 conv vdd phase_level level=0
+xidle9 enk vdd phase_level level=0
+xidle10 comp vdd phase_level level=0
+
+.subckt phase_level OUT VPWR level=0
+vsrc in 0 {level}
+xbuf in 0 0 VPWR VPWR OUT sky130_fd_sc_hd__buf_2
+.ends phase_level
+
+xdut vdd 0 pd1 pd2 pd3 pd4 rstn1 rstn2 rstn3 rstn4 seln1 seln2 seln3 seln4
++ acq az ref wr1 wr2 wr3 wr4 ena rd crst conv enk comp vref ramp vbp vcp vcn vcp1 vcn1 vbn eoc
++ pe_core
+
+* PD held at mid-range by a source, so its current is the node's leakage
+vpd pd1 0 {vdd-0.32}
+cpd2 pd2 0 20f
+cpd3 pd3 0 20f
+cpd4 pd4 0 20f
+vrefsrc vrefs 0 0.5
+rref vrefs vref 1k
+vrampsrc ramps 0 1.1275
+rramp ramps ramp 200
+xload eoc 0 0 vdd vdd eocload sky130_fd_sc_hd__buf_2
+
+.include $ROOT/benches/pe_bias_stub.inc
+
+.control
+op
+let leak_pa = -i(vpd)*1e12
+let leak_abs_pa = abs(leak_pa)
+echo "leak_pa = $&leak_pa"
+echo "leak_abs_pa = $&leak_abs_pa"
+.endc
+
+.end
