@@ -27,6 +27,16 @@ vlight4 light4 0 {level4}
 .meas tran vs_0_3 find v(xtop.xcore.y) at={150n + 2*cycle + readback}
 .meas tran vs_0_4 find v(xtop.xcore.y) at={150n + 3*cycle + readback}
 
+* a decision before the ramp leaves its start code, half a tick after COMP rises,
+* would store one code for every level
+.param rampstart=5.425u
+.meas tran eoc_1 when v(EOC)={vdd/2} fall=1 from=150n to={150n + cycle}
+.meas tran eoc_2 when v(EOC)={vdd/2} fall=1 from={150n + cycle} to={150n + 2*cycle}
+.meas tran eoc_3 when v(EOC)={vdd/2} fall=1 from={150n + 2*cycle} to={150n + 3*cycle}
+.meas tran eoc_4 when v(EOC)={vdd/2} fall=1 from={150n + 3*cycle} to={150n + 4*cycle}
+.meas tran early_eoc param='(eoc_1 < 150n + rampstart) + (eoc_2 < 150n + cycle + rampstart)
++ + (eoc_3 < 150n + 2*cycle + rampstart) + (eoc_4 < 150n + 3*cycle + rampstart)'
+
 .save v(xtop.xcore.y) v(EOC) v(RAMP)
 .option klu
 

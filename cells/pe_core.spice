@@ -53,6 +53,23 @@ xsy1 B1 YS wy1 wyb1 VDD VSS tgate
 xsy2 B2 YS wy2 wyb2 VDD VSS tgate
 xsy3 B3 YS wy3 wyb3 VDD VSS tgate
 xsy4 B4 YS wy4 wyb4 VDD VSS tgate
+
+* idle state capacitors held at VREF
+* a floating C_S drifts until its X plate goes below ground and opens its X-side
+* switch, which then leaks from X with the signal on Y; hold it while its pixel is in
+* reset and WR is low, which leaves C_S alone from t1 to read-back
+xclr1 RSTN1 WR1 clear1 VDD VSS nor2
+xsxc1 X1 VREF clear1 VSS nswitch
+xsyc1 B1 VREF clear1 VSS nswitch
+xclr2 RSTN2 WR2 clear2 VDD VSS nor2
+xsxc2 X2 VREF clear2 VSS nswitch
+xsyc2 B2 VREF clear2 VSS nswitch
+xclr3 RSTN3 WR3 clear3 VDD VSS nor2
+xsxc3 X3 VREF clear3 VSS nswitch
+xsyc3 B3 VREF clear3 VSS nswitch
+xclr4 RSTN4 WR4 clear4 VDD VSS nor2
+xsxc4 X4 VREF clear4 VSS nswitch
+xsyc4 B4 VREF clear4 VSS nswitch
 xsref YS VREF refon VSS nswitch
 xsys YS Y yson ysoff VDD VSS tgate
 
