@@ -6,10 +6,11 @@ olapex code error, nine levels on pixel 1 in 24-code windows, logic in the loop
 .include $ROOT/benches/logic_harness.inc
 .include $ROOT/benches/element.inc
 
-* levels in nA near the centres of codes 20 to 236 in steps of 27 at typical
+* levels in nA at the centres of codes 20 to 236 in steps of 27 on the typical
+* transfer, each 0.3 code below its code in read-back terms
 * each window starts 12 codes above its level's code
-.param level0=0.1957 level1=0.5389 level2=0.8821 level3=1.2252 level4=1.5684
-+ level5=1.9115 level6=2.2547 level7=2.5979 level8=2.941
+.param level0=0.1951 level1=0.5385 level2=0.8815 level3=1.2239 level4=1.5656
++ level5=1.9069 level6=2.2482 level7=2.5893 level8=2.9305
 
 * a windowed cycle is 135 ticks from 150 ns, and the level steps in its reset
 .param cycle=6.75u step=250n readback=5.225u

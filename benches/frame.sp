@@ -7,8 +7,8 @@ olapex one four-pixel frame, full ramps, logic in the loop
 .include $ROOT/benches/element.inc
 
 * levels in nA, from near dark to near full scale
-* they sit near the centres of codes 15, 90, 165 and 240 at typical
-.param level1=0.1322 level2=1.0854 level3=2.0386 level4=2.9919
+* they sit at the centres of codes 15, 90, 165 and 240 on the typical transfer
+.param level1=0.1313 level2=1.0844 level3=2.0332 level4=2.9810
 vlight1 light1 0 {level1}
 vlight2 light2 0 {level2}
 vlight3 light3 0 {level3}
