@@ -1,13 +1,18 @@
 compdelay: comparator decision delay for a 1 LSB ramp step centred on the stored level
 
 .include $ROOT/benches/pe_phases.inc
-.include $ROOT/benches/pe_bias_stub.inc
 
 .param iph=1.8n
 .param hold=1.1275 slope=2.5m stair=0
 
 vdd vdd 0 {vdd}
-xbias vdd 0 vbp vcp vcn vcp1 vcn1 vbn pe_bias_stub
+
+* bias generator, its buffer reference loaded by a copy of the buffer's diode
+vdda vdda 0 {vdd}
+xbias vdda 0 vbp vcp vcn vcp1 vcn1 vbn ibuf bias_gen
+xbufref ibuf ibuf vdda vdda sky130_fd_pr__pfet_01v8 W=16 L=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+
+* bias lines across the array
 cvbp vbp 0 0.5p
 cvcp vcp 0 0.5p
 cvcn vcn 0 0.5p
@@ -43,8 +48,15 @@ cramp ramp 0 4p
 * logic input on EOC
 xload eoc 0 0 vdd vdd eocload sky130_fd_sc_hd__buf_2
 
+* known answer for the delay measure
+* the copy steps down through 1 V at tick 114 and its EOC, armed at tick 100, falls with
+* its midpoint 11.5 ns after the step's start, so 11.0 ns after the step's midpoint
+vcheckramp checkramp 0 pwl(0 1.00375 {tk(113)} 1.00375 {tk(113)+phase_edge} 1.00125
++ {tk(114)} 1.00125 {tk(114)+phase_edge} 0.99875)
+vcheckeoc checkeoc 0 pwl(0 0 {tk(100)} 0 {tk(100)+2n} {vdd} {tk(114)+10n} {vdd} {tk(114)+13n} 0)
+
 .control
-save v(ramp) v(eoc) v(xdut.y)
+save v(ramp) v(eoc) v(xdut.y) v(checkramp) v(checkeoc)
 let half = 0.5*@vdd[dc]
 let tick = 50n
 let start = 200n
@@ -74,9 +86,19 @@ reset
 
 * staircase through the level
 tran 0.2n $&tstair
-meas tran tstep when v(ramp)=$decided fall=1
-meas tran tdecide when v(eoc)=$&half fall=1
-let delay_ns = (tdecide - tstep)*1e9
+set levels = ( 1.0 $decided )
+set ramps = ( checkramp ramp )
+set eocs = ( checkeoc eoc )
+foreach pass 1 2
+  meas tran tstep when v($ramps[$pass])=$levels[$pass] fall=1
+  meas tran tdecide when v($eocs[$pass])=$&half fall=1
+  let delay_ns = (tdecide - tstep)*1e9
+  if $pass = 1
+    if abs(delay_ns - 11) > 0.05
+      echo "error: delay measure reads $&delay_ns ns on a known step, 11.0 ns expected"
+    end
+  end
+end
 let offset_mv = ($decided - $stored)*1e3
 echo "delay_ns = $&delay_ns"
 echo "level_v = $decided"

@@ -1,7 +1,6 @@
 fpn: decision level at the element's ramp input for one mismatch sample
 
 .include $ROOT/benches/pe_phases.inc
-.include $ROOT/benches/pe_bias_stub.inc
 
 * mismatch on: each sample draws its own devices
 .param mc_mm_switch=1
@@ -10,7 +9,13 @@ fpn: decision level at the element's ramp input for one mismatch sample
 .param hold=1.1275 slope=0.125m
 
 vdd vdd 0 {vdd}
-xbias vdd 0 vbp vcp vcn vcp1 vcn1 vbn pe_bias_stub
+
+* bias generator, its buffer reference loaded by a copy of the buffer's diode
+vdda vdda 0 {vdd}
+xbias vdda 0 vbp vcp vcn vcp1 vcn1 vbn ibuf bias_gen
+xbufref ibuf ibuf vdda vdda sky130_fd_pr__pfet_01v8 W=16 L=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+
+* bias lines across the array
 cvbp vbp 0 0.5p
 cvcp vcp 0 0.5p
 cvcn vcn 0 0.5p
@@ -40,8 +45,14 @@ cramp ramp 0 4p
 
 xload eoc 0 0 vdd vdd eocload sky130_fd_sc_hd__buf_2
 
+* known answer for the level measure
+* the copy falls 2 mV a tick from 1.2 V at tick 108 and its EOC, armed at tick 90, falls
+* with its midpoint at tick 158, where the copy is at 1.1 V (440 LSB)
+vcheckramp checkramp 0 pwl(0 1.2 {tk(108)} 1.2 {tk(208)} 1.0)
+vcheckeoc checkeoc 0 pwl(0 0 {tk(90)} 0 {tk(90)+2n} {vdd} {tk(158)-1n} {vdd} {tk(158)+1n} 0)
+
 .control
-save v(ramp) v(eoc) v(xdut.y)
+save v(ramp) v(eoc) v(xdut.y) v(checkramp) v(checkeoc)
 let half = 0.5*@vdd[dc]
 let tick = 50n
 let start = 200n
@@ -60,10 +71,19 @@ reset
 
 * fine ramp from 3 LSB above the read-back level
 tran 0.5n $&tstop
+set ramps = ( checkramp ramp )
+set eocs = ( checkeoc eoc )
+foreach pass 1 2
+  meas tran tdecide when v($eocs[$pass])=$&half fall=1
+  meas tran level find v($ramps[$pass]) at=$&tdecide
+  let level_lsb = level/2.5m
+  if $pass = 1
+    if abs(level_lsb - 440) > 0.01
+      echo "error: level measure reads $&level_lsb LSB on a known ramp, 440 LSB expected"
+    end
+  end
+end
 meas tran eocmin min v(eoc) from=$&tarm to=$&tmove
-meas tran tdecide when v(eoc)=$&half fall=1
-meas tran level find v(ramp) at=$&tdecide
-let level_lsb = level/2.5m
 let early_eoc = eocmin lt half
 echo "level_lsb = $&level_lsb"
 echo "early_eoc = $&early_eoc"

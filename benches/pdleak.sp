@@ -3,7 +3,19 @@ pdleak: photodiode node leakage during integration
 .option gmin=1e-15
 
 vdd vdd 0 {vdd}
-xbias vdd 0 vbp vcp vcn vcp1 vcn1 vbn pe_bias_stub
+
+* bias generator, its buffer reference loaded by a copy of the buffer's diode
+vdda vdda 0 {vdd}
+xbias vdda 0 vbp vcp vcn vcp1 vcn1 vbn ibuf bias_gen
+xbufref ibuf ibuf vdda vdda sky130_fd_pr__pfet_01v8 W=16 L=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+
+* bias lines across the array
+cvbp vbp 0 0.5p
+cvcp vcp 0 0.5p
+cvcn vcn 0 0.5p
+cvcp1 vcp1 0 0.5p
+cvcn1 vcn1 0 0.5p
+cvbn vbn 0 0.5p
 
 * integration on pixel 1: reset released, pixel selected, A closed on C_S
 xrstn1 rstn1 vdd phase_level level={vdd}
@@ -48,11 +60,22 @@ vrampsrc ramps 0 1.1275
 rramp ramps ramp 200
 xload eoc 0 0 vdd vdd eocload sky130_fd_sc_hd__buf_2
 
-.include $ROOT/benches/pe_bias_stub.inc
+* known answer for the leakage measure
+* 0.75 pA drawn from a node held like the photodiode
+vcheck check 0 {vdd-0.32}
+icheck check 0 0.75p
 
 .control
 op
-let leak_pa = -i(vpd)*1e12
+set holds = ( vcheck vpd )
+foreach pass 1 2
+  let leak_pa = -i($holds[$pass])*1e12
+  if $pass = 1
+    if abs(leak_pa - 0.75) > 1e-3
+      echo "error: leakage measure reads $&leak_pa pA on a known current, 0.75 pA expected"
+    end
+  end
+end
 let leak_abs_pa = abs(leak_pa)
 echo "leak_pa = $&leak_pa"
 echo "leak_abs_pa = $&leak_abs_pa"

@@ -1,0 +1,286 @@
+noise: follower, CDS and comparator noise at the CDS output, an estimate from .noise of each sampled phase
+
+* stray capacitance of the X island (about 16 fF) and of the Z island (about 7 fF) against 200 fF
+.param kx=0.08 kz=0.035
+
+* bias lines with the array's line loads, and a quiet copy of each through a noiseless
+* low-pass far below the band, which keeps the operating point and removes the generator's
+* noise, so that its share can be told apart
+.subckt lines VDD VSS VBP VCP VCN VCP1 VCN1 VBN QBP QCP QCN QCP1 QCN1 QBN
+xbias VDD VSS VBP VCP VCN VCP1 VCN1 VBN IBUF bias_gen
+xbuffer IBUF IBUF VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+cvbp VBP VSS 0.5p
+cvcp VCP VSS 0.5p
+cvcn VCN VSS 0.5p
+cvcp1 VCP1 VSS 0.5p
+cvcn1 VCN1 VSS 0.5p
+cvbn VBN VSS 0.5p
+rqbp VBP QBP 1g noisy=0
+rqcp VCP QCP 1g noisy=0
+rqcn VCN QCN 1g noisy=0
+rqcp1 VCP1 QCP1 1g noisy=0
+rqcn1 VCN1 QCN1 1g noisy=0
+rqbn VBN QBN 1g noisy=0
+cqbp QBP VSS 1
+cqcp QCP VSS 1
+cqcn QCN VSS 1
+cqcp1 QCP1 VSS 1
+cqcn1 QCN1 VSS 1
+cqbn QBN VSS 1
+.ends lines
+
+* static phase levels from kit buffers
+.subckt levels VDD HI LO
+xhi VDD 0 0 VDD VDD HI sky130_fd_sc_hd__buf_2
+xlo 0 0 0 VDD VDD LO sky130_fd_sc_hd__buf_2
+.ends levels
+
+* photodiodes and the logic input on EOC
+.subckt loads PD1 PD2 PD3 PD4 EOC VDD
+cpd1 PD1 0 20f
+cpd2 PD2 0 20f
+cpd3 PD3 0 20f
+cpd4 PD4 0 20f
+xeoc EOC 0 0 VDD VDD eocload sky130_fd_sc_hd__buf_2
+.ends loads
+
+* each phase is one element held at the gate levels it has just before its sampling switch
+* opens; pixel 1 is converted, pixels 2 to 4 are in reset and deselected
+
+* the large inductors set the operating point of a node that floats in that phase, as the
+* previous phase left it, and are open at every frequency that is integrated
+
+* AZ opens (tick 12): A in unity gain, C_S on VREF, C on COL
+.subckt azphase VDD VREF RAMP PDMID Q VBP VCP VCN VCP1 VCN1 VBN
+xlevels VDD hi lo levels
+xcore VDD 0 pd1 pd2 pd3 pd4 hi lo lo lo lo hi hi hi
++ hi hi hi hi lo lo lo hi lo lo lo lo lo VREF RAMP VBP VCP VCN VCP1 VCN1 VBN eoc pe_core
+xloads pd1 pd2 pd3 pd4 eoc VDD loads
+lpd pd1 VDD 1e9
+* charge held on the X island, referred to Y through C_S
+bq Q 0 v = v(xcore.z) - v(xcore.plate) + v(xcore.x1) - v(xcore.b1) + kx*v(xcore.x)
+.ends azphase
+
+* X-side plate of C_S opens (tick 94): A closed by C_S, pixel at mid-scale
+.subckt holdphase VDD VREF RAMP PDMID Q VBP VCP VCN VCP1 VCN1 VBN
+xlevels VDD hi lo levels
+xcore VDD 0 pd1 pd2 pd3 pd4 hi lo lo lo lo hi hi hi
++ hi lo lo hi lo lo lo hi lo lo lo lo lo VREF RAMP VBP VCP VCN VCP1 VCN1 VBN eoc pe_core
+xloads pd1 pd2 pd3 pd4 eoc VDD loads
+lpd pd1 PDMID 1e9
+lx xcore.x xcore.y 1e9
+bq Q 0 v = v(xcore.x1) - v(xcore.b1)
+.ends holdphase
+
+* CRST opens (tick 105): A reads back onto C, K1 auto-zeroed on Z
+.subckt crstphase VDD VREF RAMP PDMID Q VBP VCP VCN VCP1 VCN1 VBN
+xlevels VDD hi lo levels
+xcore VDD 0 pd1 pd2 pd3 pd4 hi lo lo lo hi hi hi hi
++ lo lo lo hi lo lo lo hi hi hi lo hi lo VREF RAMP VBP VCP VCN VCP1 VCN1 VBN eoc pe_core
+xloads pd1 pd2 pd3 pd4 eoc VDD loads
+lpd pd1 PDMID 1e9
+lx xcore.x xcore.y 1e9
+* charge held on the Z island, referred to the ramp through C
+bq Q 0 v = v(xcore.plate) - (1 + kz)*v(xcore.z)
+.ends crstphase
+
+* conversion: ramp on C, K1 at its trip point; COMP is held low so that K2 keeps K1's nfet
+* side on, because the latch-off would settle crossed at this static point
+.subckt convphase VDD VREF RAMP PDMID Q VBP VCP VCN VCP1 VCN1 VBN
+xlevels VDD hi lo levels
+xcore VDD 0 pd1 pd2 pd3 pd4 hi lo lo lo hi hi hi hi
++ lo lo lo lo lo lo lo lo lo lo hi hi lo VREF RAMP VBP VCP VCN VCP1 VCN1 VBN eoc pe_core
+xloads pd1 pd2 pd3 pd4 eoc VDD loads
+lpd pd1 PDMID 1e9
+lx xcore.x xcore.y 1e9
+ly xcore.y VREF 1e9
+lz xcore.z xcore.k1out 1e9
+bq Q 0 v = v(xcore.k1out)
+.ends convphase
+
+vdd vdd 0 {vdd}
+
+* quiet bench lines, so that only the element makes noise
+vrefsource refin 0 dc 0.5 ac 1
+rref refin vref 1k noisy=0
+cref vref 0 0.5p
+vrampsource rampin 0 dc 0.8 ac 1
+rramp rampin ramp 200 noisy=0
+cramp ramp 0 4p
+* photodiode at mid-scale
+vmid pdmid 0 {vdd-0.3}
+
+xlines vdd 0 vbp vcp vcn vcp1 vcn1 vbn qbp qcp qcn qcp1 qcn1 qbn lines
+xaz vdd vref ramp pdmid qaz vbp vcp vcn vcp1 vcn1 vbn azphase
+xhold vdd vref ramp pdmid qhold vbp vcp vcn vcp1 vcn1 vbn holdphase
+xcrst vdd vref ramp pdmid qcrst vbp vcp vcn vcp1 vcn1 vbn crstphase
+xconv vdd vref ramp pdmid qconv vbp vcp vcn vcp1 vcn1 vbn convphase
+xazquiet vdd vref ramp pdmid qazquiet qbp qcp qcn qcp1 qcn1 qbn azphase
+xholdquiet vdd vref ramp pdmid qholdquiet qbp qcp qcn qcp1 qcn1 qbn holdphase
+xcrstquiet vdd vref ramp pdmid qcrstquiet qbp qcp qcn qcp1 qcn1 qbn crstphase
+xconvquiet vdd vref ramp pdmid qconvquiet qbp qcp qcn qcp1 qcn1 qbn convphase
+
+* known answers: resistors and an on switch across 200 fF
+rcheck kr 0 100k
+ccheck kr 0 200f
+rslow ks 0 20meg
+cslow ks 0 200f
+xpoly kp 0 0 sky130_fd_pr__res_high_po W=0.35 L=20
+cpoly kp 0 200f
+xswitch kn vdd 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+cswitch kn 0 200f
+
+.control
+define trapz(y, x) mean(0.5*(y[1,length(y)-1]+y[0,length(y)-2])*(x[1,length(x)-1]-x[0,length(x)-2]))*(length(y)-1)
+
+* noise that stays correlated between a sample and the one that cancels it drops out, so
+* each density is weighted by a first-order high-pass at 1/(2 pi T): T is 82 ticks for the
+* CDS samples and 130 ticks from K1's auto-zero to a mid-scale decision
+define weight(f, t) (2*pi*f*t)^2/(1 + (2*pi*f*t)^2)
+let tcds = 82*50n
+let tk1 = 130*50n
+set tcds = "$&tcds"
+set tk1 = "$&tk1"
+set band = "dec 10 1k 10g"
+set split = "dec 10 1k 10g 1"
+
+* known answers
+noise v(kr) vrefsource $band
+let kelvin = @rcheck[temp] + 273.15
+let ktc = 1.380649e-23*kelvin/200f
+set ktc = "$&ktc"
+setplot previous
+let ratio = sqrt(trapz(onoise_spectrum^2, frequency)/$ktc)
+echo "kt_resistor_ratio = $&ratio"
+if abs(ratio - 1) > 0.02
+  echo "error: noise of 100 kohm across 200 fF integrates to $&ratio of sqrt(kT/C)"
+end
+
+noise v(ks) vrefsource $band
+setplot previous
+let pole = 1/(2*pi*20meg*200f)
+let corner = 1/(2*pi*$tcds)
+let ratio = sqrt(trapz(onoise_spectrum^2*weight(frequency, $tcds), frequency)/($ktc*pole/(pole + corner)))
+echo "kt_weighted_ratio = $&ratio"
+if abs(ratio - 1) > 0.03
+  echo "error: weighted noise of 20 Mohm across 200 fF is $&ratio of its known value"
+end
+
+* the kit's poly resistors and MOSFETs must make noise in .noise
+noise v(kp) vrefsource $band
+setplot previous
+let ratio = sqrt(trapz(onoise_spectrum^2, frequency)/$ktc)
+echo "kt_poly_ratio = $&ratio"
+if abs(ratio - 1) > 0.1
+  echo "error: the poly resistor across 200 fF gives $&ratio of sqrt(kT/C)"
+end
+
+* BSIM4 channel noise at zero drain bias comes out somewhat under 4kT/R, so the switch only
+* has to make noise of the right order
+noise v(kn) vrefsource $band
+setplot previous
+let ratio = sqrt(trapz(onoise_spectrum^2, frequency)/$ktc)
+echo "kt_switch_ratio = $&ratio"
+if ratio < 0.8 or ratio > 1.1
+  echo "error: the on switch across 200 fF gives $&ratio of sqrt(kT/C)"
+end
+
+* AZ opens
+noise v(qaz) vrefsource $band
+setplot previous
+let total = trapz(onoise_spectrum^2*weight(frequency, $tcds), frequency)
+set total = "$&total"
+noise v(qazquiet) vrefsource $split
+setplot previous
+let w = weight(frequency, $tcds)
+let quiet = trapz(onoise_spectrum^2*w, frequency)
+let follower = trapz(({onoise.m.xazquiet.xcore.xpix1.xfollow.msky130_fd_pr__nfet_01v8_lvt}^2
++ + {onoise.m.xazquiet.xcore.xpix1.xselect.msky130_fd_pr__pfet_01v8}^2
++ + {onoise.m.xazquiet.xcore.xsink.msky130_fd_pr__nfet_01v8}^2)*w, frequency)
+let ref = trapz({onoise.m.xazquiet.xcore.xsref.xn.msky130_fd_pr__nfet_01v8}^2*w, frequency)
+let az = quiet - follower - ref
+let bias = $total - quiet
+set follower_az = "$&follower"
+set az = "$&az"
+set ref = "$&ref"
+set bias_az = "$&bias"
+
+* X-side plate of C_S opens
+noise v(qhold) vrefsource $band
+setplot previous
+let total = trapz(onoise_spectrum^2*weight(frequency, $tcds), frequency)
+set total = "$&total"
+noise v(qholdquiet) vrefsource $split
+setplot previous
+let w = weight(frequency, $tcds)
+let quiet = trapz(onoise_spectrum^2*w, frequency)
+let follower = trapz(({onoise.m.xholdquiet.xcore.xpix1.xfollow.msky130_fd_pr__nfet_01v8_lvt}^2
++ + {onoise.m.xholdquiet.xcore.xpix1.xselect.msky130_fd_pr__pfet_01v8}^2
++ + {onoise.m.xholdquiet.xcore.xsink.msky130_fd_pr__nfet_01v8}^2)*w, frequency)
+let hold = quiet - follower
+let bias = $total - quiet
+set follower_hold = "$&follower"
+set hold = "$&hold"
+set bias_hold = "$&bias"
+
+* CRST opens
+noise v(qcrst) vrefsource $band
+setplot previous
+let total = trapz(onoise_spectrum^2*weight(frequency, $tcds), frequency)
+set total = "$&total"
+noise v(qcrstquiet) vrefsource $split
+setplot previous
+let w = weight(frequency, $tcds)
+let k1 = {onoise.m.xcrstquiet.xcore.xk1.xpe.msky130_fd_pr__pfet_01v8}^2
++ + {onoise.m.xcrstquiet.xcore.xk1.xps.msky130_fd_pr__pfet_01v8}^2
++ + {onoise.m.xcrstquiet.xcore.xk1.xpc.msky130_fd_pr__pfet_01v8}^2
++ + {onoise.m.xcrstquiet.xcore.xk1.xnc.msky130_fd_pr__nfet_01v8}^2
++ + {onoise.m.xcrstquiet.xcore.xk1.xni.msky130_fd_pr__nfet_01v8}^2
++ + {onoise.m.xcrstquiet.xcore.xk1.xne.msky130_fd_pr__nfet_01v8}^2
++ + {onoise.m.xcrstquiet.xcore.xscrst.xn.msky130_fd_pr__nfet_01v8}^2
+let k1az = trapz(k1*weight(frequency, $tk1), frequency)
+let readback = trapz((onoise_spectrum^2 - k1)*w, frequency)
+let bias = $total - trapz(onoise_spectrum^2*w, frequency)
+set k1az = "$&k1az"
+set readback = "$&readback"
+set bias_crst = "$&bias"
+
+* conversion, K1's output referred to the ramp by its gain
+ac lin 1 100k 100k
+let gain = mag(v(qconvquiet))/mag(v(ramp))
+let gain_db = db(gain)
+echo "k1_gain_db = $&gain_db"
+set gain = "$&gain"
+noise v(qconv) vrefsource $band
+setplot previous
+let total = trapz((onoise_spectrum/$gain)^2*weight(frequency, $tk1), frequency)
+set total = "$&total"
+noise v(qconvquiet) vrefsource $band
+setplot previous
+let k1 = trapz((onoise_spectrum/$gain)^2*weight(frequency, $tk1), frequency)
+let bias = $total - k1
+set k1 = "$&k1"
+set bias_conv = "$&bias"
+
+* terms in mV rms, added in power
+let az_mv = 1e3*sqrt($az)
+let ref_mv = 1e3*sqrt($ref)
+let hold_mv = 1e3*sqrt($hold)
+let follower_mv = 1e3*sqrt($follower_az + $follower_hold)
+let k1az_mv = 1e3*sqrt($k1az)
+let readback_mv = 1e3*sqrt($readback)
+let k1_mv = 1e3*sqrt($k1)
+let bias_mv = 1e3*sqrt($bias_az + $bias_hold + $bias_crst + $bias_conv)
+let cds_mv = sqrt(az_mv^2 + ref_mv^2 + hold_mv^2 + follower_mv^2 + k1az_mv^2 + readback_mv^2 + k1_mv^2 + bias_mv^2)
+echo "az_mv = $&az_mv"
+echo "ref_mv = $&ref_mv"
+echo "hold_mv = $&hold_mv"
+echo "follower_mv = $&follower_mv"
+echo "k1az_mv = $&k1az_mv"
+echo "readback_mv = $&readback_mv"
+echo "k1_mv = $&k1_mv"
+echo "bias_mv = $&bias_mv"
+echo "cds_mv = $&cds_mv"
+.endc
+
+.end
