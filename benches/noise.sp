@@ -3,30 +3,30 @@ noise: follower, CDS and comparator noise at the CDS output, an estimate from .n
 * stray capacitance of the X island (about 16 fF) and of the Z island (about 7 fF) against 200 fF
 .param kx=0.08 kz=0.035
 
-* bias lines with the array's line loads, and a quiet copy of each through a noiseless
-* low-pass far below the band, which keeps the operating point and removes the generator's
-* noise, so that its share can be told apart
-.subckt lines VDD VSS VBP VCP VCN VCP1 VCN1 VBN QBP QCP QCN QCP1 QCN1 QBN
-xbias VDD VSS VBP VCP VCN VCP1 VCN1 VBN IBUF bias_gen
+* bias lines with the array's line loads
+* with quiet=1 each line passes a noiseless low-pass far below the band, which keeps the
+* operating point and removes the generator's noise, so that its share can be told apart
+.subckt lines VDD VSS VBP VCP VCN VCP1 VCN1 VBN quiet=0
+xbias VDD VSS bp cp cn cp1 cn1 bn IBUF bias_gen
 xbuffer IBUF IBUF VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-cvbp VBP VSS 0.5p
-cvcp VCP VSS 0.5p
-cvcn VCN VSS 0.5p
-cvcp1 VCP1 VSS 0.5p
-cvcn1 VCN1 VSS 0.5p
-cvbn VBN VSS 0.5p
-rqbp VBP QBP 1g noisy=0
-rqcp VCP QCP 1g noisy=0
-rqcn VCN QCN 1g noisy=0
-rqcp1 VCP1 QCP1 1g noisy=0
-rqcn1 VCN1 QCN1 1g noisy=0
-rqbn VBN QBN 1g noisy=0
-cqbp QBP VSS 1
-cqcp QCP VSS 1
-cqcn QCN VSS 1
-cqcp1 QCP1 VSS 1
-cqcn1 QCN1 VSS 1
-cqbn QBN VSS 1
+cvbp bp VSS 0.5p
+cvcp cp VSS 0.5p
+cvcn cn VSS 0.5p
+cvcp1 cp1 VSS 0.5p
+cvcn1 cn1 VSS 0.5p
+cvbn bn VSS 0.5p
+rvbp bp VBP 1 noisy=0
+rvcp cp VCP 1 noisy=0
+rvcn cn VCN 1 noisy=0
+rvcp1 cp1 VCP1 1 noisy=0
+rvcn1 cn1 VCN1 1 noisy=0
+rvbn bn VBN 1 noisy=0
+cqbp VBP VSS {quiet}
+cqcp VCP VSS {quiet}
+cqcn VCN VSS {quiet}
+cqcp1 VCP1 VSS {quiet}
+cqcn1 VCN1 VSS {quiet}
+cqbn VBN VSS {quiet}
 .ends lines
 
 * static phase levels from kit buffers
@@ -45,38 +45,41 @@ xeoc EOC 0 0 VDD VDD eocload sky130_fd_sc_hd__buf_2
 .ends loads
 
 * each phase is one element held at the gate levels it has just before its sampling switch
-* opens; pixel 1 is converted, pixels 2 to 4 are in reset and deselected
+* opens. Pixel 1 is converted, and pixels 2 to 4 are in reset and deselected
 
 * the large inductors set the operating point of a node that floats in that phase, as the
 * previous phase left it, and are open at every frequency that is integrated
 
-* AZ opens (tick 12): A in unity gain, C_S on VREF, C on COL
-.subckt azphase VDD VREF RAMP PDMID Q VBP VCP VCN VCP1 VCN1 VBN
+* AZ opens (tick 12), A in unity gain, C_S on VREF, C on COL
+.subckt azphase VDD VREF RAMP PDMID Q quiet=0
+xlines VDD 0 vbp vcp vcn vcp1 vcn1 vbn lines quiet={quiet}
 xlevels VDD hi lo levels
 xcore VDD 0 pd1 pd2 pd3 pd4 hi lo lo lo lo hi hi hi
-+ hi hi hi hi lo lo lo hi lo lo lo lo lo VREF RAMP VBP VCP VCN VCP1 VCN1 VBN eoc pe_core
++ hi hi hi hi lo lo lo hi lo lo lo lo lo VREF RAMP vbp vcp vcn vcp1 vcn1 vbn eoc pe_core
 xloads pd1 pd2 pd3 pd4 eoc VDD loads
 lpd pd1 VDD 1e9
 * charge held on the X island, referred to Y through C_S
 bq Q 0 v = v(xcore.z) - v(xcore.plate) + v(xcore.x1) - v(xcore.b1) + kx*v(xcore.x)
 .ends azphase
 
-* X-side plate of C_S opens (tick 94): A closed by C_S, pixel at mid-scale
-.subckt holdphase VDD VREF RAMP PDMID Q VBP VCP VCN VCP1 VCN1 VBN
+* X-side plate of C_S opens (tick 94), A closed by C_S, pixel at mid-scale
+.subckt holdphase VDD VREF RAMP PDMID Q quiet=0
+xlines VDD 0 vbp vcp vcn vcp1 vcn1 vbn lines quiet={quiet}
 xlevels VDD hi lo levels
 xcore VDD 0 pd1 pd2 pd3 pd4 hi lo lo lo lo hi hi hi
-+ hi lo lo hi lo lo lo hi lo lo lo lo lo VREF RAMP VBP VCP VCN VCP1 VCN1 VBN eoc pe_core
++ hi lo lo hi lo lo lo hi lo lo lo lo lo VREF RAMP vbp vcp vcn vcp1 vcn1 vbn eoc pe_core
 xloads pd1 pd2 pd3 pd4 eoc VDD loads
 lpd pd1 PDMID 1e9
 lx xcore.x xcore.y 1e9
 bq Q 0 v = v(xcore.x1) - v(xcore.b1)
 .ends holdphase
 
-* CRST opens (tick 105): A reads back onto C, K1 auto-zeroed on Z
-.subckt crstphase VDD VREF RAMP PDMID Q VBP VCP VCN VCP1 VCN1 VBN
+* CRST opens (tick 105), A reading back onto C, K1 auto-zeroed on Z
+.subckt crstphase VDD VREF RAMP PDMID Q quiet=0
+xlines VDD 0 vbp vcp vcn vcp1 vcn1 vbn lines quiet={quiet}
 xlevels VDD hi lo levels
 xcore VDD 0 pd1 pd2 pd3 pd4 hi lo lo lo hi hi hi hi
-+ lo lo lo hi lo lo lo hi hi hi lo hi lo VREF RAMP VBP VCP VCN VCP1 VCN1 VBN eoc pe_core
++ lo lo lo hi lo lo lo hi hi hi lo hi lo VREF RAMP vbp vcp vcn vcp1 vcn1 vbn eoc pe_core
 xloads pd1 pd2 pd3 pd4 eoc VDD loads
 lpd pd1 PDMID 1e9
 lx xcore.x xcore.y 1e9
@@ -84,12 +87,14 @@ lx xcore.x xcore.y 1e9
 bq Q 0 v = v(xcore.plate) - (1 + kz)*v(xcore.z)
 .ends crstphase
 
-* conversion: ramp on C, K1 at its trip point; COMP is held low so that K2 keeps K1's nfet
-* side on, because the latch-off would settle crossed at this static point
-.subckt convphase VDD VREF RAMP PDMID Q VBP VCP VCN VCP1 VCN1 VBN
+* conversion (tick 108 on), ramp on C and K1 at its trip point
+* COMP is held low so that K2 keeps K1's nfet side on, because the latch-off would settle
+* crossed at this static point
+.subckt convphase VDD VREF RAMP PDMID Q quiet=0
+xlines VDD 0 vbp vcp vcn vcp1 vcn1 vbn lines quiet={quiet}
 xlevels VDD hi lo levels
 xcore VDD 0 pd1 pd2 pd3 pd4 hi lo lo lo hi hi hi hi
-+ lo lo lo lo lo lo lo lo lo lo hi hi lo VREF RAMP VBP VCP VCN VCP1 VCN1 VBN eoc pe_core
++ lo lo lo lo lo lo lo lo lo lo hi hi lo VREF RAMP vbp vcp vcn vcp1 vcn1 vbn eoc pe_core
 xloads pd1 pd2 pd3 pd4 eoc VDD loads
 lpd pd1 PDMID 1e9
 lx xcore.x xcore.y 1e9
@@ -110,17 +115,16 @@ cramp ramp 0 4p
 * photodiode at mid-scale
 vmid pdmid 0 {vdd-0.3}
 
-xlines vdd 0 vbp vcp vcn vcp1 vcn1 vbn qbp qcp qcn qcp1 qcn1 qbn lines
-xaz vdd vref ramp pdmid qaz vbp vcp vcn vcp1 vcn1 vbn azphase
-xhold vdd vref ramp pdmid qhold vbp vcp vcn vcp1 vcn1 vbn holdphase
-xcrst vdd vref ramp pdmid qcrst vbp vcp vcn vcp1 vcn1 vbn crstphase
-xconv vdd vref ramp pdmid qconv vbp vcp vcn vcp1 vcn1 vbn convphase
-xazquiet vdd vref ramp pdmid qazquiet qbp qcp qcn qcp1 qcn1 qbn azphase
-xholdquiet vdd vref ramp pdmid qholdquiet qbp qcp qcn qcp1 qcn1 qbn holdphase
-xcrstquiet vdd vref ramp pdmid qcrstquiet qbp qcp qcn qcp1 qcn1 qbn crstphase
-xconvquiet vdd vref ramp pdmid qconvquiet qbp qcp qcn qcp1 qcn1 qbn convphase
+xaz vdd vref ramp pdmid qaz azphase
+xhold vdd vref ramp pdmid qhold holdphase
+xcrst vdd vref ramp pdmid qcrst crstphase
+xconv vdd vref ramp pdmid qconv convphase
+xazquiet vdd vref ramp pdmid qazquiet azphase quiet=1
+xholdquiet vdd vref ramp pdmid qholdquiet holdphase quiet=1
+xcrstquiet vdd vref ramp pdmid qcrstquiet crstphase quiet=1
+xconvquiet vdd vref ramp pdmid qconvquiet convphase quiet=1
 
-* known answers: resistors and an on switch across 200 fF
+* known answers across 200 fF
 rcheck kr 0 100k
 ccheck kr 0 200f
 rslow ks 0 20meg
@@ -134,8 +138,8 @@ cswitch kn 0 200f
 define trapz(y, x) mean(0.5*(y[1,length(y)-1]+y[0,length(y)-2])*(x[1,length(x)-1]-x[0,length(x)-2]))*(length(y)-1)
 
 * noise that stays correlated between a sample and the one that cancels it drops out, so
-* each density is weighted by a first-order high-pass at 1/(2 pi T): T is 82 ticks for the
-* CDS samples and 130 ticks from K1's auto-zero to a mid-scale decision
+* each density is weighted by a first-order high-pass at 1/(2 pi T), with T of 82 ticks
+* between the CDS samples and 130 ticks from K1's auto-zero to a mid-scale decision
 define weight(f, t) (2*pi*f*t)^2/(1 + (2*pi*f*t)^2)
 let tcds = 82*50n
 let tk1 = 130*50n
