@@ -33,7 +33,8 @@ test-scripts:
 
 # nine-level staircase on four pixels at typical, with its code table
 main9: cosim
-	signoff sim signoff/olapex.toml main9 --corner tt
+	signoff sim signoff/olapex.toml main9 --corner tt --out build/main9
+	cat build/main9/spec/main9/tt/post.log
 
 clean:
 	rm -rf build

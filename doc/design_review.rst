@@ -101,4 +101,6 @@ that covers it.
      - medium
      - The buffer uses a native nfet input pair alone, which covers the whole
        ramp, so there is no hand-over.
-     - bufstep prints the static bend of the buffer over the ramp
+     - bufbend, a row of the project's own: the buffer's static bend over the
+       ramp in 10 mismatch samples at most 0.1 LSB; bufstep prints the bend at
+       every corner

@@ -39,11 +39,45 @@ Filtering with Massively Parallel CDS and A/D-Conversion" (section III-A).
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic: all three blocks as transistors with junction
+areas and estimated wire loads, the conversion logic cosimulated where a row runs it. They
+come from one `signoff run signoff/olapex.toml` at commit 9ade40c, except the PD leakage,
+which is from `signoff sim signoff/olapex.toml pdleak` at each corner on the same netlists.
+Corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -20 C), ss_hot (1.7 V, 85 C) and ff_hot
+(1.9 V, 85 C).
+
+| Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
+|---|---|---|---|---|---|---|
+| code error after end-point fit, nine levels, 24-code windows | 1.5 LSB (0.75 stretch) | 0.24 | 0.24 | 0.24 | 0.24 | codes |
+| nine levels on four pixels, full ramps: conversions | 36 | 36 | | | | main9 |
+| nine levels on four pixels: worst code error | 1.5 LSB | 0.24 | | | | main9 |
+| one frame, four levels: conversions | 4 | 4 | 4 | 4 | 4 | frame |
+| one frame: worst code error | 1.5 LSB | 0.25 | 0.25 | 0.25 | 0.25 | frame |
+| fixed-pattern spread at mid-scale, 30 mismatch samples | 0.8 LSB sigma | 0.14 | | | | fpn |
+| comparator decision delay, 1 LSB step | 25 ns | 17.9 | 21.4 | 24.2 | 15.3 | compdelay |
+| ramp buffer settling to 0.1 LSB into 4 pF | 35 ns | 6.0 | 6.3 | 6.8 | 5.6 | bufstep |
+| ramp buffer static bend over the ramp | (own row, 10 samples) 0.1 LSB | 0.014 | | | | bufbend |
+| element supply current, four-pixel frame, dark | 24 uA | 5.42 | | | | supply |
+| ramp buffer quiescent current with its bias | 600 uA | 363 | | | | bufiq |
+| noise at the CDS output (estimate from .noise) | 0.6 mV rms (stretch) | 0.716 | 0.611 | 0.723 | 0.808 | noise |
+| CDS loop phase margin | 60 deg | 115 | 92 | 97 | 110 | stability |
+| auto-zero loop phase margin, worst stage | 60 deg | 111 | 102 | 131 | 106 | stability |
+| ramp buffer phase margin, 4 pF | 60 deg | 76 | 74 | 77 | 78 | stability |
+| K1 gain in conversion | 35 to 46 dB (design target) | 38.1 | 40.7 | 38.9 | 37.0 | stability |
+| bias generator start-up, 1 us and 1 ms ramps | 10 us | 0.0 | 0.02 | 0.0 | 0.0 | startup |
+| PD-node leakage | (own row) 1 pA | 0.001 | 0.0003 | 0.27 | 0.28 | pdleak |
+
+The nine-level run (main9) took MAIN9_CPU s of CPU on one thread. The noise figure misses
+its stretch limit and is listed in signoff/pending with the rows that have no bench yet
+(the model agreement, the logic's bench and reset rows, and its OpenROAD flow). The element
+converts with levels placed at the centres of their codes on the typical transfer. The code
+table of the codes and main9 benches prints each level's CDS output in codes beside its
+code.
 
 ## Commands
 
-Convert the nine-level staircase on all four pixels at typical and print the code table:
+Convert the nine-level staircase on all four pixels at typical and print the code table
+(about 30 minutes of CPU):
 
     make main9
 
