@@ -67,7 +67,10 @@ Corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -20 C), ss_hot (1.7 V, 85 C) and f
 | bias generator start-up, 1 us and 1 ms ramps | 10 us | 0.0 | 0.02 | 0.0 | 0.0 | startup |
 | PD-node leakage | (own row) 1 pA | 0.001 | 0.0003 | 0.27 | 0.28 | pdleak |
 
-The nine-level run (main9) took MAIN9_CPU s of CPU on one thread. The noise figure misses
+In that run the nine-level bench (main9) took 2177 s of CPU on one thread, and the
+whole sign-off took 50 minutes on 7 cores. An earlier main9 run of the same circuit took
+1812 s, so the bench's 60 minute bound has room. A start-up time of 0 means that the
+reference current was within 2% of its final value before the supply reached 90%. The noise figure misses
 its stretch limit and is listed in signoff/pending with the rows that have no bench yet
 (the model agreement, the logic's bench and reset rows, and its OpenROAD flow). The element
 converts with levels placed at the centres of their codes on the typical transfer. The code
