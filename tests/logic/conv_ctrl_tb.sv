@@ -112,7 +112,7 @@ module conv_ctrl_tb;
                              pixel, expected, expected_overflow));
     endtask
 
-    // contract timing, built up event by event
+    // phase timing, built up event by event
     logic [3:0] rstn_expected, seln_expected, wr_expected;
     logic       acq_expected, az_expected, ref_expected, ena_expected, rd_expected;
     logic       crst_expected, conv_expected, enk_expected, comp_expected;
@@ -159,7 +159,7 @@ module conv_ctrl_tb;
         return (start - (t - 108) > start - span) ? start - (t - 108) : start - span;
     endfunction
 
-    // one cycle of the given pixel against the contract, tick by tick
+    // one cycle of the given pixel against the phase timing, tick by tick
     task automatic check_cycle(int pixel, int start, int span, string label);
         logic [20:0] expected, seen;
         int t = 0, ramp_before, mismatches = 0, ramp_errors = 0;
@@ -186,7 +186,7 @@ module conv_ctrl_tb;
             @(negedge clk);
             t++;
         end
-        pass_check(mismatches == 0, $sformatf("%s: %0d ticks with phases off the contract", label, mismatches));
+        pass_check(mismatches == 0, $sformatf("%s: %0d ticks with phases off the timing", label, mismatches));
         pass_check(ramp_errors == 0, $sformatf("%s: %0d ticks with the ramp code off", label, ramp_errors));
         pass_check(t == 108 + span + 3, $sformatf("%s: cycle of %0d ticks, expected %0d", label, t, 108 + span + 3));
     endtask
@@ -218,7 +218,7 @@ module conv_ctrl_tb;
         // reset
         reset_test();
 
-        // contract timing, full ramp on pixel 2
+        // phase timing, full ramp on pixel 2
         pixel_enable = 4'b1111;
         restart();
         check_cycle(1, 255, 255, "full timing");
