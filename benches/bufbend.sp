@@ -3,15 +3,9 @@ ramp buffer static bend over the ramp range, one mismatch sample
 .param mc_mm_switch=1
 
 vsup vdda 0 {vdd}
-xbias vdda 0 vbp vcp vcn vcp1 vcn1 vbn ibuf bias_gen
+.include $ROOT/benches/bias_lines.inc
 xbuffer vdda 0 in out ibuf ramp_buffer
 cload out 0 4p
-cvbp vbp 0 0.5p
-cvcp vcp 0 0.5p
-cvcn vcn 0 0.5p
-cvcp1 vcp1 0 0.5p
-cvcn1 vcn1 0 0.5p
-cvbn vbn 0 0.5p
 
 vdac dac 0 0.81
 rdac dac in 1k

@@ -1,17 +1,9 @@
 ramp buffer settling and static error over the ramp range
 
 vsup vdda 0 {vdd}
-xbias vdda 0 vbp vcp vcn vcp1 vcn1 vbn ibuf bias_gen
+.include $ROOT/benches/bias_lines.inc
 xbuffer vdda 0 in out ibuf ramp_buffer
 cload out 0 4p
-
-* bias lines as wired across the array
-cvbp vbp 0 0.5p
-cvcp vcp 0 0.5p
-cvcn vcn 0 0.5p
-cvcp1 vcp1 0 0.5p
-cvcn1 vcn1 0 0.5p
-cvbn vbn 0 0.5p
 
 * dac model, 2 ns edges through 1 kohm
 * at 0.49, 0.65, 0.81, 0.97 and 1.13 V the code falls one LSB at 500 ns and returns at 750 ns;

@@ -9,16 +9,8 @@ vdd vdd 0 {vdd}
 
 * bias generator, its buffer reference loaded by a copy of the buffer's diode
 vdda vdda 0 {vdd}
-xbias vdda 0 vbp vcp vcn vcp1 vcn1 vbn ibuf bias_gen
+.include $ROOT/benches/bias_lines.inc
 xbufref ibuf ibuf vdda vdda sky130_fd_pr__pfet_01v8 W=16 L=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-
-* bias lines across the array
-cvbp vbp 0 0.5p
-cvcp vcp 0 0.5p
-cvcn vcn 0 0.5p
-cvcp1 vcp1 0 0.5p
-cvcn1 vcn1 0 0.5p
-cvbn vbn 0 0.5p
 
 xdut vdd 0 pd1 pd2 pd3 pd4 rstn1 rstn2 rstn3 rstn4 seln1 seln2 seln3 seln4
 + acq az ref wr1 wr2 wr3 wr4 ena rd crst conv enk comp vref ramp vbp vcp vcn vcp1 vcn1 vbn eoc
@@ -104,6 +96,5 @@ echo "delay_ns = $&delay_ns"
 echo "level_v = $decided"
 echo "offset_mv = $&offset_mv"
 .endc
-
 
 .end

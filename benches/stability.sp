@@ -7,15 +7,7 @@ vdd vdd 0 {vdd}
 
 * bias generator, its buffer reference taken by the ramp buffer below
 vdda vdda 0 {vdd}
-xbias vdda 0 vbp vcp vcn vcp1 vcn1 vbn ibuf bias_gen
-
-* bias lines across the array
-cvbp vbp 0 0.5p
-cvcp vcp 0 0.5p
-cvcn vcn 0 0.5p
-cvcp1 vcp1 0 0.5p
-cvcn1 vcn1 0 0.5p
-cvbn vbn 0 0.5p
+.include $ROOT/benches/bias_lines.inc
 
 * quiet levels for the plates that are driven in the element
 vcol col 0 1.1
