@@ -1,0 +1,815 @@
+import math
+import os
+import sys
+
+import klayout.db as db
+
+LAYERS = {
+    "dnwell": (64, 18), "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44),
+    "poly": (66, 20), "licon": (66, 44), "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20),
+    "lvtn": (125, 44), "rpm": (86, 20), "polyres": (66, 13),
+    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
+    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+    "boundary": (235, 4),
+}
+PINS = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
+TEXTS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+
+NFET = "sky130_fd_pr__nfet_01v8"
+PFET = "sky130_fd_pr__pfet_01v8"
+NLVT = "sky130_fd_pr__nfet_01v8_lvt"
+PLVT = "sky130_fd_pr__pfet_01v8_lvt"
+
+# every drawn transistor: schematic instance path -> (model, W, L, fingers), W in total
+SIZES = {
+    "xsink": (NFET, 0.5, 4, 1),
+    "xbias.xbe": (PFET, 1, 0.15, 1),
+    "xbias.xbs": (PFET, 4, 1, 1),
+    "xbias.xbc": (PFET, 4, 1, 1),
+    "xbias.xbn": (NFET, 2.5, 4, 1),
+    "xbias.xcbp": (PFET, 5, 5, 2),
+    "xbias.xccp": (PFET, 5, 5, 2),
+    "xbias.xccn": (NFET, 5, 4, 2),
+    "xk1low": (NFET, 0.42, 0.15, 1),
+}
+for pixel in ("xpix1", "xpix2", "xpix3", "xpix4"):
+    SIZES[pixel + ".xreset"] = (PFET, 0.42, 1, 1)
+    SIZES[pixel + ".xfollow"] = (NLVT, 1, 0.5, 1)
+    SIZES[pixel + ".xselect"] = (PFET, 0.42, 0.15, 1)
+for amplifier in ("xa", "xk1", "xk2"):
+    SIZES[amplifier + ".xpe"] = (PFET, 1, 0.15, 1)
+    SIZES[amplifier + ".xne"] = (NFET, 1, 0.15, 1)
+    SIZES[amplifier + ".xps"] = (PFET, 4, 1, 1)
+    SIZES[amplifier + ".xpc"] = (PFET, 4, 1, 1)
+    SIZES[amplifier + ".xnc"] = (NFET, 1, 0.5, 1)
+    SIZES[amplifier + ".xni"] = (NFET, 2, 0.3, 1)
+for switch in ("xsx", "xsaz", "xsref", "xscrst", "xsx1", "xsx2", "xsx3", "xsx4", "xsxc1", "xsxc2",
+               "xsxc3", "xsxc4", "xsyc1", "xsyc2", "xsyc3", "xsyc4"):
+    SIZES[switch + ".xn"] = (NFET, 0.42, 0.15, 1)
+for switch in ("xsacq", "xsrd", "xsys", "xsy1", "xsy2", "xsy3", "xsy4"):
+    SIZES[switch + ".xn"] = (NLVT, 0.42, 0.15, 1)
+    SIZES[switch + ".xp"] = (PLVT, 0.42, 0.35, 1)
+SIZES["xsconv.xn"] = (NLVT, 2, 0.15, 4)
+SIZES["xsconv.xp"] = (PLVT, 2, 0.35, 4)
+
+
+# wire widths
+WIDTH = {"li": 0.17, "met1": 0.2, "met2": 0.2, "met3": 0.3, "met4": 0.3}
+
+GRID = 0.005
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+class Drawing:
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+        self.named = set()
+
+    def box(self, layer, x1, y1, x2, y2):
+        left, right = sorted((snap(x1), snap(x2)))
+        bottom, top = sorted((snap(y1), snap(y2)))
+        index = self.layout.layer(*LAYERS[layer])
+        self.cell.shapes(index).insert(db.DBox(left, bottom, right, top))
+
+    def label(self, layer, text, x, y):
+        self.box(layer, x - 0.07, y - 0.07, x + 0.07, y + 0.07)
+        self.cell.shapes(self.layout.layer(*PINS[layer])).insert(db.DBox(x - 0.07, y - 0.07, x + 0.07, y + 0.07))
+        self.cell.shapes(self.layout.layer(*TEXTS[layer])).insert(db.DText(text, snap(x), snap(y)))
+
+    def place(self, child, x, y, mirror=False):
+        trans = db.DCplxTrans(1, 0, mirror, snap(x), snap(y))
+        self.cell.insert(db.DCellInstArray(child.cell_index(), trans))
+
+
+def contacts(start, stop, size, space, margin):
+    """Centres of as many cuts as fit between start and stop, centred."""
+    room = stop - start - 2 * margin
+    count = max(1, int((room - size) / (size + space) + 1e-9) + 1)
+    first = math.floor((start + (stop - start - (count - 1) * (size + space)) / 2) / GRID + 1e-6) * GRID
+    return [snap(first + i * (size + space)) for i in range(count)]
+
+
+# cuts and their landing pads
+
+def mcon(d, x, y):
+    d.box("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+
+
+def via_stack(d, x, y, bottom, top):
+    """Cuts at (x, y) from bottom to top, each with its landing pads."""
+    order = ["li", "met1", "met2", "met3", "met4"]
+    if order.index(bottom) < 3 < order.index(top):
+        d.box("met3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+    for lower in order[order.index(bottom):order.index(top)]:
+        if lower == "li":
+            d.box("li", x - 0.085, y - 0.165, x + 0.085, y + 0.165)
+            mcon(d, x, y)
+            d.box("met1", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+        elif lower == "met1":
+            d.box("met1", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+            d.box("via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+            d.box("met2", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+        elif lower == "met2":
+            d.box("met2", x - 0.14, y - 0.185, x + 0.14, y + 0.185)
+            d.box("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+            d.box("met3", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+        elif lower == "met3":
+            d.box("met3", x - 0.19, y - 0.19, x + 0.19, y + 0.19)
+            d.box("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+            d.box("met4", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+
+
+METALS = ["li", "met1", "met2", "met3", "met4"]
+
+
+def path(d, net, *points, width=None):
+    """Wire of net through (layer, x, y) points. Consecutive points on one layer are joined
+    by a straight segment; a change of layer at one place is a via stack. The net is
+    labelled where it is first drawn."""
+    if net not in d.named:
+        d.named.add(net)
+        layer, x, y = points[0]
+        d.cell.shapes(d.layout.layer(*TEXTS[layer])).insert(db.DText(net, snap(x), snap(y)))
+    for (layer1, x1, y1), (layer2, x2, y2) in zip(points, points[1:]):
+        if layer1 == layer2:
+            half = (width or WIDTH[layer1]) / 2
+            d.box(layer1, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
+        else:
+            assert (x1, y1) == (x2, y2), (points, "via off its point")
+            low, high = sorted((layer1, layer2), key=METALS.index)
+            via_stack(d, x1, y1, low, high)
+
+
+# devices
+
+SD = 0.29      # contacted source or drain: licon and 0.06 to the gate and to the diffusion edge
+ENDCAP = 0.13
+GATE_CONTACT = 0.235   # diffusion edge to the gate licon
+
+
+def mosfet(d, x, y, model, w, l, fingers=1, gates=None, sd=SD):
+    """Gates side by side on one diffusion whose lower left corner is (x, y).
+    gates gives each gate's contact side, t or b; neighbours with the same letter share
+    one contact bar, so "tt" is a two-finger device and "tb" two devices in series.
+    Returns the source/drain column centres and the centre of each contact bar."""
+    gates = gates or "t" * fingers
+    count = len(gates)
+    length = sd + count * (l + sd)
+    d.box("diff", x, y, x + length, y + w)
+    pfet = "pfet" in model
+    d.box("psdm" if pfet else "nsdm", x - 0.125, y - 0.125, x + length + 0.125, y + w + 0.125)
+    if pfet:
+        d.box("nwell", x - 0.18, y - 0.18, x + length + 0.18, y + w + 0.18)
+    if model.endswith("_lvt"):
+        d.box("lvtn", x + sd - 0.18, y - 0.18, x + length - sd + 0.18, y + w + 0.18)
+
+    columns = [snap(x + sd / 2 + i * (l + sd)) for i in range(count + 1)]
+    rows = contacts(y, y + w, 0.17, 0.17, 0.06)
+    for cx in columns:
+        for cy in rows:
+            d.box("licon", cx - 0.085, cy - 0.085, cx + 0.085, cy + 0.085)
+        d.box("li", cx - 0.085, min(rows) - 0.165, cx + 0.085, max(rows) + 0.165)
+        for cy in contacts(min(rows) - 0.085, max(rows) + 0.085, 0.17, 0.19, 0):
+            mcon(d, cx, cy)
+        d.box("met1", cx - 0.13, y, cx + 0.13, y + w)
+
+    starts = [x + sd + i * (l + sd) for i in range(count)]
+    centres = []
+    first = 0
+    for i in range(1, count + 1):
+        if i < count and gates[i] == gates[first]:
+            continue
+        up = gates[first] == "t"
+        edge = y + w if up else y
+        centre = snap(edge + (1 if up else -1) * (GATE_CONTACT + 0.085))
+        left, right = starts[first], starts[i - 1] + l
+        middle = snap((left + right) / 2)
+        left, right = min(left, middle - 0.135), max(right, middle + 0.135)
+        d.box("poly", left, centre - 0.165, right, centre + 0.165)
+        cuts = contacts(left, right, 0.17, 0.17, 0.05)
+        for cx in cuts:
+            d.box("licon", cx - 0.085, centre - 0.085, cx + 0.085, centre + 0.085)
+        d.box("npc", cuts[0] - 0.185, centre - 0.185, cuts[-1] + 0.185, centre + 0.185)
+        d.box("li", cuts[0] - 0.165, centre - 0.085, cuts[-1] + 0.165, centre + 0.085)
+        pads = contacts(cuts[0] - 0.165, cuts[-1] + 0.165, 0.17, 0.19, 0)
+        for cx in pads:
+            mcon(d, cx, centre)
+        d.box("met1", min(pads[0] - 0.145, middle - 0.16), centre - 0.145,
+              max(pads[-1] + 0.145, middle + 0.16), centre + 0.145)
+        for start in starts[first:i]:
+            d.box("poly", start, y - ENDCAP if up else y + w + ENDCAP, start + l, centre)
+        centres.append((middle, centre))
+        first = i
+    return columns, centres
+
+
+def device(d, x, y, name, gates=None, sd=SD):
+    """The transistor `name` of SIZES with its lower left diffusion corner at (x, y)."""
+    model, w, l, fingers = SIZES[name]
+    return mosfet(d, x, y, model, w / fingers, l, fingers, gates, sd)
+
+
+def stack(d, x, y, names, gates):
+    """Transistors of equal W, L and model in series on one diffusion."""
+    model, w, l, fingers = SIZES[names[0]]
+    assert all(SIZES[name] == (model, w, l, 1) for name in names), names
+    return mosfet(d, x, y, model, w, l, len(names), gates)
+
+
+STEP = 0.36    # a shared column where W changes: 0.25 of diffusion beyond the wider gate
+
+
+def chain(d, x, y, names, top=False):
+    """Transistors of SIZES in series on one diffusion, each with its own W and L;
+    neighbours share a source/drain column, where the diffusion steps. The diffusions
+    line up at y along their bottom, or their top, and every gate is contacted on that
+    flat side, clear of the steps. Returns the column centres and each gate contact's centre."""
+    sizes = [SIZES[name] for name in names]
+    pfet = "pfet" in sizes[0][0]
+    assert all(size[3] == 1 and ("pfet" in size[0]) == pfet for size in sizes), names
+    widths = [size[1] for size in sizes]
+    count = len(sizes)
+
+    def span(w):
+        return (y - w, y) if top else (y, y + w)
+
+    # column k lies between gate k - 1 and gate k
+    spaces = [SD] + [SD if widths[k - 1] == widths[k] else STEP for k in range(1, count)] + [SD]
+    gates, edge = [], x
+    for k, (model, w, l, fingers) in enumerate(sizes):
+        edge += spaces[k]
+        gates.append(edge)
+        edge += l
+    end = edge + SD
+    columns = [snap(x + SD / 2)] + [snap(gates[k] - spaces[k] / 2) for k in range(1, count)] + [snap(end - SD / 2)]
+
+    # diffusion of each device reaches into its columns: all the way at the ends and where
+    # W is equal, 0.25 beyond the gate where the neighbour is narrower
+    for k, (model, w, l, fingers) in enumerate(sizes):
+        left = x if k == 0 else (gates[k] - 0.25 if widths[k - 1] < w else gates[k - 1] + sizes[k - 1][2])
+        right = end if k == count - 1 else (gates[k] + l + 0.25 if widths[k + 1] < w else gates[k + 1])
+        d.box("diff", left, *span(w)[:1], right, span(w)[1])
+
+    bars = []
+    centre = snap(y + (1 if top else -1) * (GATE_CONTACT + 0.085))
+    for k, (model, w, l, fingers) in enumerate(sizes):
+        bottom, upper = span(w)
+        middle = snap(gates[k] + l / 2)
+        pad_left, pad_right = min(gates[k], middle - 0.135), max(gates[k] + l, middle + 0.135)
+        d.box("poly", pad_left, centre - 0.165, pad_right, centre + 0.165)
+        d.box("poly", gates[k], bottom - ENDCAP if top else upper + ENDCAP, gates[k] + l, centre)
+        cuts = contacts(pad_left, pad_right, 0.17, 0.17, 0.05)
+        for cx in cuts:
+            d.box("licon", cx - 0.085, centre - 0.085, cx + 0.085, centre + 0.085)
+        d.box("li", cuts[0] - 0.165, centre - 0.085, cuts[-1] + 0.165, centre + 0.085)
+        pads = contacts(cuts[0] - 0.165, cuts[-1] + 0.165, 0.17, 0.19, 0)
+        for cx in pads:
+            mcon(d, cx, centre)
+        d.box("met1", min(pads[0] - 0.145, middle - 0.16), centre - 0.145,
+              max(pads[-1] + 0.145, middle + 0.16), centre + 0.145)
+        bars.append((middle, centre))
+    d.box("npc", gates[0] - 0.1, centre - 0.185, gates[-1] + sizes[-1][2] + 0.1, centre + 0.185)
+
+    for k, cx in enumerate(columns):
+        bottom, upper = span(min(widths[max(k - 1, 0)], widths[min(k, count - 1)]))
+        rows = contacts(bottom, upper, 0.17, 0.17, 0.06)
+        for cy in rows:
+            d.box("licon", cx - 0.085, cy - 0.085, cx + 0.085, cy + 0.085)
+        d.box("li", cx - 0.085, min(rows) - 0.165, cx + 0.085, max(rows) + 0.165)
+        for cy in contacts(min(rows) - 0.085, max(rows) + 0.085, 0.17, 0.19, 0):
+            mcon(d, cx, cy)
+        d.box("met1", cx - 0.13, bottom, cx + 0.13, upper)
+
+    bottom, upper = span(max(widths))
+    d.box("psdm" if pfet else "nsdm", x - 0.125, bottom - 0.125, end + 0.125, upper + 0.125)
+    if pfet:
+        d.box("nwell", x - 0.18, bottom - 0.18, end + 0.18, upper + 0.18)
+    return columns, bars
+
+
+def tap(d, x1, y1, x2, y2, kind):
+    """A contacted substrate (ptap) or well (ntap) tap with li and met1 over it."""
+    d.box("tap", x1, y1, x2, y2)
+    d.box("psdm" if kind == "ptap" else "nsdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+    if kind == "ntap":
+        d.box("nwell", x1 - 0.18, y1 - 0.18, x2 + 0.18, y2 + 0.18)
+    xs = contacts(x1, x2, 0.17, 0.17, 0.12 if x2 - x1 > y2 - y1 else 0.06)
+    ys = contacts(y1, y2, 0.17, 0.17, 0.12 if y2 - y1 >= x2 - x1 else 0.06)
+    for cx in xs:
+        for cy in ys:
+            d.box("licon", cx - 0.085, cy - 0.085, cx + 0.085, cy + 0.085)
+    d.box("li", xs[0] - 0.085, ys[0] - 0.085, xs[-1] + 0.085, ys[-1] + 0.085)
+    d.box("li", x1, y1, x2, y2)
+    for cx in contacts(x1, x2, 0.17, 0.19, 0.03):
+        for cy in contacts(y1, y2, 0.17, 0.19, 0.03):
+            mcon(d, cx, cy)
+    d.box("met1", x1, y1, x2, y2)
+
+
+MIM = 9.85
+MIM_PLATE = 0.45   # met3 beyond capm, room for a via2 row in the bottom plate
+PLATE_VIA = 0.25   # capm edge to the centre of a bottom-plate via2
+
+
+def mim_unit(d, x, y):
+    """One cap_mim_m3_1 unit of W = L = MIM with its capm at (x, y). Top plate on met4."""
+    d.box("capm", x, y, x + MIM, y + MIM)
+    d.box("met3", x - MIM_PLATE, y - MIM_PLATE, x + MIM + MIM_PLATE, y + MIM + MIM_PLATE)
+    cuts = contacts(x, x + MIM, 0.2, 0.2, 0.14)
+    for cx in cuts:
+        for cy in contacts(y, y + MIM, 0.2, 0.2, 0.14):
+            d.box("via3", cx - 0.1, cy - 0.1, cx + 0.1, cy + 0.1)
+    d.box("met4", x + 0.075, y + 0.075, x + MIM - 0.075, y + MIM - 0.075)
+
+
+RES_WIDTH = 0.35
+RES_PITCH = 0.83
+RES_HEAD = 2.08    # slotted contact end of a precision poly resistor
+
+
+def poly_resistor(d, x, y, segments, length):
+    """res_high_po of width RES_WIDTH in straight segments of body length `length`, their
+    lower body ends at y, the first at x. Adjacent segments are joined on li, alternately at
+    the top and bottom, so the segments are in series. Returns the centres of the two ends."""
+    top = y + length
+    for i in range(segments):
+        left = x + i * RES_PITCH
+        centre = left + RES_WIDTH / 2
+        d.box("poly", left, y - RES_HEAD, left + RES_WIDTH, top + RES_HEAD)
+        d.box("polyres", left, y, left + RES_WIDTH, top)
+        for start, stop in ((top, top + 2.0), (y - 2.0, y)):
+            d.box("licon", centre - 0.095, start, centre + 0.095, stop)
+            d.box("li", left, start - 0.08, left + RES_WIDTH, stop + 0.08)
+            for cy in contacts(start, stop, 0.17, 0.19, 0.0):
+                mcon(d, centre, cy)
+            d.box("met1", centre - 0.125, start - 0.055, centre + 0.125, stop + 0.05)
+    right = x + (segments - 1) * RES_PITCH + RES_WIDTH
+    d.box("psdm", x - 0.11, y - RES_HEAD - 0.11, right + 0.11, top + RES_HEAD + 0.11)
+    d.box("npc", x - 0.095, y - RES_HEAD - 0.095, right + 0.095, top + RES_HEAD + 0.095)
+    d.box("rpm", x - 0.46, y - RES_HEAD - 0.2, right + 0.46, top + RES_HEAD + 0.2)
+    for i in range(segments - 1):
+        left = x + i * RES_PITCH
+        row = top + 1.0 if i % 2 == 0 else y - 1.0
+        d.box("li", left, row - 0.3, left + RES_PITCH + RES_WIDTH, row + 0.3)
+    first = (x + RES_WIDTH / 2, y - 1.0)
+    last = (right - RES_WIDTH / 2, top + 1.0 if segments % 2 else y - 1.0)
+    return first, last
+
+
+# capacitor array
+
+CAP_GAP = 2.6
+CAP_PITCH = MIM + CAP_GAP
+RING = 1.0         # met3 frame on VSS around the array
+RING_GAP = CAP_GAP - MIM_PLATE   # capm to the frame, as capm to a neighbour's bottom plate
+CAP_ORIGIN = RING + RING_GAP
+ARRAY = 2 * CAP_ORIGIN + 3 * MIM + 2 * CAP_GAP
+
+# C_S1..4 around C, dummies in the corners; rows from the bottom
+UNITS = [["dummy", "xcs3", "dummy"],
+         ["xcs4", "xc", "xcs2"],
+         ["dummy", "xcs1", "dummy"]]
+
+
+def capm_origin(row, column):
+    return CAP_ORIGIN + column * CAP_PITCH, CAP_ORIGIN + row * CAP_PITCH
+
+
+def capacitors(d):
+    """The 3 x 3 array. Every unit has a neighbour's bottom plate or the frame at the
+    same distance on all four sides. Returns where each plate's wire leaves the array's
+    top edge: {net: (layer, x)}."""
+    for x1, y1, x2, y2 in ((0, 0, ARRAY, RING), (0, ARRAY - RING, ARRAY, ARRAY),
+                           (0, 0, RING, ARRAY), (ARRAY - RING, 0, ARRAY, ARRAY)):
+        d.box("met3", x1, y1, x2, y2)
+    for row in range(3):
+        for column in range(3):
+            mim_unit(d, *capm_origin(row, column))
+
+    # dummies: both plates on the frame
+    for row, column in ((0, 0), (0, 2), (2, 0), (2, 2)):
+        x, y = capm_origin(row, column)
+        outer_x = 0 if column == 0 else ARRAY
+        side = -1 if column == 0 else 1
+        edge = x - MIM_PLATE if column == 0 else x + MIM + MIM_PLATE
+        d.box("met3", outer_x, y + 1, edge, y + 3)
+        tab = x + 0.075 if column == 0 else x + MIM - 0.075
+        d.box("met4", tab, y + 6, outer_x - side * RING / 2 + 0.3 * side, y + 8)
+        for cy in (y + 6.5, y + 7.5):
+            d.box("via3", outer_x - side * RING / 2 - 0.1, cy - 0.1, outer_x - side * RING / 2 + 0.1, cy + 0.1)
+
+    exits = {}
+    left_gap = CAP_ORIGIN + MIM
+    right_gap = CAP_ORIGIN + CAP_PITCH + MIM
+    top = ARRAY + 0.5
+
+    # C_S1 straight up
+    x, y = capm_origin(2, 1)
+    exits["X1"] = ("met4", x + 3.0)
+    exits["B1"] = ("met2", x + 6.0)
+    path(d, "X1", ("met4", x + 3.0, y + MIM - 1), ("met4", x + 3.0, top), width=0.4)
+    path(d, "B1", ("met3", x + 6.0, y + MIM + PLATE_VIA), ("met2", x + 6.0, y + MIM + PLATE_VIA), ("met2", x + 6.0, top))
+
+    # C_S4 into the left gap, C_S3 round into it from below
+    lanes = {"B4": left_gap + 0.65, "X4": left_gap + 0.9, "B3": left_gap + 1.3, "X3": left_gap + 1.7}
+    x, y = capm_origin(1, 0)
+    path(d, "X4", ("met4", x + MIM - 1, y + 7), ("met4", lanes["X4"], y + 7), ("met4", lanes["X4"], top), width=0.4)
+    path(d, "B4", ("met3", x + MIM + PLATE_VIA, y + 6), ("met2", x + MIM + PLATE_VIA, y + 6),
+         ("met2", lanes["B4"], y + 6), ("met2", lanes["B4"], top))
+    x, y = capm_origin(0, 1)
+    cross = y + MIM + CAP_GAP / 2
+    path(d, "X3", ("met4", x + 1.5, y + MIM - 1), ("met4", x + 1.5, cross + 0.35),
+         ("met4", lanes["X3"], cross + 0.35), ("met4", lanes["X3"], top), width=0.4)
+    path(d, "B3", ("met3", x + 2.5, y + MIM + PLATE_VIA), ("met2", x + 2.5, y + MIM + PLATE_VIA),
+         ("met2", x + 2.5, cross - 0.35), ("met2", lanes["B3"], cross - 0.35), ("met2", lanes["B3"], top))
+    for net, lane in lanes.items():
+        exits[net] = ("met4" if net[0] == "X" else "met2", lane)
+
+    # C and C_S2 into the right gap
+    lanes = {"Z": right_gap + 0.7, "plate": right_gap + 0.9, "B2": right_gap + 1.6, "X2": right_gap + 1.9}
+    x, y = capm_origin(1, 1)
+    path(d, "Z", ("met4", x + MIM - 1, y + 7), ("met4", lanes["Z"], y + 7), ("met4", lanes["Z"], top), width=0.4)
+    path(d, "plate", ("met3", x + MIM + PLATE_VIA, y + 6), ("met2", x + MIM + PLATE_VIA, y + 6),
+         ("met2", lanes["plate"], y + 6), ("met2", lanes["plate"], top))
+    x, y = capm_origin(1, 2)
+    path(d, "X2", ("met4", x + 1, y + 7), ("met4", lanes["X2"], y + 7), ("met4", lanes["X2"], top), width=0.4)
+    path(d, "B2", ("met3", x - PLATE_VIA, y + 6), ("met2", x - PLATE_VIA, y + 6),
+         ("met2", lanes["B2"], y + 6), ("met2", lanes["B2"], top))
+    for net, lane in lanes.items():
+        exits[net] = ("met4" if net in ("Z", "X2") else "met2", lane)
+    return exits
+
+
+# switch row: heights above the centre of its VSS rail
+
+N_BOTTOM = 0.9
+NWELL_BOTTOM = 1.74
+P_TOP = 2.42
+VDD_RAIL = 3.4
+
+
+class Pins:
+    """Points where nets leave the devices: drops go down on met2, lines go up on met2."""
+
+    def __init__(self):
+        self.drops = {}
+        self.lines = {}
+
+    def drop(self, net, x, y):
+        self.drops.setdefault(net, []).append((snap(x), snap(y)))
+
+    def line(self, net, x, y):
+        self.lines.setdefault(net, []).append((snap(x), snap(y)))
+
+
+def switch_row(d, x1, x2, y0):
+    """Rails, taps, well and implants of the switch row from x1 to x2: the VSS rail on its
+    substrate tap at y0, the VDD rail on its well tap at y0 + VDD_RAIL."""
+    tap(d, x1, y0 - 0.145, x2, y0 + 0.145, "ptap")
+    d.box("met1", x1, y0 - 0.24, x2, y0 + 0.24)
+    tap(d, x1, y0 + VDD_RAIL - 0.145, x2, y0 + VDD_RAIL + 0.145, "ntap")
+    d.box("met1", x1, y0 + VDD_RAIL - 0.24, x2, y0 + VDD_RAIL + 0.24)
+    d.box("nwell", x1 - 0.18, y0 + NWELL_BOTTOM, x2 + 0.18, y0 + VDD_RAIL + 0.325)
+    d.box("nsdm", x1, y0 + N_BOTTOM - 0.125, x2, y0 + NWELL_BOTTOM - 0.2)
+    d.box("psdm", x1, y0 + NWELL_BOTTOM + 0.05, x2, y0 + P_TOP + 0.125)
+
+
+def lane(d, pins, net, bar, x):
+    """Take a gate contact bar below the devices out sideways to a line at x."""
+    bx, by = bar
+    d.box("met1", min(bx, x) - 0.1, by - 0.145, max(bx, x) + 0.1, by + 0.145)
+    via_stack(d, x, by, "met1", "met2")
+    pins.line(net, x, by)
+
+
+def tgate(d, pins, x, y0, name, a, b, g, gb):
+    """Transmission gate: nlvt below with its gate taken out to a lane on the right, plvt
+    above with its gate contact on top. The nfet's wider source/drain columns put its
+    columns over the pfet's, so each pair is joined straight. Returns the right edge."""
+    nmodel, nw, nl, fingers = SIZES[name + ".xn"]
+    pmodel, pw, pl, pfingers = SIZES[name + ".xp"]
+    nsd = pl + SD - nl
+    ncols, nbars = device(d, x, y0 + N_BOTTOM, name + ".xn", "b" * fingers, sd=nsd)
+    offset = (nsd - SD) / 2
+    ptop = y0 + P_TOP
+    pcols, pbars = device(d, x + offset, ptop - pw / pfingers, name + ".xp", "t" * pfingers)
+    ntop = y0 + N_BOTTOM + nw / fingers
+    for nx, px in zip(ncols, pcols):
+        assert abs(nx - px) < 1e-6
+        d.box("met1", nx - 0.13, ntop - 0.1, nx + 0.13, ptop - pw / pfingers + 0.1)
+        pins.drop(a if ncols.index(nx) % 2 == 0 else b, nx, y0 + N_BOTTOM + nw / fingers / 2)
+    d.box("lvtn", min(x + nsd, pcols[0] + SD / 2) - 0.18, y0 + N_BOTTOM - 0.18,
+          max(ncols[-1] - nsd / 2, pcols[-1] - SD / 2) + 0.18, ptop + 0.18)
+    right = ncols[-1] + nsd / 2
+    lane(d, pins, g, nbars[0], right + 0.4)
+    pins.line(gb, *pbars[0])
+    return right + 0.75
+
+
+def state_switches(d, pins, x, y0, i):
+    """The four switches of C_S(i). xsx(i), xsxc(i) and xsyc(i) share one diffusion
+    (X | wx | X(i) | clear | VREF | clear | B(i)); the tgate xsy(i) follows."""
+    clear, plate, top = f"clear{i}", f"B{i}", f"X{i}"
+    cols, bars = stack(d, x + 0.7, y0 + N_BOTTOM, [f"xsx{i}.xn", f"xsxc{i}.xn", f"xsyc{i}.xn"], "tbb")
+    middle = y0 + N_BOTTOM + 0.21
+    for net, cx in zip(("X", top, "VREF"), cols):
+        pins.drop(net, cx, middle)
+    pins.line(f"wx{i}", *bars[0])
+    lane(d, pins, clear, bars[1], x + 0.3)
+    right = tgate(d, pins, cols[-1] + 0.145 + 0.27, y0, f"xsy{i}", plate, "YS", f"wy{i}", f"wyb{i}")
+    gate_a = cols[-1] + 0.145 + 0.27 + (SIZES[f"xsy{i}.xp"][2] + SD - SIZES[f"xsy{i}.xn"][2]) / 2
+    d.box("met1", cols[-1], middle - 0.1, gate_a, middle + 0.1)
+    return right
+
+
+def plate_switches(d, pins, x, y0):
+    """xsacq, xsrd and xsconv: C's bottom plate to COL, Y and RAMP."""
+    x = tgate(d, pins, x, y0, "xsacq", "plate", "COL", "acqon", "acqoff")
+    x = tgate(d, pins, x, y0, "xsrd", "plate", "Y", "rdon", "rdoff")
+    return tgate(d, pins, x, y0, "xsconv", "plate", "RAMP", "convon", "convoff")
+
+
+def sampling_switches(d, pins, x, y0):
+    """xsx and xsaz share X: Z | acqon | X | azon | Y."""
+    cols, bars = stack(d, x + 0.3, y0 + N_BOTTOM, ["xsx.xn", "xsaz.xn"], "tb")
+    for net, cx in zip(("Z", "X", "Y"), cols):
+        pins.drop(net, cx, y0 + N_BOTTOM + 0.21)
+    pins.line("acqon", *bars[0])
+    lane(d, pins, "azon", bars[1], cols[-1] + 0.145 + 0.4)
+    return cols[-1] + 0.145 + 0.75
+
+
+def reference_switches(d, pins, x, y0):
+    """xsref (YS to VREF) and the tgate xsys (YS to Y)."""
+    cols, bars = device(d, x + 0.3, y0 + N_BOTTOM, "xsref.xn", "t")
+    pins.drop("VREF", cols[0], y0 + N_BOTTOM + 0.21)
+    pins.drop("YS", cols[1], y0 + N_BOTTOM + 0.21)
+    pins.line("refon", *bars[0])
+    return tgate(d, pins, cols[-1] + 0.145 + 0.27, y0, "xsys", "YS", "Y", "yson", "ysoff")
+
+
+# amplifier row: heights above the centre of its VSS rail
+
+AMP_N = 0.9
+AMP_P = 8.0
+AMP_VDD = 8.9
+
+
+def spot(low, high, taken):
+    """The place on a contact bar from low to high farthest from the lines at x in taken."""
+    marks = sorted(taken)
+    candidates = [low, high] + [min(max((a + b) / 2, low), high) for a, b in zip(marks, marks[1:])]
+    return snap(max(candidates, key=lambda x: min([abs(x - t) for t in taken] + [9])))
+
+
+def dcinv(d, pins, x, y0, name, nets, input_down=False, output_down=False):
+    """Double-cascode inverter `name` (dcinv) with its left edge at x: the nfet chain
+    VSS | ne | ni | nc | OUT on the row's n side and VDD | pe | ps | pc | OUT on its p side,
+    right-aligned so that the OUT columns line up. Every pin leaves on met2 upwards; the
+    input or the output leaves downwards if asked. Returns the right edge."""
+    n_names = [name + ".xne", name + ".xni", name + ".xnc"]
+    p_names = [name + ".xpe", name + ".xps", name + ".xpc"]
+    n_length = 2 * SD + sum(SIZES[n][2] for n in n_names) + sum(
+        SD if SIZES[a][1] == SIZES[b][1] else STEP for a, b in zip(n_names, n_names[1:]))
+    p_length = 2 * SD + sum(SIZES[n][2] for n in p_names) + sum(
+        SD if SIZES[a][1] == SIZES[b][1] else STEP for a, b in zip(p_names, p_names[1:]))
+    px = x + 0.6
+    nx = px + p_length - n_length
+    assert nx >= px
+    ncols, nbars = chain(d, nx, y0 + AMP_N, n_names)
+    pcols, pbars = chain(d, px, y0 + AMP_P, p_names, top=True)
+    assert abs(ncols[-1] - pcols[-1]) < 1e-6
+
+    # supplies from the end columns, round the side of the first gate contact
+    for cx, level, rail, w in ((ncols[0], y0 + AMP_N + 0.21, y0, 0), (pcols[0], y0 + AMP_P - 0.21, y0 + AMP_VDD, 0)):
+        side = x + 0.25
+        d.box("met1", side - 0.1, level - 0.1, cx, level + 0.1)
+        d.box("met1", side - 0.1, min(level, rail), side + 0.1, max(level, rail))
+
+    # output: both OUT columns on one met2 line
+    out = ncols[-1]
+    via_stack(d, out, y0 + AMP_N + 0.21, "met1", "met2")
+    via_stack(d, out, y0 + AMP_P - 0.21, "met1", "met2")
+    d.box("met2", out - 0.1, y0 + AMP_N + 0.21, out + 0.1, y0 + AMP_P - 0.21)
+    if output_down:
+        pins.drop(nets["OUT"], out, y0 + AMP_N + 0.21)
+    else:
+        pins.line(nets["OUT"], out, y0 + AMP_P - 0.21)
+
+    n_lines = []
+    for (bx, by), pin in zip(nbars, ("EN", "IN", "VCN")):
+        via_stack(d, bx, by, "met1", "met2")
+        if pin == "IN" and input_down:
+            pins.drop(nets[pin], bx, by)
+        else:
+            pins.line(nets[pin], bx, by)
+            n_lines.append(bx)
+    taken = n_lines + ([] if output_down else [out])
+    for (bx, by), pin, cell in zip(pbars, ("ENB", "VBP", "VCP"), p_names):
+        l = SIZES[cell][2]
+        vx = spot(bx - l / 2 + 0.13, bx + l / 2 - 0.13, taken) if l > 0.26 else bx
+        via_stack(d, vx, by, "met1", "met2")
+        pins.line(nets[pin], vx, by)
+    return pcols[-1] + SD / 2 + 0.3
+
+
+def amplifier_row(d, pins, x, y0):
+    """A, K1 with its pull-down and auto-zero switch, K2 and the load bias replica, on one
+    pair of rails. k1out leaves K1, xk1low, xscrst and K2 downwards only, so that it runs
+    below the row, away from k2out and the phase lines above. Returns the right edge."""
+    start = x
+    x = dcinv(d, pins, x, y0, "xa", dict(IN="X", OUT="Y", EN="enaon", ENB="enaoff",
+                                         VBP="VBP", VCP="VCP", VCN="VCN"))
+    x = dcinv(d, pins, x, y0, "xk1", dict(IN="Z", OUT="k1out", EN="k2out", ENB="enkoff",
+                                          VBP="VBP", VCP="VCP", VCN="VDD"), output_down=True)
+
+    # xk1low: k1out | enkoff | VSS
+    cols, bars = device(d, x, y0 + AMP_N, "xk1low", "t")
+    middle = y0 + AMP_N + SIZES["xk1low"][1] / 2
+    pins.drop("k1out", cols[0], middle)
+    via_stack(d, cols[0], middle, "met1", "met2")
+    via_stack(d, *bars[0], "met1", "met2")
+    pins.line("enkoff", *bars[0])
+    d.box("met1", cols[1], middle - 0.1, cols[1] + 0.5, middle + 0.1)
+    d.box("met1", cols[1] + 0.3, y0, cols[1] + 0.5, middle + 0.1)
+    x = cols[1] + 0.5 + 0.4
+
+    # xscrst: k1out | crston | Z, its gate out to a lane on the right
+    cols, bars = device(d, x, y0 + AMP_N, "xscrst.xn", "b")
+    middle = y0 + AMP_N + SIZES["xscrst.xn"][1] / 2
+    pins.drop("k1out", cols[0], middle)
+    via_stack(d, cols[0], middle, "met1", "met2")
+    pins.line("Z", cols[1], middle)
+    via_stack(d, cols[1], middle, "met1", "met2")
+    lane(d, pins, "crston", bars[0], cols[1] + 0.5)
+    x = cols[1] + 0.5 + 0.4
+
+    x = dcinv(d, pins, x, y0, "xk2", dict(IN="k1out", OUT="k2out", EN="COMP", ENB="latched",
+                                          VBP="VBP", VCP="VCP", VCN="VCN"), input_down=True)
+
+    # load bias replica: VDD | xbe | bp1 | xbs | bp2 | xbc | VBP, and xbn below it
+    ncols, nbars = device(d, x + 0.3, y0 + AMP_N, "xbias.xbn", "b")
+    via_stack(d, *nbars[0], "met1", "met2")
+    pins.line("VBN", *nbars[0])
+    middle = y0 + AMP_N + 0.5
+    via_stack(d, ncols[0], middle, "met1", "met2")
+    pins.line("VCP", ncols[0], middle)
+    d.box("met1", ncols[1], middle - 0.1, ncols[1] + 0.5, middle + 0.1)
+    d.box("met1", ncols[1] + 0.3, y0, ncols[1] + 0.5, middle + 0.1)
+
+    pcols, pbars = chain(d, x + 0.6, y0 + AMP_P, ["xbias.xbe", "xbias.xbs", "xbias.xbc"], top=True)
+    level = y0 + AMP_P - 0.21
+    d.box("met1", x + 0.15, level - 0.1, pcols[0], level + 0.1)
+    d.box("met1", x + 0.15, level - 0.1, x + 0.35, y0 + AMP_VDD)
+    via_stack(d, pcols[-1], level, "met1", "met2")
+    pins.line("VBP", pcols[-1], level)
+    taken = [nbars[0][0], ncols[0], pcols[-1]]
+    for (bx, by), net, cell in zip(pbars[1:], ("VBP", "VCP"), ("xbias.xbs", "xbias.xbc")):
+        l = SIZES[cell][2]
+        vx = spot(bx - l / 2 + 0.13, bx + l / 2 - 0.13, taken)
+        via_stack(d, vx, by, "met1", "met2")
+        pins.line(net, vx, by)
+        taken.append(vx)
+
+    # xbe's gate to VSS, down past the replica's left end
+    bx, by = pbars[0]
+    d.box("met1", x - 0.05, by - 0.145, bx, by + 0.145)
+    via_stack(d, x + 0.05, by, "met1", "met2")
+    d.box("met2", x - 0.05, y0, x + 0.15, by)
+    via_stack(d, x + 0.05, y0, "met1", "met2")
+    right = max(ncols[-1] + 0.5, pcols[-1] + SD / 2) + 0.3
+
+    n_side = ["xk1low", "xscrst.xn", "xbias.xbn"] + [a + n for a in ("xa", "xk1", "xk2") for n in (".xne", ".xni", ".xnc")]
+    n_top = AMP_N + max(SIZES[name][1] / SIZES[name][3] for name in n_side)
+    d.box("nsdm", start, y0 + AMP_N - 0.125, right, y0 + n_top + 0.125)
+    d.box("psdm", start, y0 + n_top + 0.34, right, y0 + AMP_P + 0.125)
+    d.box("nwell", start - 0.18, y0 + n_top + 0.34, right + 0.18, y0 + AMP_VDD + 0.325)
+    tap(d, start, y0 - 0.145, right, y0 + 0.145, "ptap")
+    d.box("met1", start, y0 - 0.24, right, y0 + 0.24)
+    tap(d, start, y0 + AMP_VDD - 0.145, right, y0 + AMP_VDD + 0.145, "ntap")
+    d.box("met1", start, y0 + AMP_VDD - 0.24, right, y0 + AMP_VDD + 0.24)
+    return right
+
+
+# pixels
+
+PIXEL_PITCH = 2.7
+HOLE_MARGIN = 0.45     # follower diffusion to the edge of the ring's hole
+
+
+def pixels(d, pins, x, y):
+    """Four 3T pixels from (x, y), the lower left corner of the deep n-well. The followers
+    share the isolated p-well in the ring's hole, tied to COL by its own tap; each pixel's
+    reset and select pfets sit in the ring above its follower. Returns the deep n-well's
+    upper right corner."""
+    hole_x1, hole_y1 = x + 1.05, y + 1.05
+    tap_y = hole_y1 + 0.3
+    follower_y = tap_y + 0.145 + 0.55
+    follow_w = SIZES["xpix1.xfollow"][1]
+    hole_y2 = follower_y + follow_w + GATE_CONTACT + 0.17 + 0.35
+    pfet_y = hole_y2 + 0.6
+    hole_x2 = hole_x1 + 4 * PIXEL_PITCH + 0.2
+    for i in range(4):
+        name = f"xpix{i + 1}"
+        pd, drain = f"PD{i + 1}", f"{name}_drain"
+        left = hole_x1 + 0.35 + i * PIXEL_PITCH
+
+        # follower: COL | PD | drain, its source down to the well tap
+        cols, bars = device(d, left, follower_y, name + ".xfollow", "t", sd=0.4)
+        d.box("met1", cols[0] - 0.13, tap_y, cols[0] + 0.13, follower_y + 0.1)
+        via_stack(d, *bars[0], "met1", "met2")
+        via_stack(d, cols[1], follower_y + follow_w / 2, "met1", "met2")
+
+        # reset and select: PD | reset | VDD | select | drain
+        pcols, pbars = chain(d, left, pfet_y, [name + ".xreset", name + ".xselect"])
+        via_stack(d, pcols[0], pfet_y + 0.21, "met1", "met2")
+        via_stack(d, pcols[2], pfet_y + 0.21, "met1", "met2")
+        d.box("met2", bars[0][0] - 0.1, bars[0][1], pcols[0] + 0.1, bars[0][1] + 0.2)
+        d.box("met2", pcols[0] - 0.1, bars[0][1], pcols[0] + 0.1, pfet_y + 0.21)
+        d.box("met2", cols[1] - 0.1, follower_y + follow_w / 2, cols[1] + 0.1, bars[0][1] + 0.55)
+        d.box("met2", cols[1] - 0.1, bars[0][1] + 0.35, pcols[2] + 0.1, bars[0][1] + 0.55)
+        d.box("met2", pcols[2] - 0.1, bars[0][1] + 0.35, pcols[2] + 0.1, pfet_y + 0.21)
+        d.label("met2", pd, pcols[0], pfet_y + 0.21)
+
+        # VDD column up to the well tap
+        d.box("met1", pcols[1] - 0.13, pfet_y, pcols[1] + 0.13, pfet_y + 1.5)
+        rx, ry = pbars[0]
+        l = SIZES[name + ".xreset"][2]
+        vx = spot(rx - l / 2 + 0.13, rx + l / 2 - 0.13, [pcols[0], cols[1]])
+        via_stack(d, vx, ry, "met1", "met2")
+        pins.line(f"RSTN{i + 1}", vx, ry)
+        lane(d, pins, f"SELN{i + 1}", pbars[1], pcols[2] + 0.45)
+
+    # isolated p-well tap on COL, the ring and its deep n-well
+    tap(d, hole_x1 + 0.25, tap_y - 0.145, hole_x2 - 0.25, tap_y + 0.145, "ptap")
+    d.box("lvtn", hole_x1 + 0.1, follower_y - 0.18, hole_x2 - 0.1, follower_y + follow_w + 0.18)
+    d.box("nsdm", hole_x1 + 0.2, follower_y - 0.125, hole_x2 - 0.2, follower_y + follow_w + 0.125)
+    pins.drop("COL", hole_x2 - 0.5, tap_y)
+    via_stack(d, hole_x2 - 0.5, tap_y, "met1", "met2")
+    ring_top = pfet_y + 0.42 + 1.5
+    well_x2, well_y2 = hole_x2 + 1.05, ring_top + 0.45
+    d.box("dnwell", x, y, well_x2, well_y2)
+    for x1, y1, x2, y2 in ((x - 0.4, y - 0.4, well_x2 + 0.4, hole_y1), (x - 0.4, hole_y2, well_x2 + 0.4, well_y2 + 0.4),
+                           (x - 0.4, y - 0.4, hole_x1, well_y2 + 0.4), (hole_x2, y - 0.4, well_x2 + 0.4, well_y2 + 0.4)):
+        d.box("nwell", x1, y1, x2, y2)
+    d.box("psdm", hole_x1 + 0.1, pfet_y - 0.125, hole_x2 - 0.1, pfet_y + 0.42 + 0.125)
+    tap(d, x + 0.3, ring_top - 0.145, well_x2 - 0.3, ring_top + 0.145, "ntap")
+    tap(d, x + 0.3, y + 0.2, well_x2 - 0.3, y + 0.49, "ntap")
+    return well_x2, well_y2
+
+
+# standard cells
+
+KIT_CELLS = os.path.expandvars("$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds")
+ROW = 2.72
+TAP = "tapvpwrvgnd_1"
+TAP_EVERY = 12.0    # cell width between taps, so that no cell is 15 um from one
+CELL_WIDTH = {"inv_1": 1.38, "nand2_1": 1.38, "nor2_1": 1.38, "clkdlybuf4s50_1": 3.68, TAP: 0.46}
+
+# pin access points, on each pin's li1 in the cell's own coordinates
+CELL_PINS = {
+    "inv_1": {"A": (0.445, 1.19), "Y": (0.905, 1.53)},
+    "nand2_1": {"B": (0.225, 1.19), "Y": (0.685, 1.19), "A": (1.145, 1.19)},
+    "nor2_1": {"B": (0.23, 1.19), "Y": (0.69, 1.19), "A": (1.15, 1.19)},
+    "clkdlybuf4s50_1": {"A": (0.235, 1.19), "X": (3.465, 1.19)},
+}
+
+
+def kit_cell(d, name):
+    """The kit's cell `name` (without prefix), copied into this layout once."""
+    full = "sky130_fd_sc_hd__" + name
+    if not d.layout.has_cell(full):
+        if not hasattr(d, "kit"):
+            d.kit = db.Layout()
+            d.kit.read(KIT_CELLS)
+        d.layout.create_cell(full).copy_tree(d.kit.cell(full))
+    return d.layout.cell(full)
+
+
+def cell_row(d, pins, x, y, cells, flip=False):
+    """Kit cells abutted in a row from x, with a tap first and after every TAP_EVERY of
+    cell width. cells: [(kind, {pin: net})]. A flipped row has VPWR at y, otherwise
+    VGND. Every pin gets a via to met2, recorded in pins as a line. Returns the row's end."""
+    run = TAP_EVERY
+    for kind, nets in cells:
+        width = CELL_WIDTH[kind]
+        if run + width > TAP_EVERY:
+            d.place(kit_cell(d, TAP), x, y + ROW if flip else y, mirror=flip)
+            x += CELL_WIDTH[TAP]
+            run = 0
+        d.place(kit_cell(d, kind), x, y + ROW if flip else y, mirror=flip)
+        for pin, net in nets.items():
+            px, py = CELL_PINS[kind][pin]
+            py = y + (ROW - py if flip else py)
+            mcon(d, x + px, py)
+            via_stack(d, x + px, py, "met1", "met2")
+            pins.line(net, x + px, py)
+        x += width
+        run += width
+    d.place(kit_cell(d, TAP), x, y + ROW if flip else y, mirror=flip)
+    return x + CELL_WIDTH[TAP]
+
