@@ -27,9 +27,9 @@ SIZES = {
     "xbias.xbs": (PFET, 4, 1, 1),
     "xbias.xbc": (PFET, 4, 1, 1),
     "xbias.xbn": (NFET, 2.5, 4, 1),
-    "xbias.xcbp": (PFET, 5, 5, 2),
-    "xbias.xccp": (PFET, 5, 5, 2),
-    "xbias.xccn": (NFET, 5, 4, 2),
+    "xbias.xcbp": (PFET, 5, 5, 1),
+    "xbias.xccp": (PFET, 5, 5, 1),
+    "xbias.xccn": (NFET, 5, 4, 1),
     "xk1low": (NFET, 0.42, 0.15, 1),
 }
 for pixel in ("xpix1", "xpix2", "xpix3", "xpix4"):
@@ -54,7 +54,7 @@ SIZES["xsconv.xp"] = (PLVT, 2, 0.35, 4)
 
 
 # wire widths
-WIDTH = {"li": 0.17, "met1": 0.2, "met2": 0.2, "met3": 0.3, "met4": 0.3}
+WIDTH = {"li": 0.17, "met1": 0.2, "met2": 0.2, "met3": 0.34, "met4": 0.34}
 
 GRID = 0.005
 
@@ -569,8 +569,8 @@ def spot(low, high, taken):
 def dcinv(d, pins, x, y0, name, nets, input_down=False, output_down=False):
     """Double-cascode inverter `name` (dcinv) with its left edge at x: the nfet chain
     VSS | ne | ni | nc | OUT on the row's n side and VDD | pe | ps | pc | OUT on its p side,
-    right-aligned so that the OUT columns line up. Every pin leaves on met2 upwards; the
-    input or the output leaves downwards if asked. Returns the right edge."""
+    right-aligned so that the OUT columns line up. Pins leave on met2: the enables upwards,
+    the bias lines downwards, the input and output upwards unless asked. Returns the right edge."""
     n_names = [name + ".xne", name + ".xni", name + ".xnc"]
     p_names = [name + ".xpe", name + ".xps", name + ".xpc"]
     n_length = 2 * SD + sum(SIZES[n][2] for n in n_names) + sum(
@@ -600,20 +600,21 @@ def dcinv(d, pins, x, y0, name, nets, input_down=False, output_down=False):
     else:
         pins.line(nets["OUT"], out, y0 + AMP_P - 0.21)
 
-    n_lines = []
+    # gates: EN and the cascode lines down, VCN down unless it is a supply, IN as asked
     for (bx, by), pin in zip(nbars, ("EN", "IN", "VCN")):
         via_stack(d, bx, by, "met1", "met2")
-        if pin == "IN" and input_down:
-            pins.drop(nets[pin], bx, by)
-        else:
-            pins.line(nets[pin], bx, by)
-            n_lines.append(bx)
-    taken = n_lines + ([] if output_down else [out])
+        down = (pin == "IN" and input_down) or (pin == "VCN" and nets[pin] not in ("VDD", "VSS"))
+        (pins.drop if down else pins.line)(nets[pin], bx, by)
+    taken = [bx for bx, _ in nbars] + [out]
     for (bx, by), pin, cell in zip(pbars, ("ENB", "VBP", "VCP"), p_names):
         l = SIZES[cell][2]
         vx = spot(bx - l / 2 + 0.13, bx + l / 2 - 0.13, taken) if l > 0.26 else bx
         via_stack(d, vx, by, "met1", "met2")
-        pins.line(nets[pin], vx, by)
+        if pin == "ENB":
+            pins.line(nets[pin], vx, by)
+        else:
+            pins.drop(nets[pin], vx, by)
+            taken.append(vx)
     return pcols[-1] + SD / 2 + 0.3
 
 
@@ -654,10 +655,10 @@ def amplifier_row(d, pins, x, y0):
     # load bias replica: VDD | xbe | bp1 | xbs | bp2 | xbc | VBP, and xbn below it
     ncols, nbars = device(d, x + 0.3, y0 + AMP_N, "xbias.xbn", "b")
     via_stack(d, *nbars[0], "met1", "met2")
-    pins.line("VBN", *nbars[0])
+    pins.drop("VBN", *nbars[0])
     middle = y0 + AMP_N + 0.5
     via_stack(d, ncols[0], middle, "met1", "met2")
-    pins.line("VCP", ncols[0], middle)
+    pins.drop("VCP", ncols[0], middle)
     d.box("met1", ncols[1], middle - 0.1, ncols[1] + 0.5, middle + 0.1)
     d.box("met1", ncols[1] + 0.3, y0, ncols[1] + 0.5, middle + 0.1)
 
@@ -666,13 +667,13 @@ def amplifier_row(d, pins, x, y0):
     d.box("met1", x + 0.15, level - 0.1, pcols[0], level + 0.1)
     d.box("met1", x + 0.15, level - 0.1, x + 0.35, y0 + AMP_VDD)
     via_stack(d, pcols[-1], level, "met1", "met2")
-    pins.line("VBP", pcols[-1], level)
+    pins.drop("VBP", pcols[-1], level)
     taken = [nbars[0][0], ncols[0], pcols[-1]]
     for (bx, by), net, cell in zip(pbars[1:], ("VBP", "VCP"), ("xbias.xbs", "xbias.xbc")):
         l = SIZES[cell][2]
         vx = spot(bx - l / 2 + 0.13, bx + l / 2 - 0.13, taken)
         via_stack(d, vx, by, "met1", "met2")
-        pins.line(net, vx, by)
+        pins.drop(net, vx, by)
         taken.append(vx)
 
     # xbe's gate to VSS, down past the replica's left end
@@ -812,4 +813,209 @@ def cell_row(d, pins, x, y, cells, flip=False):
         run += width
     d.place(kit_cell(d, TAP), x, y + ROW if flip else y, mirror=flip)
     return x + CELL_WIDTH[TAP]
+
+
+
+def bias_parts(d, pins, x, y):
+    """The bypass capacitors and the replica's resistor in a row from x, their tops at y:
+    xccn on the substrate, xcbp and xccp in one well, then xbr. Gates and resistor ends
+    leave upwards."""
+    y -= 5.0
+    tap(d, x, y, x + 0.29, y + 5.0, "ptap")
+    cols, bars = device(d, x + 0.8, y, "xbias.xccn", "t")
+    d.box("met1", x, y + 2.4, cols[-1], y + 2.6)
+    via_stack(d, *bars[0], "met1", "met2")
+    pins.line("VCN", *bars[0])
+
+    px = well = cols[-1] + SD / 2 + 1.2
+    for name, net in (("xbias.xcbp", "VBP"), ("xbias.xccp", "VCP")):
+        cols, bars = device(d, px, y, name, "t")
+        d.box("met1", cols[0], y + 2.4, cols[-1], y + 2.6)
+        via_stack(d, *bars[0], "met1", "met2")
+        pins.line(net, *bars[0])
+        px = cols[-1] + SD / 2 + 0.5
+    d.box("psdm", well - 0.125, y - 0.125, px - 0.375, y + 5.125)
+    tap(d, px, y, px + 0.29, y + 5.0, "ntap")
+    d.box("nwell", well - 0.2, y - 0.2, px + 0.47, y + 5.8)
+    d.box("met1", well, y + 2.4, px + 0.29, y + 2.6)
+    px += 0.29
+
+    first, last = poly_resistor(d, px + 2.0, y + 5.0 - 7.0 - RES_HEAD - 0.3, 7, 7.0)
+    for (cx, cy), net in ((first, "VBP"), (last, "VCP")):
+        via_stack(d, cx, cy, "met1", "met2")
+        pins.line(net, cx, cy)
+    return px + 2.0 + 6 * RES_PITCH + RES_WIDTH + 0.5
+
+
+def trunk(d, net, y, points, layer="met3", reach=()):
+    """A horizontal wire of net at y on `layer`, with a met2 branch up or down to it from
+    each (x, y) point, and out to each x of reach. Branches closer than a via pitch share
+    one via."""
+    xs = [x for x, _ in points] + list(reach)
+    path(d, net, (layer, min(xs), y), (layer, max(xs), y))
+    vias = []
+    for x, py in sorted(points):
+        near = [v for v in vias if abs(v - x) < 0.45]
+        if abs(py - y) > 1e-6:
+            path(d, net, ("met2", x, py), ("met2", x, y))
+        if near:
+            path(d, net, ("met2", x, y), ("met2", near[0], y))
+        else:
+            path(d, net, ("met2", x, y), (layer, x, y))
+            vias.append(x)
+
+
+# tracks of the channel between the array and the switch row, from the bottom; the B(i)
+# and X(i) runs share tracks, and each plate's exit rises to a track below every switch
+# drop that it passes
+CHANNEL = {"Bfan": 41.8, "X3": 42.5, "Xfan": 43.2, "plate": 43.9, "COL": 44.6, "RAMP": 45.3,
+           "Z": 46.0, "Y": 46.7, "YS": 47.4, "VREF": 48.1, "X": 48.8}
+
+
+def channel(d, pins, exits, right):
+    """Plates to their switches, and the switch row's own nets, in the channel."""
+    for net in ("B1", "B2", "B3", "B4"):
+        layer, x = exits[net]
+        trunk(d, net, CHANNEL["Bfan"], pins.drops.pop(net) + [(x, ARRAY)])
+    for net in ("X1", "X2", "X3", "X4"):
+        layer, x = exits[net]
+        y = CHANNEL["X3" if net == "X3" else "Xfan"]
+        path(d, net, ("met4", x, ARRAY), ("met4", x, y), ("met3", x, y))
+        trunk(d, net, y, pins.drops.pop(net), reach=[x])
+    layer, x = exits["plate"]
+    trunk(d, "plate", CHANNEL["plate"], pins.drops.pop("plate") + [(x, ARRAY)])
+    layer, x = exits["Z"]
+    path(d, "Z", ("met4", x, ARRAY), ("met4", x, CHANNEL["Z"]), ("met3", x, CHANNEL["Z"]))
+    trunk(d, "Z", CHANNEL["Z"], pins.drops.pop("Z") + pins.lines.pop("Z"), reach=[x])
+    for net in ("YS", "Y", "X", "COL"):
+        trunk(d, net, CHANNEL[net], pins.drops.pop(net) + pins.lines.pop(net, []))
+    trunk(d, "VREF", CHANNEL["VREF"], pins.drops.pop("VREF"), reach=[-2.5])
+    d.label("met3", "VREF", -2.3, CHANNEL["VREF"])
+    trunk(d, "RAMP", CHANNEL["RAMP"], pins.drops.pop("RAMP"), reach=[right])
+    d.label("met3", "RAMP", right - 0.2, CHANNEL["RAMP"])
+
+
+def amplifier_wiring(d, pins, amp_y, right):
+    """Below the amplifier row: k1out with a grounded wire under it, then the bias lines to
+    the capacitors and the resistor. Above it: the enables to their drivers and the
+    comparator's ports."""
+    below = {"k1out": amp_y - 0.85, "shield": amp_y - 1.55, "VBP": amp_y - 2.25,
+             "VCP": amp_y - 2.95, "VCN": amp_y - 3.65, "VBN": amp_y - 4.35}
+    points = pins.drops.pop("k1out")
+    trunk(d, "k1out", below["k1out"], points)
+    xs = [x for x, _ in points]
+    path(d, "VSS", ("met3", min(xs) - 0.8, below["shield"]), ("met3", max(xs) + 0.8, below["shield"]))
+    ground = (max(x for x in xs if x < 55) + min(x for x in xs if x > 55)) / 2
+    path(d, "VSS", ("met3", ground, below["shield"]), ("met2", ground, below["shield"]),
+         ("met2", ground, amp_y), ("met1", ground, amp_y))
+    for net in ("VBP", "VCP"):
+        trunk(d, net, below[net], pins.drops.pop(net) + pins.lines.pop(net))
+    trunk(d, "VCN", below["VCN"], pins.drops.pop("VCN") + pins.lines.pop("VCN"), reach=[right])
+    d.label("met3", "VCN", right - 0.2, below["VCN"])
+    trunk(d, "VBN", below["VBN"], pins.drops.pop("VBN"), reach=[right])
+    d.label("met3", "VBN", right - 0.2, below["VBN"])
+
+    # K1's nfet cascode gate on VDD
+    (x, y), = pins.lines.pop("VDD")
+    path(d, "VDD", ("met2", x, y), ("met2", x, amp_y + AMP_VDD), ("met1", x, amp_y + AMP_VDD))
+
+    above = {"enaoff": 38.7, "ENK": 38.7, "enaon": 39.4, "CRST": 39.4, "enkoff": 40.1,
+             "xdcrst_crstoff": 40.1, "crossed": 40.1, "EOC": 40.1, "k2out": 40.8, "eocraw": 40.8,
+             "crston": 42.5, "eocn": 42.5, "latched": 43.2, "COMP": 43.9, "ENA": 46.0}
+    for net, y in above.items():
+        points = pins.lines.pop(net)
+        if net.isupper():
+            trunk(d, net, y, points, reach=[right])
+            d.label("met3", net, right - 0.2, y)
+        else:
+            trunk(d, net, y, points)
+
+
+def tgdrive(name, source, on, off):
+    return [("inv_1", {"A": source, "Y": off}), ("inv_1", {"A": off, "Y": on})]
+
+
+def build():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("pe_core")
+    d = Drawing(layout, top)
+    pins = Pins()
+
+    # capacitor array at the origin
+    exits = capacitors(d)
+
+    # switch row above it, each C_S(i) group near its plates' exits
+    row_y = ARRAY + 9.0
+    x = start = 7.5
+    x = state_switches(d, pins, x, row_y, 4)
+    x = state_switches(d, pins, x, row_y, 3)
+    x = state_switches(d, pins, x, row_y, 1)
+    x = sampling_switches(d, pins, x, row_y)
+    x = state_switches(d, pins, x, row_y, 2)
+    x = reference_switches(d, pins, x, row_y)
+    x = plate_switches(d, pins, x, row_y)
+    switch_row(d, -1.0, x + 0.3, row_y)
+
+    # drivers: outputs in the row next to the switches, in the order of the switch gates
+    logic_y = row_y + VDD_RAIL + 2.1
+    first = []
+    for i in (4, 3, 1):
+        first += [("nor2_1", {"A": f"RSTN{i}", "B": f"WR{i}", "Y": f"clear{i}"}),
+                  ("inv_1", {"A": f"xdwr{i}_wrb", "Y": f"wx{i}"}),
+                  ("inv_1", {"A": f"xdwr{i}_wrd", "Y": f"wyb{i}"}),
+                  ("inv_1", {"A": f"wyb{i}", "Y": f"wy{i}"})]
+    first += [("inv_1", {"A": "xdaz_azoff", "Y": "azon"})]
+    first += [("nor2_1", {"A": "RSTN2", "B": "WR2", "Y": "clear2"}),
+              ("inv_1", {"A": "xdwr2_wrb", "Y": "wx2"}),
+              ("inv_1", {"A": "xdwr2_wrd", "Y": "wyb2"}),
+              ("inv_1", {"A": "wyb2", "Y": "wy2"})]
+    first += [("inv_1", {"A": "xdref_both", "Y": "refon"}),
+              ("nor2_1", {"A": "REF", "B": "xdref_refd", "Y": "yson"}),
+              ("inv_1", {"A": "yson", "Y": "ysoff"})]
+    first += tgdrive("xdacq", "ACQ", "acqon", "acqoff") + tgdrive("xdrd", "RD", "rdon", "rdoff")
+    first += tgdrive("xdconv", "CONV", "convon", "convoff")
+    second = []
+    for i in (4, 3, 1, 2):
+        second += [("inv_1", {"A": f"WR{i}", "Y": f"xdwr{i}_wrb"}),
+                   ("clkdlybuf4s50_1", {"A": f"WR{i}", "X": f"xdwr{i}_wrm"}),
+                   ("clkdlybuf4s50_1", {"A": f"xdwr{i}_wrm", "X": f"xdwr{i}_wrd"})]
+    third = [("inv_1", {"A": "AZ", "Y": "xdaz_azoff"}),
+             ("clkdlybuf4s50_1", {"A": "REF", "X": "xdref_refm"}),
+             ("clkdlybuf4s50_1", {"A": "xdref_refm", "X": "xdref_refd"}),
+             ("nand2_1", {"A": "REF", "B": "xdref_refd", "Y": "xdref_both"})]
+    comparator = tgdrive("xdena", "ENA", "enaon", "enaoff") + tgdrive("xdenk", "ENK", "xdenk_enkon", "enkoff")
+    comparator += tgdrive("xdcrst", "CRST", "crston", "xdcrst_crstoff")
+    comparator += [("inv_1", {"A": "k2out", "Y": "crossed"}),
+                   ("nand2_1", {"A": "COMP", "B": "crossed", "Y": "eocraw"}),
+                   ("inv_1", {"A": "eocraw", "Y": "latched"}),
+                   ("inv_1", {"A": "eocraw", "Y": "eocn"}),
+                   ("inv_1", {"A": "eocn", "Y": "EOC"})]
+    cell_row(d, pins, 6.0, logic_y, first)
+    cell_row(d, pins, 6.0, logic_y + ROW, second, flip=True)
+    cell_row(d, pins, 6.0, logic_y + 2 * ROW, third)
+
+    # amplifiers to the right of the array, the bias parts below them
+    amp_y = ARRAY - AMP_VDD - 3.0
+    amp_x = ARRAY + 2.0
+    amp_end = amplifier_row(d, pins, amp_x, amp_y)
+    bias_parts(d, pins, amp_x + 0.5, amp_y - 5.5)
+    cell_row(d, pins, amp_end - 4.0, amp_y + AMP_VDD + 2.4, comparator)
+
+    # pixels at the top right, clear of every other well by the deep n-well's 4.5 um, and
+    # the column sink beside them
+    well_x, well_y = pixels(d, pins, ARRAY + 8.0, row_y - 1.0)
+    right = 77.0
+
+    channel(d, pins, exits, right)
+    amplifier_wiring(d, pins, amp_y, right)
+
+    return layout, d, pins, exits
+
+
+if __name__ == "__main__":
+    layout, d, pins, exits = build()
+    out = sys.argv[1] if len(sys.argv) > 1 else "build/layout/pe_core.gds"
+    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
+    layout.write(out)
 
