@@ -859,7 +859,7 @@ def trunk(d, net, y, points, layer="met3", reach=()):
         if abs(py - y) > 1e-6:
             path(d, net, ("met2", x, py), ("met2", x, y))
         if near:
-            path(d, net, ("met2", x, y), ("met2", near[0], y))
+            path(d, net, ("met2", x, y), ("met2", near[0], y), width=0.37)
         else:
             path(d, net, ("met2", x, y), (layer, x, y))
             vias.append(x)
@@ -957,19 +957,17 @@ def build():
     x = plate_switches(d, pins, x, row_y)
     switch_row(d, -1.0, x + 0.3, row_y)
 
-    # drivers: outputs in the row next to the switches, in the order of the switch gates
-    logic_y = row_y + VDD_RAIL + 2.1
+    # drivers: the gates that drive the switches in the row next to them, in the order of
+    # the switch gates, the delays above them
+    logic_y = row_y + VDD_RAIL + 3.5
     first = []
-    for i in (4, 3, 1):
+    for i in (4, 3, 1, 2):
         first += [("nor2_1", {"A": f"RSTN{i}", "B": f"WR{i}", "Y": f"clear{i}"}),
                   ("inv_1", {"A": f"xdwr{i}_wrb", "Y": f"wx{i}"}),
                   ("inv_1", {"A": f"xdwr{i}_wrd", "Y": f"wyb{i}"}),
                   ("inv_1", {"A": f"wyb{i}", "Y": f"wy{i}"})]
-    first += [("inv_1", {"A": "xdaz_azoff", "Y": "azon"})]
-    first += [("nor2_1", {"A": "RSTN2", "B": "WR2", "Y": "clear2"}),
-              ("inv_1", {"A": "xdwr2_wrb", "Y": "wx2"}),
-              ("inv_1", {"A": "xdwr2_wrd", "Y": "wyb2"}),
-              ("inv_1", {"A": "wyb2", "Y": "wy2"})]
+        if i == 1:
+            first += [("inv_1", {"A": "xdaz_azoff", "Y": "azon"})]
     first += [("inv_1", {"A": "xdref_both", "Y": "refon"}),
               ("nor2_1", {"A": "REF", "B": "xdref_refd", "Y": "yson"}),
               ("inv_1", {"A": "yson", "Y": "ysoff"})]
@@ -984,6 +982,10 @@ def build():
              ("clkdlybuf4s50_1", {"A": "REF", "X": "xdref_refm"}),
              ("clkdlybuf4s50_1", {"A": "xdref_refm", "X": "xdref_refd"}),
              ("nand2_1", {"A": "REF", "B": "xdref_refd", "Y": "xdref_both"})]
+    cell_row(d, pins, 6.2, logic_y, first)
+    cell_row(d, pins, 6.2, logic_y + ROW, second, flip=True)
+    cell_row(d, pins, 6.2, logic_y + 2 * ROW, third)
+
     comparator = tgdrive("xdena", "ENA", "enaon", "enaoff") + tgdrive("xdenk", "ENK", "xdenk_enkon", "enkoff")
     comparator += tgdrive("xdcrst", "CRST", "crston", "xdcrst_crstoff")
     comparator += [("inv_1", {"A": "k2out", "Y": "crossed"}),
@@ -991,9 +993,6 @@ def build():
                    ("inv_1", {"A": "eocraw", "Y": "latched"}),
                    ("inv_1", {"A": "eocraw", "Y": "eocn"}),
                    ("inv_1", {"A": "eocn", "Y": "EOC"})]
-    cell_row(d, pins, 6.0, logic_y, first)
-    cell_row(d, pins, 6.0, logic_y + ROW, second, flip=True)
-    cell_row(d, pins, 6.0, logic_y + 2 * ROW, third)
 
     # amplifiers to the right of the array, the bias parts below them
     amp_y = ARRAY - AMP_VDD - 3.0
