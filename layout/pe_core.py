@@ -49,8 +49,8 @@ for switch in ("xsx", "xsaz", "xsref", "xscrst", "xsx1", "xsx2", "xsx3", "xsx4",
 for switch in ("xsacq", "xsrd", "xsys", "xsy1", "xsy2", "xsy3", "xsy4"):
     SIZES[switch + ".xn"] = (NLVT, 0.42, 0.15, 1)
     SIZES[switch + ".xp"] = (PLVT, 0.42, 0.35, 1)
-SIZES["xsconv.xn"] = (NLVT, 2, 0.15, 4)
-SIZES["xsconv.xp"] = (PLVT, 2, 0.35, 4)
+SIZES["xsconv.xn"] = (NLVT, 2, 0.15, 2)
+SIZES["xsconv.xp"] = (PLVT, 2, 0.35, 2)
 
 
 # wire widths
@@ -447,9 +447,9 @@ def capacitors(d):
 # switch row: heights above the centre of its VSS rail
 
 N_BOTTOM = 0.9
-NWELL_BOTTOM = 1.74
-P_TOP = 2.42
-VDD_RAIL = 3.4
+NWELL_BOTTOM = 2.24
+P_TOP = 3.42
+VDD_RAIL = 4.4
 
 
 class Pins:
@@ -479,17 +479,18 @@ def switch_row(d, x1, x2, y0):
 
 
 def lane(d, pins, net, bar, x):
-    """Take a gate contact bar below the devices out sideways to a line at x."""
+    """Take a gate contact bar out sideways on met1 to a line that leaves upwards at x."""
     bx, by = bar
     d.box("met1", min(bx, x) - 0.1, by - 0.145, max(bx, x) + 0.1, by + 0.145)
     via_stack(d, x, by, "met1", "met2")
     pins.line(net, x, by)
 
 
-def tgate(d, pins, x, y0, name, a, b, g, gb):
-    """Transmission gate: nlvt below with its gate taken out to a lane on the right, plvt
-    above with its gate contact on top. The nfet's wider source/drain columns put its
-    columns over the pfet's, so each pair is joined straight. Returns the right edge."""
+def tgate(d, pins, x, y0, name, a, b, g, gb, places):
+    """Transmission gate: nlvt below with its gate contact underneath, plvt above with its
+    gate contact on top, each taken to the place of its line in places. The nfet's wider
+    source/drain columns put its columns over the pfet's, so each pair is joined straight.
+    Returns the right edge."""
     nmodel, nw, nl, fingers = SIZES[name + ".xn"]
     pmodel, pw, pl, pfingers = SIZES[name + ".xp"]
     nsd = pl + SD - nl
@@ -505,51 +506,49 @@ def tgate(d, pins, x, y0, name, a, b, g, gb):
     d.box("lvtn", min(x + nsd, pcols[0] + SD / 2) - 0.18, y0 + N_BOTTOM - 0.18,
           max(ncols[-1] - nsd / 2, pcols[-1] - SD / 2) + 0.18, ptop + 0.18)
     right = ncols[-1] + nsd / 2
-    lane(d, pins, g, nbars[0], right + 0.4)
-    pins.line(gb, *pbars[0])
-    return right + 0.75
-
-
-def state_switches(d, pins, x, y0, i):
-    """The four switches of C_S(i). xsx(i), xsxc(i) and xsyc(i) share one diffusion
-    (X | wx | X(i) | clear | VREF | clear | B(i)); the tgate xsy(i) follows."""
-    clear, plate, top = f"clear{i}", f"B{i}", f"X{i}"
-    cols, bars = stack(d, x + 0.7, y0 + N_BOTTOM, [f"xsx{i}.xn", f"xsxc{i}.xn", f"xsyc{i}.xn"], "tbb")
-    middle = y0 + N_BOTTOM + 0.21
-    for net, cx in zip(("X", top, "VREF"), cols):
-        pins.drop(net, cx, middle)
-    pins.line(f"wx{i}", *bars[0])
-    lane(d, pins, clear, bars[1], x + 0.3)
-    right = tgate(d, pins, cols[-1] + 0.145 + 0.27, y0, f"xsy{i}", plate, "YS", f"wy{i}", f"wyb{i}")
-    gate_a = cols[-1] + 0.145 + 0.27 + (SIZES[f"xsy{i}.xp"][2] + SD - SIZES[f"xsy{i}.xn"][2]) / 2
-    d.box("met1", cols[-1], middle - 0.1, gate_a, middle + 0.1)
+    lane(d, pins, g, nbars[0], places[g])
+    lane(d, pins, gb, pbars[0], places[gb])
     return right
 
 
-def plate_switches(d, pins, x, y0):
-    """xsacq, xsrd and xsconv: C's bottom plate to COL, Y and RAMP."""
-    x = tgate(d, pins, x, y0, "xsacq", "plate", "COL", "acqon", "acqoff")
-    x = tgate(d, pins, x, y0, "xsrd", "plate", "Y", "rdon", "rdoff")
-    return tgate(d, pins, x, y0, "xsconv", "plate", "RAMP", "convon", "convoff")
+def state_switches(d, pins, x, y0, i, places):
+    """The four switches of C_S(i) from x. xsx(i), xsxc(i) and xsyc(i) share one diffusion
+    (X | wx | X(i) | clear | VREF | clear | B(i)); the tgate xsy(i) follows."""
+    cols, bars = stack(d, x, y0 + N_BOTTOM, [f"xsx{i}.xn", f"xsxc{i}.xn", f"xsyc{i}.xn"], "tbb")
+    middle = y0 + N_BOTTOM + 0.21
+    for net, cx in zip(("X", f"X{i}", "VREF"), cols):
+        pins.drop(net, cx, middle)
+    lane(d, pins, f"wx{i}", bars[0], places[f"wx{i}"])
+    lane(d, pins, f"clear{i}", bars[1], places[f"clear{i}"])
+    gate_x = cols[-1] + 0.145 + 0.27
+    tgate(d, pins, gate_x, y0, f"xsy{i}", f"B{i}", "YS", f"wy{i}", f"wyb{i}", places)
+    first = gate_x + (SIZES[f"xsy{i}.xp"][2] + SD - SIZES[f"xsy{i}.xn"][2]) / 2
+    d.box("met1", cols[-1], middle - 0.1, first, middle + 0.1)
 
 
-def sampling_switches(d, pins, x, y0):
+def plate_switches(d, pins, x, y0, places):
+    """xsacq, xsrd and xsconv, C's bottom plate to COL, Y and RAMP, each from its x."""
+    tgate(d, pins, x[0], y0, "xsacq", "plate", "COL", "acqon", "acqoff", places)
+    tgate(d, pins, x[1], y0, "xsrd", "plate", "Y", "rdon", "rdoff", places)
+    tgate(d, pins, x[2], y0, "xsconv", "plate", "RAMP", "convon", "convoff", places)
+
+
+def sampling_switches(d, pins, x, y0, places):
     """xsx and xsaz share X: Z | acqon | X | azon | Y."""
-    cols, bars = stack(d, x + 0.3, y0 + N_BOTTOM, ["xsx.xn", "xsaz.xn"], "tb")
+    cols, bars = stack(d, x, y0 + N_BOTTOM, ["xsx.xn", "xsaz.xn"], "tb")
     for net, cx in zip(("Z", "X", "Y"), cols):
         pins.drop(net, cx, y0 + N_BOTTOM + 0.21)
-    pins.line("acqon", *bars[0])
-    lane(d, pins, "azon", bars[1], cols[-1] + 0.145 + 0.4)
-    return cols[-1] + 0.145 + 0.75
+    lane(d, pins, "acqon", bars[0], places["acqon"])
+    lane(d, pins, "azon", bars[1], places["azon"])
 
 
-def reference_switches(d, pins, x, y0):
-    """xsref (YS to VREF) and the tgate xsys (YS to Y)."""
-    cols, bars = device(d, x + 0.3, y0 + N_BOTTOM, "xsref.xn", "t")
+def reference_switches(d, pins, x, y0, places):
+    """xsref (YS to VREF) from x[0] and the tgate xsys (YS to Y) from x[1]."""
+    cols, bars = device(d, x[0], y0 + N_BOTTOM, "xsref.xn", "t")
     pins.drop("VREF", cols[0], y0 + N_BOTTOM + 0.21)
     pins.drop("YS", cols[1], y0 + N_BOTTOM + 0.21)
-    pins.line("refon", *bars[0])
-    return tgate(d, pins, cols[-1] + 0.145 + 0.27, y0, "xsys", "YS", "Y", "yson", "ysoff")
+    lane(d, pins, "refon", bars[0], places["refon"])
+    tgate(d, pins, x[1], y0, "xsys", "YS", "Y", "yson", "ysoff", places)
 
 
 # amplifier row: heights above the centre of its VSS rail
@@ -768,8 +767,8 @@ def pixels(d, pins, x, y):
 KIT_CELLS = os.path.expandvars("$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds")
 ROW = 2.72
 TAP = "tapvpwrvgnd_1"
-TAP_EVERY = 12.0    # cell width between taps, so that no cell is 15 um from one
-CELL_WIDTH = {"inv_1": 1.38, "nand2_1": 1.38, "nor2_1": 1.38, "clkdlybuf4s50_1": 3.68, TAP: 0.46}
+FILL = "fill_1"
+CELL_WIDTH = {"inv_1": 1.38, "nand2_1": 1.38, "nor2_1": 1.38, "clkdlybuf4s50_1": 3.68, TAP: 0.46, FILL: 0.46}
 
 # pin access points, on each pin's li1 in the cell's own coordinates
 CELL_PINS = {
@@ -792,28 +791,22 @@ def kit_cell(d, name):
 
 
 def cell_row(d, pins, x, y, cells, flip=False):
-    """Kit cells abutted in a row from x, with a tap first and after every TAP_EVERY of
-    cell width. cells: [(kind, {pin: net})]. A flipped row has VPWR at y, otherwise
-    VGND. Every pin gets a via to met2, recorded in pins as a line. Returns the row's end."""
-    run = TAP_EVERY
+    """Kit cells abutted in a row from x: [(kind, {pin: net})], taps and fills listed among
+    them. A flipped row has VPWR at y, otherwise VGND. Every pin gets a via to met2,
+    recorded in pins as a line. Returns each output's place, {net: (x, y)}."""
+    outputs = {}
     for kind, nets in cells:
-        width = CELL_WIDTH[kind]
-        if run + width > TAP_EVERY:
-            d.place(kit_cell(d, TAP), x, y + ROW if flip else y, mirror=flip)
-            x += CELL_WIDTH[TAP]
-            run = 0
         d.place(kit_cell(d, kind), x, y + ROW if flip else y, mirror=flip)
         for pin, net in nets.items():
             px, py = CELL_PINS[kind][pin]
-            py = y + (ROW - py if flip else py)
+            py = snap(y + (ROW - py if flip else py))
             mcon(d, x + px, py)
             via_stack(d, x + px, py, "met1", "met2")
             pins.line(net, x + px, py)
-        x += width
-        run += width
-    d.place(kit_cell(d, TAP), x, y + ROW if flip else y, mirror=flip)
-    return x + CELL_WIDTH[TAP]
-
+            if pin in ("X", "Y"):
+                outputs[net] = (snap(x + px), py)
+        x += CELL_WIDTH[kind]
+    return outputs
 
 
 def bias_parts(d, pins, x, y):
@@ -852,7 +845,8 @@ def trunk(d, net, y, points, layer="met3", reach=()):
     each (x, y) point, and out to each x of reach. Branches closer than a via pitch share
     one via."""
     xs = [x for x, _ in points] + list(reach)
-    path(d, net, (layer, min(xs), y), (layer, max(xs), y))
+    short = max(0, 0.8 - (max(xs) - min(xs))) / 2
+    path(d, net, (layer, min(xs) - short, y), (layer, max(xs) + short, y))
     vias = []
     for x, py in sorted(points):
         near = [v for v in vias if abs(v - x) < 0.45]
@@ -868,15 +862,15 @@ def trunk(d, net, y, points, layer="met3", reach=()):
 # tracks of the channel between the array and the switch row, from the bottom; the B(i)
 # and X(i) runs share tracks, and each plate's exit rises to a track below every switch
 # drop that it passes
-CHANNEL = {"Bfan": 41.8, "X3": 42.5, "Xfan": 43.2, "plate": 43.9, "COL": 44.6, "RAMP": 45.3,
-           "Z": 46.0, "Y": 46.7, "YS": 47.4, "VREF": 48.1, "X": 48.8}
+CHANNEL = {"Bfan": 41.8, "B3": 42.5, "X3": 43.2, "Xfan": 43.9, "plate": 44.6, "COL": 45.3,
+           "RAMP": 46.0, "Z": 46.7, "Y": 47.4, "YS": 48.1, "VREF": 48.8, "X": 49.5}
 
 
 def channel(d, pins, exits, right):
     """Plates to their switches, and the switch row's own nets, in the channel."""
     for net in ("B1", "B2", "B3", "B4"):
         layer, x = exits[net]
-        trunk(d, net, CHANNEL["Bfan"], pins.drops.pop(net) + [(x, ARRAY)])
+        trunk(d, net, CHANNEL["B3" if net == "B3" else "Bfan"], pins.drops.pop(net) + [(x, ARRAY)])
     for net in ("X1", "X2", "X3", "X4"):
         layer, x = exits[net]
         y = CHANNEL["X3" if net == "X3" else "Xfan"]
@@ -921,7 +915,7 @@ def amplifier_wiring(d, pins, amp_y, right):
 
     above = {"enaoff": 38.7, "ENK": 38.7, "enaon": 39.4, "CRST": 39.4, "enkoff": 40.1,
              "xdcrst_crstoff": 40.1, "crossed": 40.1, "EOC": 40.1, "k2out": 40.8, "eocraw": 40.8,
-             "crston": 42.5, "eocn": 42.5, "latched": 43.2, "COMP": 43.9, "ENA": 46.0}
+             "crston": 42.5, "eocn": 42.5, "latched": 43.2, "COMP": 43.9, "ENA": 46.7}
     for net, y in above.items():
         points = pins.lines.pop(net)
         if net.isupper():
@@ -945,54 +939,68 @@ def build():
     # capacitor array at the origin
     exits = capacitors(d)
 
-    # switch row above it, each C_S(i) group near its plates' exits
+    # drivers first: each switch group sits under its own block of driver cells, and every
+    # gate line rises straight from its switch to its driver's output
     row_y = ARRAY + 9.0
-    x = start = 7.5
-    x = state_switches(d, pins, x, row_y, 4)
-    x = state_switches(d, pins, x, row_y, 3)
-    x = state_switches(d, pins, x, row_y, 1)
-    x = sampling_switches(d, pins, x, row_y)
-    x = state_switches(d, pins, x, row_y, 2)
-    x = reference_switches(d, pins, x, row_y)
-    x = plate_switches(d, pins, x, row_y)
+    logic_y = row_y + VDD_RAIL + 2.1
+    tap = (TAP, {})
+    fill = (FILL, {})
+    order = [4, 3, 1, "plate", "Z", 2, "YS"]
+    first, second = [], []
+    for group in order:
+        if group == "plate":
+            first += [tap] + tgdrive("xdacq", "ACQ", "acqon", "acqoff") + tgdrive("xdrd", "RD", "rdon", "rdoff")
+            first += [tap] + tgdrive("xdconv", "CONV", "convon", "convoff")
+            second += [tap, ("clkdlybuf4s50_1", {"A": "REF", "X": "xdref_refm"}),
+                       ("clkdlybuf4s50_1", {"A": "xdref_refm", "X": "xdref_refd"}),
+                       ("nand2_1", {"A": "REF", "B": "xdref_refd", "Y": "xdref_both"})]
+        elif group == "Z":
+            first += [tap, ("inv_1", {"A": "xdaz_azoff", "Y": "azon"})]
+            second += [tap, ("inv_1", {"A": "AZ", "Y": "xdaz_azoff"})]
+        elif group == "YS":
+            first += [tap, ("inv_1", {"A": "xdref_both", "Y": "refon"}),
+                      ("nor2_1", {"A": "REF", "B": "xdref_refd", "Y": "yson"}),
+                      ("inv_1", {"A": "yson", "Y": "ysoff"})]
+        else:
+            i = group
+            first += [tap, ("nor2_1", {"A": f"RSTN{i}", "B": f"WR{i}", "Y": f"clear{i}"}),
+                      ("inv_1", {"A": f"xdwr{i}_wrb", "Y": f"wx{i}"}),
+                      ("inv_1", {"A": f"xdwr{i}_wrd", "Y": f"wyb{i}"}),
+                      ("inv_1", {"A": f"wyb{i}", "Y": f"wy{i}"})]
+            second += [tap, ("inv_1", {"A": f"WR{i}", "Y": f"xdwr{i}_wrb"}),
+                       ("clkdlybuf4s50_1", {"A": f"WR{i}", "X": f"xdwr{i}_wrm"}), fill]
+    third = []
+    for i in (4, 3, 1, 2):
+        third += [tap, ("clkdlybuf4s50_1", {"A": f"xdwr{i}_wrm", "X": f"xdwr{i}_wrd"})]
+    third += [tap]
+    logic_x = 4.5
+    places = {net: x for net, (x, y) in cell_row(d, pins, logic_x, logic_y, first).items()}
+    cell_row(d, pins, logic_x, logic_y + ROW, second, flip=True)
+    cell_row(d, pins, logic_x, logic_y + 2 * ROW, third)
+
+    # switch row, each group from the left edge of its block of drivers
+    block = {4: 5.98, 3: 5.98, 1: 5.98, "plate": 9.2, "Z": 1.84, 2: 5.98, "YS": 4.6}
+    x = logic_x
+    for group in order:
+        if group == "plate":
+            pair = x + CELL_WIDTH[TAP]
+            plate_switches(d, pins, [pair + 0.4, pair + 2.76 + 0.4, pair + 5.98 + 0.3], row_y, places)
+        elif group == "Z":
+            sampling_switches(d, pins, x - 0.04, row_y, places)
+        elif group == "YS":
+            reference_switches(d, pins, [x + 0.9, x + 2.7], row_y, places)
+        else:
+            state_switches(d, pins, x + 1.385, row_y, group, places)
+        x += block[group]
     switch_row(d, -1.0, x + 0.3, row_y)
 
-    # drivers: the gates that drive the switches in the row next to them, in the order of
-    # the switch gates, the delays above them
-    logic_y = row_y + VDD_RAIL + 3.5
-    first = []
-    for i in (4, 3, 1, 2):
-        first += [("nor2_1", {"A": f"RSTN{i}", "B": f"WR{i}", "Y": f"clear{i}"}),
-                  ("inv_1", {"A": f"xdwr{i}_wrb", "Y": f"wx{i}"}),
-                  ("inv_1", {"A": f"xdwr{i}_wrd", "Y": f"wyb{i}"}),
-                  ("inv_1", {"A": f"wyb{i}", "Y": f"wy{i}"})]
-        if i == 1:
-            first += [("inv_1", {"A": "xdaz_azoff", "Y": "azon"})]
-    first += [("inv_1", {"A": "xdref_both", "Y": "refon"}),
-              ("nor2_1", {"A": "REF", "B": "xdref_refd", "Y": "yson"}),
-              ("inv_1", {"A": "yson", "Y": "ysoff"})]
-    first += tgdrive("xdacq", "ACQ", "acqon", "acqoff") + tgdrive("xdrd", "RD", "rdon", "rdoff")
-    first += tgdrive("xdconv", "CONV", "convon", "convoff")
-    second = []
-    for i in (4, 3, 1, 2):
-        second += [("inv_1", {"A": f"WR{i}", "Y": f"xdwr{i}_wrb"}),
-                   ("clkdlybuf4s50_1", {"A": f"WR{i}", "X": f"xdwr{i}_wrm"}),
-                   ("clkdlybuf4s50_1", {"A": f"xdwr{i}_wrm", "X": f"xdwr{i}_wrd"})]
-    third = [("inv_1", {"A": "AZ", "Y": "xdaz_azoff"}),
-             ("clkdlybuf4s50_1", {"A": "REF", "X": "xdref_refm"}),
-             ("clkdlybuf4s50_1", {"A": "xdref_refm", "X": "xdref_refd"}),
-             ("nand2_1", {"A": "REF", "B": "xdref_refd", "Y": "xdref_both"})]
-    cell_row(d, pins, 6.2, logic_y, first)
-    cell_row(d, pins, 6.2, logic_y + ROW, second, flip=True)
-    cell_row(d, pins, 6.2, logic_y + 2 * ROW, third)
-
-    comparator = tgdrive("xdena", "ENA", "enaon", "enaoff") + tgdrive("xdenk", "ENK", "xdenk_enkon", "enkoff")
+    comparator = [(TAP, {})] + tgdrive("xdena", "ENA", "enaon", "enaoff") + tgdrive("xdenk", "ENK", "xdenk_enkon", "enkoff")
     comparator += tgdrive("xdcrst", "CRST", "crston", "xdcrst_crstoff")
     comparator += [("inv_1", {"A": "k2out", "Y": "crossed"}),
                    ("nand2_1", {"A": "COMP", "B": "crossed", "Y": "eocraw"}),
                    ("inv_1", {"A": "eocraw", "Y": "latched"}),
                    ("inv_1", {"A": "eocraw", "Y": "eocn"}),
-                   ("inv_1", {"A": "eocn", "Y": "EOC"})]
+                   ("inv_1", {"A": "eocn", "Y": "EOC"}), (TAP, {})]
 
     # amplifiers to the right of the array, the bias parts below them
     amp_y = ARRAY - AMP_VDD - 3.0
