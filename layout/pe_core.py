@@ -538,7 +538,7 @@ def sampling_switches(d, pins, x, y0, places):
     cols, bars = stack(d, x, y0 + N_BOTTOM, ["xsx.xn", "xsaz.xn"], "tb")
     for net, cx in zip(("Z", "X", "Y"), cols):
         pins.drop(net, cx, y0 + N_BOTTOM + 0.21)
-    lane(d, pins, "acqon", bars[0], places["acqon"])
+    lane(d, pins, "acqon", bars[0], bars[0][0])
     lane(d, pins, "azon", bars[1], places["azon"])
 
 
@@ -925,6 +925,93 @@ def amplifier_wiring(d, pins, amp_y, right):
             trunk(d, net, y, points)
 
 
+# heights in the driver rows: B between rows 1 and 2, C between rows 2 and 3, D above row 3
+BAND_A = 1.05
+BAND_B = (2.05, 2.75, 3.4, 4.1)
+BAND_C = (4.75, 5.45, 6.14)
+BAND_D = (7.5, 8.2, 8.9, 9.6)
+TOP_EDGE = 10.4
+
+
+def hop(d, net, a, b):
+    """Two neighbouring pins of one row joined on met2, along a's height."""
+    path(d, net, ("met2", a[0], a[1]), ("met2", b[0], a[1]), ("met2", b[0], b[1]), width=0.26)
+
+
+def port_up(d, net, x, y, top):
+    path(d, net, ("met2", x, y), ("met2", x, top))
+    d.label("met2", net, x, top - 0.2)
+
+
+def driver_wiring(d, pins, starts, logic_y, places):
+    """Gate lines straight up to their drivers, then the driver rows' own nets and ports."""
+    lines = pins.lines
+    gates = [f"{kind}{i}" for i in (1, 2, 3, 4) for kind in ("clear", "wx", "wyb", "wy")]
+    gates += ["azon", "refon", "yson", "ysoff", "acqoff", "acqon", "rdoff", "rdon", "convoff", "convon"]
+    for net in gates:
+        out = places[net]
+        for x, y in [p for p in lines[net] if p[1] < logic_y]:
+            if abs(x - out) < 1e-6:
+                path(d, net, ("met2", x, y), ("met2", x, out_y(lines[net], out)))
+    top = logic_y + TOP_EDGE
+
+    def y_of(net, x):
+        return next(py for px, py in lines[net] if abs(px - x) < 1e-6)
+
+    # C_S(i) groups: WR up to the top edge, the delays over bands B and C, RSTN to band D
+    for k, i in enumerate((4, 3, 1, 2)):
+        c = starts[i]
+        wr = f"WR{i}"
+        port_up(d, wr, c + 0.69, y_of(wr, c + 0.69), top)
+        trunk(d, wr, logic_y + BAND_C[0], [(c + 0.69, logic_y + BAND_C[0]), (c + 4.585, y_of(wr, c + 4.585))])
+        wrb = f"xdwr{i}_wrb"
+        trunk(d, wrb, logic_y + BAND_B[0], [(c + 2.285, y_of(wrb, c + 2.285)), (c + 5.045, y_of(wrb, c + 5.045))])
+        wrm = f"xdwr{i}_wrm"
+        trunk(d, wrm, logic_y + BAND_C[1], [(c + 3.925, y_of(wrm, c + 3.925)), (c + 1.155, y_of(wrm, c + 1.155))])
+        wrd = f"xdwr{i}_wrd"
+        trunk(d, wrd, logic_y + BAND_C[2], [(c + 4.385, y_of(wrd, c + 4.385)), (c + 2.9, logic_y + BAND_B[1])])
+        trunk(d, wrd, logic_y + BAND_B[1], [(c + 2.9, logic_y + BAND_B[1]), (c + 3.665, y_of(wrd, c + 3.665))])
+        wyb = f"wyb{i}"
+        hop(d, wyb, (c + 4.125, y_of(wyb, c + 4.125)), (c + 5.045, y_of(wyb, c + 5.045)))
+        rstn = f"RSTN{i}"
+        (x, y), pixel = sorted(lines[rstn], key=lambda p: -p[1])
+        trunk(d, rstn, logic_y + BAND_D[k], [(x, y), pixel])
+        d.label("met3", rstn, pixel[0], logic_y + BAND_D[k])
+
+    # tgate drivers: each first inverter's output also feeds the second
+    c = starts["plate"]
+    for net, (a, b) in (("acqoff", (1.365, 2.285)), ("rdoff", (4.125, 5.045)), ("convoff", (7.345, 8.265))):
+        hop(d, net, (c + a, y_of(net, c + a)), (c + b, y_of(net, c + b)))
+    for net, x in (("ACQ", 0.905), ("RD", 3.665), ("CONV", 6.885)):
+        port_up(d, net, c + x, y_of(net, c + x), top)
+
+    # az: its first inverter in row 2
+    c = starts["Z"]
+    trunk(d, "xdaz_azoff", logic_y + BAND_B[1], [(c + 0.905, y_of("xdaz_azoff", c + 0.905)),
+                                                 (c + 1.365, y_of("xdaz_azoff", c + 1.365))])
+    port_up(d, "AZ", c + 0.905, y_of("AZ", c + 0.905), top)
+
+    # ref: the lag and gates beside the YS switches' drivers
+    c = starts["YS"]
+    hop(d, "xdref_refm", (c + 8.525, y_of("xdref_refm", c + 8.525)), (c + 8.975, y_of("xdref_refm", c + 8.975)))
+    hop(d, "xdref_refd", (c + 12.205, y_of("xdref_refd", c + 12.205)), (c + 12.645, y_of("xdref_refd", c + 12.645)))
+    trunk(d, "yson", logic_y + BAND_B[0], [(c + 2.53, y_of("yson", c + 2.53)), (c + 3.665, y_of("yson", c + 3.665))])
+    trunk(d, "xdref_refd", logic_y + BAND_B[1], [(c + 2.07, y_of("xdref_refd", c + 2.07)),
+                                                 (c + 12.205, y_of("xdref_refd", c + 12.205))])
+    trunk(d, "xdref_both", logic_y + BAND_B[2], [(c + 0.905, y_of("xdref_both", c + 0.905)),
+                                                 (c + 13.105, y_of("xdref_both", c + 13.105))])
+    trunk(d, "REF", logic_y + BAND_B[3], [(x, y) for x, y in lines["REF"]])
+    port_up(d, "REF", c + 5.295, logic_y + BAND_B[3], top)
+
+    # acqon's second switch, xsx in the Z group
+    z = [p for p in lines["acqon"] if abs(p[0] - places["acqon"]) > 1e-6][0]
+    trunk(d, "acqon", logic_y - BAND_A, [z, (places["acqon"], logic_y - BAND_A)])
+
+
+def out_y(points, x):
+    return max(py for px, py in points if abs(px - x) < 1e-6)
+
+
 def tgdrive(name, source, on, off):
     return [("inv_1", {"A": source, "Y": off}), ("inv_1", {"A": off, "Y": on})]
 
@@ -946,40 +1033,44 @@ def build():
     tap = (TAP, {})
     fill = (FILL, {})
     order = [4, 3, 1, "plate", "Z", 2, "YS"]
-    first, second = [], []
+    block = {4: 5.98, 3: 5.98, 1: 5.98, "plate": 9.2, "Z": 1.84, 2: 5.98, "YS": 4.6}
+    first, second, third = [], [], []
     for group in order:
         if group == "plate":
             first += [tap] + tgdrive("xdacq", "ACQ", "acqon", "acqoff") + tgdrive("xdrd", "RD", "rdon", "rdoff")
             first += [tap] + tgdrive("xdconv", "CONV", "convon", "convoff")
-            second += [tap, ("clkdlybuf4s50_1", {"A": "REF", "X": "xdref_refm"}),
-                       ("clkdlybuf4s50_1", {"A": "xdref_refm", "X": "xdref_refd"}),
-                       ("nand2_1", {"A": "REF", "B": "xdref_refd", "Y": "xdref_both"})]
+            second += [fill] * 20
+            third += [fill] * 20
         elif group == "Z":
             first += [tap, ("inv_1", {"A": "xdaz_azoff", "Y": "azon"})]
             second += [tap, ("inv_1", {"A": "AZ", "Y": "xdaz_azoff"})]
+            third += [fill] * 4
         elif group == "YS":
             first += [tap, ("inv_1", {"A": "xdref_both", "Y": "refon"}),
                       ("nor2_1", {"A": "REF", "B": "xdref_refd", "Y": "yson"}),
                       ("inv_1", {"A": "yson", "Y": "ysoff"})]
+            first += [tap, ("clkdlybuf4s50_1", {"A": "REF", "X": "xdref_refm"}),
+                      ("clkdlybuf4s50_1", {"A": "xdref_refm", "X": "xdref_refd"}),
+                      ("nand2_1", {"A": "REF", "B": "xdref_refd", "Y": "xdref_both"}), tap]
         else:
             i = group
             first += [tap, ("nor2_1", {"A": f"RSTN{i}", "B": f"WR{i}", "Y": f"clear{i}"}),
                       ("inv_1", {"A": f"xdwr{i}_wrb", "Y": f"wx{i}"}),
                       ("inv_1", {"A": f"xdwr{i}_wrd", "Y": f"wyb{i}"}),
                       ("inv_1", {"A": f"wyb{i}", "Y": f"wy{i}"})]
-            second += [tap, ("inv_1", {"A": f"WR{i}", "Y": f"xdwr{i}_wrb"}),
-                       ("clkdlybuf4s50_1", {"A": f"WR{i}", "X": f"xdwr{i}_wrm"}), fill]
-    third = []
-    for i in (4, 3, 1, 2):
-        third += [tap, ("clkdlybuf4s50_1", {"A": f"xdwr{i}_wrm", "X": f"xdwr{i}_wrd"})]
-    third += [tap]
+            second += [tap, ("clkdlybuf4s50_1", {"A": f"WR{i}", "X": f"xdwr{i}_wrm"}),
+                       ("inv_1", {"A": f"WR{i}", "Y": f"xdwr{i}_wrb"}), fill]
+            third += [tap, fill, ("clkdlybuf4s50_1", {"A": f"xdwr{i}_wrm", "X": f"xdwr{i}_wrd"})] + [fill] * 3
     logic_x = 4.5
     places = {net: x for net, (x, y) in cell_row(d, pins, logic_x, logic_y, first).items()}
-    cell_row(d, pins, logic_x, logic_y + ROW, second, flip=True)
-    cell_row(d, pins, logic_x, logic_y + 2 * ROW, third)
+    cell_row(d, pins, logic_x, logic_y + ROW, second + [tap], flip=True)
+    cell_row(d, pins, logic_x, logic_y + 2 * ROW, third + [tap])
+    starts, x = {}, logic_x
+    for group in order:
+        starts[group] = x
+        x += block[group]
 
     # switch row, each group from the left edge of its block of drivers
-    block = {4: 5.98, 3: 5.98, 1: 5.98, "plate": 9.2, "Z": 1.84, 2: 5.98, "YS": 4.6}
     x = logic_x
     for group in order:
         if group == "plate":
@@ -1011,11 +1102,12 @@ def build():
 
     # pixels at the top right, clear of every other well by the deep n-well's 4.5 um, and
     # the column sink beside them
-    well_x, well_y = pixels(d, pins, ARRAY + 8.0, row_y - 1.0)
+    well_x, well_y = pixels(d, pins, ARRAY + 17.0, row_y - 1.0)
     right = 77.0
 
     channel(d, pins, exits, right)
     amplifier_wiring(d, pins, amp_y, right)
+    driver_wiring(d, pins, starts, logic_y, places)
 
     return layout, d, pins, exits
 
