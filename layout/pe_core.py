@@ -24,26 +24,25 @@ PLVT = "sky130_fd_pr__pfet_01v8_lvt"
 SIZES = {
     "xsink": (NFET, 0.5, 4, 1),
     "xbias.xbe": (PFET, 1, 0.15, 1),
-    "xbias.xbs": (PFET, 4, 1, 1),
-    "xbias.xbc": (PFET, 4, 1, 1),
+    "xbias.xbs": (PLVT, 4, 1, 1),
+    "xbias.xbc": (PLVT, 4, 1, 1),
     "xbias.xbn": (NFET, 2.5, 4, 1),
-    "xbias.xcbp": (PFET, 5, 5, 1),
-    "xbias.xccp": (PFET, 5, 5, 1),
     "xbias.xccn": (NFET, 5, 4, 1),
     "xk1low": (NFET, 0.42, 0.15, 1),
+    "xscrst.xn": (NLVT, 0.84, 0.15, 1),
 }
 for pixel in ("xpix1", "xpix2", "xpix3", "xpix4"):
     SIZES[pixel + ".xreset"] = (PFET, 0.42, 1, 1)
     SIZES[pixel + ".xfollow"] = (NLVT, 1, 0.5, 1)
     SIZES[pixel + ".xselect"] = (PFET, 0.42, 0.15, 1)
-for amplifier in ("xa", "xk1", "xk2"):
-    SIZES[amplifier + ".xpe"] = (PFET, 1, 0.15, 1)
-    SIZES[amplifier + ".xne"] = (NFET, 1, 0.15, 1)
-    SIZES[amplifier + ".xps"] = (PFET, 4, 1, 1)
-    SIZES[amplifier + ".xpc"] = (PFET, 4, 1, 1)
+for amplifier, scale in (("xa", 1), ("xk1", 2), ("xk2", 1)):
+    SIZES[amplifier + ".xpe"] = (PFET, 1 * scale, 0.15, 1)
+    SIZES[amplifier + ".xne"] = (NFET, 1 * scale, 0.15, 1)
+    SIZES[amplifier + ".xps"] = (PLVT, 4 * scale, 1, 1)
+    SIZES[amplifier + ".xpc"] = (PLVT, 4 * scale, 1, 1)
     SIZES[amplifier + ".xnc"] = (NFET, 1, 0.5, 1)
-    SIZES[amplifier + ".xni"] = (NFET, 2, 0.3, 1)
-for switch in ("xsx", "xsaz", "xsref", "xscrst", "xsx1", "xsx2", "xsx3", "xsx4", "xsxc1", "xsxc2",
+    SIZES[amplifier + ".xni"] = (NFET, 2 * scale, 0.3, 1)
+for switch in ("xsx", "xsaz", "xsref", "xsx1", "xsx2", "xsx3", "xsx4", "xsxc1", "xsxc2",
                "xsxc3", "xsxc4", "xsyc1", "xsyc2", "xsyc3", "xsyc4"):
     SIZES[switch + ".xn"] = (NFET, 0.42, 0.15, 1)
 for switch in ("xsacq", "xsrd", "xsys", "xsy1", "xsy2", "xsy3", "xsy4"):
@@ -51,6 +50,9 @@ for switch in ("xsacq", "xsrd", "xsys", "xsy1", "xsy2", "xsy3", "xsy4"):
     SIZES[switch + ".xp"] = (PLVT, 0.42, 0.35, 1)
 SIZES["xsconv.xn"] = (NLVT, 2, 0.15, 2)
 SIZES["xsconv.xp"] = (PLVT, 2, 0.35, 2)
+
+# MIM capacitors other than the array's units: instance path -> side of the square capm
+MIMS = {"xbias.xcbp": 7.0, "xbias.xccp": 7.0}
 
 
 # wire widths
@@ -221,24 +223,44 @@ def stack(d, x, y, names, gates):
 
 
 STEP = 0.36    # a shared column where W changes: 0.25 of diffusion beyond the wider gate
+MIXED = 0.6    # a shared column between an lvt and a standard gate, 0.415 or more apart
 
 
-def chain(d, x, y, names, top=False):
-    """Transistors of SIZES in series on one diffusion, each with its own W and L;
-    neighbours share a source/drain column, where the diffusion steps. The diffusions
-    line up at y along their bottom, or their top, and every gate is contacted on that
-    flat side, clear of the steps. Returns the column centres and each gate contact's centre."""
+def chain_spaces(names, scale=1):
+    """Widths of a chain's source/drain columns; column k lies between gate k - 1 and gate k."""
+    sizes = [SIZES[name] for name in names]
+    widths = [size[1] * scale for size in sizes]
+    lvt = [size[0].endswith("_lvt") for size in sizes]
+    return [SD] + [MIXED if lvt[k - 1] != lvt[k] else SD if widths[k - 1] == widths[k] else STEP
+                   for k in range(1, len(sizes))] + [SD]
+
+
+def chain_columns(names, scale=1):
+    """Offsets of a chain's column centres from its left end."""
+    spaces, x, centres = chain_spaces(names, scale), 0.0, []
+    for k, name in enumerate(names):
+        centres.append(x + spaces[k] / 2 if k else SD / 2)
+        x += spaces[k] + SIZES[name][2]
+    return centres + [x + SD / 2]
+
+
+def chain(d, x, y, names, top=False, scale=1):
+    """Transistors of SIZES in series on one diffusion, each with its own W (times scale)
+    and L; neighbours share a source/drain column, where the diffusion steps. The
+    diffusions line up at y along their bottom, or their top, and every gate is contacted
+    on that flat side, clear of the steps. Returns the column centres and each gate
+    contact's centre."""
     sizes = [SIZES[name] for name in names]
     pfet = "pfet" in sizes[0][0]
     assert all(size[3] == 1 and ("pfet" in size[0]) == pfet for size in sizes), names
-    widths = [size[1] for size in sizes]
+    widths = [size[1] * scale for size in sizes]
+    lvt = [size[0].endswith("_lvt") for size in sizes]
     count = len(sizes)
 
     def span(w):
         return (y - w, y) if top else (y, y + w)
 
-    # column k lies between gate k - 1 and gate k
-    spaces = [SD] + [SD if widths[k - 1] == widths[k] else STEP for k in range(1, count)] + [SD]
+    spaces = chain_spaces(names, scale)
     gates, edge = [], x
     for k, (model, w, l, fingers) in enumerate(sizes):
         edge += spaces[k]
@@ -249,15 +271,16 @@ def chain(d, x, y, names, top=False):
 
     # diffusion of each device reaches into its columns: all the way at the ends and where
     # W is equal, 0.25 beyond the gate where the neighbour is narrower
-    for k, (model, w, l, fingers) in enumerate(sizes):
+    for k, (model, l) in enumerate((size[0], size[2]) for size in sizes):
+        w = widths[k]
         left = x if k == 0 else (gates[k] - 0.25 if widths[k - 1] < w else gates[k - 1] + sizes[k - 1][2])
         right = end if k == count - 1 else (gates[k] + l + 0.25 if widths[k + 1] < w else gates[k + 1])
         d.box("diff", left, *span(w)[:1], right, span(w)[1])
 
     bars = []
     centre = snap(y + (1 if top else -1) * (GATE_CONTACT + 0.085))
-    for k, (model, w, l, fingers) in enumerate(sizes):
-        bottom, upper = span(w)
+    for k, (model, l) in enumerate((size[0], size[2]) for size in sizes):
+        bottom, upper = span(widths[k])
         middle = snap(gates[k] + l / 2)
         pad_left, pad_right = min(gates[k], middle - 0.135), max(gates[k] + l, middle + 0.135)
         d.box("poly", pad_left, centre - 0.165, pad_right, centre + 0.165)
@@ -288,6 +311,11 @@ def chain(d, x, y, names, top=False):
     d.box("psdm" if pfet else "nsdm", x - 0.125, bottom - 0.125, end + 0.125, upper + 0.125)
     if pfet:
         d.box("nwell", x - 0.18, bottom - 0.18, end + 0.18, upper + 0.18)
+    if any(lvt):
+        first, last = lvt.index(True), count - 1 - lvt[::-1].index(True)
+        assert all(lvt[first:last + 1]), names
+        low, high = span(max(widths[first:last + 1]))
+        d.box("lvtn", gates[first] - 0.18, low - 0.18, gates[last] + sizes[last][2] + 0.18, high + 0.18)
     return columns, bars
 
 
@@ -315,15 +343,15 @@ MIM_PLATE = 0.45   # met3 beyond capm, room for a via2 row in the bottom plate
 PLATE_VIA = 0.25   # capm edge to the centre of a bottom-plate via2
 
 
-def mim_unit(d, x, y):
-    """One cap_mim_m3_1 unit of W = L = MIM with its capm at (x, y). Top plate on met4."""
-    d.box("capm", x, y, x + MIM, y + MIM)
-    d.box("met3", x - MIM_PLATE, y - MIM_PLATE, x + MIM + MIM_PLATE, y + MIM + MIM_PLATE)
-    cuts = contacts(x, x + MIM, 0.2, 0.2, 0.14)
+def mim_unit(d, x, y, side=MIM):
+    """One square cap_mim_m3_1 with its capm at (x, y). Top plate on met4."""
+    d.box("capm", x, y, x + side, y + side)
+    d.box("met3", x - MIM_PLATE, y - MIM_PLATE, x + side + MIM_PLATE, y + side + MIM_PLATE)
+    cuts = contacts(x, x + side, 0.2, 0.2, 0.14)
     for cx in cuts:
-        for cy in contacts(y, y + MIM, 0.2, 0.2, 0.14):
+        for cy in contacts(y, y + side, 0.2, 0.2, 0.14):
             d.box("via3", cx - 0.1, cy - 0.1, cx + 0.1, cy + 0.1)
-    d.box("met4", x + 0.075, y + 0.075, x + MIM - 0.075, y + MIM - 0.075)
+    d.box("met4", x + 0.075, y + 0.075, x + side - 0.075, y + side - 0.075)
 
 
 RES_WIDTH = 0.35
@@ -554,8 +582,8 @@ def reference_switches(d, pins, x, y0, places):
 # amplifier row: heights above the centre of its VSS rail
 
 AMP_N = 0.9
-AMP_P = 8.0
-AMP_VDD = 8.9
+AMP_P = 8.8
+AMP_VDD = 9.7
 
 
 def spot(low, high, taken):
@@ -565,47 +593,71 @@ def spot(low, high, taken):
     return snap(max(candidates, key=lambda x: min([abs(x - t) for t in taken] + [9])))
 
 
-def dcinv(d, pins, x, y0, name, nets, input_down=False, output_down=False):
+def dcinv(d, pins, x, y0, name, nets, input_down=False, output_down=False, halves=False):
     """Double-cascode inverter `name` (dcinv) with its left edge at x: the nfet chain
     VSS | ne | ni | nc | OUT on the row's n side and VDD | pe | ps | pc | OUT on its p side,
-    right-aligned so that the OUT columns line up. Pins leave on met2: the enables upwards,
-    the bias lines downwards, the input and output upwards unless asked. Returns the right edge."""
+    placed so that the OUT columns line up. With halves, each chain is drawn twice at half
+    W, mirrored about one shared OUT column, and the halves' inner nodes are strapped in
+    the middle of the row. Pins leave on met2: the enables upwards, the bias lines
+    downwards, the input and output upwards unless asked. Returns the right edge."""
     n_names = [name + ".xne", name + ".xni", name + ".xnc"]
     p_names = [name + ".xpe", name + ".xps", name + ".xpc"]
-    n_length = 2 * SD + sum(SIZES[n][2] for n in n_names) + sum(
-        SD if SIZES[a][1] == SIZES[b][1] else STEP for a, b in zip(n_names, n_names[1:]))
-    p_length = 2 * SD + sum(SIZES[n][2] for n in p_names) + sum(
-        SD if SIZES[a][1] == SIZES[b][1] else STEP for a, b in zip(p_names, p_names[1:]))
-    px = x + 0.6
-    nx = px + p_length - n_length
-    assert nx >= px
-    ncols, nbars = chain(d, nx, y0 + AMP_N, n_names)
-    pcols, pbars = chain(d, px, y0 + AMP_P, p_names, top=True)
-    assert abs(ncols[-1] - pcols[-1]) < 1e-6
+    scale = 0.5 if halves else 1
+    if halves:
+        n_names, p_names = n_names + n_names[::-1], p_names + p_names[::-1]
+    out_index = 3
+    n_cols, p_cols = chain_columns(n_names, scale), chain_columns(p_names, scale)
+    px = x + 0.6 + max(0, n_cols[out_index] - p_cols[out_index])
+    nx = px + p_cols[out_index] - n_cols[out_index]
+    ncols, nbars = chain(d, nx, y0 + AMP_N, n_names, scale=scale)
+    pcols, pbars = chain(d, px, y0 + AMP_P, p_names, top=True, scale=scale)
+    out = ncols[out_index]
+    assert abs(out - pcols[out_index]) < 1e-6
+    n_high = [SIZES[n][1] * scale for n in n_names]
+    p_high = [SIZES[n][1] * scale for n in p_names]
 
-    # supplies from the end columns, round the side of the first gate contact
-    for cx, level, rail, w in ((ncols[0], y0 + AMP_N + 0.21, y0, 0), (pcols[0], y0 + AMP_P - 0.21, y0 + AMP_VDD, 0)):
-        side = x + 0.25
-        d.box("met1", side - 0.1, level - 0.1, cx, level + 0.1)
-        d.box("met1", side - 0.1, min(level, rail), side + 0.1, max(level, rail))
+    # supplies from the end columns, round the side of the end gate contacts
+    ends = [(ncols[0], pcols[0], x + 0.25)]
+    if halves:
+        ends.append((ncols[-1], pcols[-1], max(ncols[-1], pcols[-1]) + 0.6))
+    for ncol, pcol, side in ends:
+        for cx, level, rail in ((ncol, y0 + AMP_N + 0.21, y0), (pcol, y0 + AMP_P - 0.21, y0 + AMP_VDD)):
+            d.box("met1", min(side, cx) - 0.1, level - 0.1, max(side, cx), level + 0.1)
+            d.box("met1", side - 0.1, min(level, rail), side + 0.1, max(level, rail))
+
+    # the halves' inner nodes: n1 and n2 over the nfets, p1 and p2 under the pfets
+    if halves:
+        n_top, p_bottom = y0 + AMP_N + max(n_high), y0 + AMP_P - max(p_high)
+        for (a, b), rise in (((2, 4), 0.35), ((1, 5), 0.75)):
+            level = n_top + rise
+            for k in (a, b):
+                d.box("met1", ncols[k] - 0.13, y0 + AMP_N, ncols[k] + 0.13, level + 0.1)
+            d.box("met1", ncols[a] - 0.13, level - 0.1, ncols[b] + 0.13, level + 0.1)
+            level = p_bottom - rise
+            for k in (a, b):
+                d.box("met1", pcols[k] - 0.13, level - 0.1, pcols[k] + 0.13, y0 + AMP_P)
+            d.box("met1", pcols[a] - 0.13, level - 0.1, pcols[b] + 0.13, level + 0.1)
 
     # output: both OUT columns on one met2 line
-    out = ncols[-1]
-    via_stack(d, out, y0 + AMP_N + 0.21, "met1", "met2")
-    via_stack(d, out, y0 + AMP_P - 0.21, "met1", "met2")
-    d.box("met2", out - 0.1, y0 + AMP_N + 0.21, out + 0.1, y0 + AMP_P - 0.21)
+    n_out = y0 + AMP_N + min(n_high[out_index - 1], n_high[min(out_index, len(n_high) - 1)]) / 2
+    p_out = y0 + AMP_P - min(p_high[out_index - 1], p_high[min(out_index, len(p_high) - 1)]) / 2
+    via_stack(d, out, n_out, "met1", "met2")
+    via_stack(d, out, p_out, "met1", "met2")
+    d.box("met2", out - 0.1, n_out, out + 0.1, p_out)
     if output_down:
-        pins.drop(nets["OUT"], out, y0 + AMP_N + 0.21)
+        pins.drop(nets["OUT"], out, n_out)
     else:
-        pins.line(nets["OUT"], out, y0 + AMP_P - 0.21)
+        pins.line(nets["OUT"], out, p_out)
 
     # gates: EN and the cascode lines down, VCN down unless it is a supply, IN as asked
-    for (bx, by), pin in zip(nbars, ("EN", "IN", "VCN")):
+    for (bx, by), cell in zip(nbars, n_names):
+        pin = {"xne": "EN", "xni": "IN", "xnc": "VCN"}[cell.split(".")[-1]]
         via_stack(d, bx, by, "met1", "met2")
         down = (pin == "IN" and input_down) or (pin == "VCN" and nets[pin] not in ("VDD", "VSS"))
         (pins.drop if down else pins.line)(nets[pin], bx, by)
     taken = [bx for bx, _ in nbars] + [out]
-    for (bx, by), pin, cell in zip(pbars, ("ENB", "VBP", "VCP"), p_names):
+    for (bx, by), cell in zip(pbars, p_names):
+        pin = {"xpe": "ENB", "xps": "VBP", "xpc": "VCP"}[cell.split(".")[-1]]
         l = SIZES[cell][2]
         vx = spot(bx - l / 2 + 0.13, bx + l / 2 - 0.13, taken) if l > 0.26 else bx
         via_stack(d, vx, by, "met1", "met2")
@@ -614,7 +666,7 @@ def dcinv(d, pins, x, y0, name, nets, input_down=False, output_down=False):
         else:
             pins.drop(nets[pin], vx, by)
             taken.append(vx)
-    return pcols[-1] + SD / 2 + 0.3
+    return max(pcols[-1], ncols[-1]) + SD / 2 + (0.9 if halves else 0.3)
 
 
 def amplifier_row(d, pins, x, y0):
@@ -625,7 +677,7 @@ def amplifier_row(d, pins, x, y0):
     x = dcinv(d, pins, x, y0, "xa", dict(IN="X", OUT="Y", EN="enaon", ENB="enaoff",
                                          VBP="VBP", VCP="VCP", VCN="VCN"))
     x = dcinv(d, pins, x, y0, "xk1", dict(IN="Z", OUT="k1out", EN="k2out", ENB="enkoff",
-                                          VBP="VBP", VCP="VCP", VCN="VDD"), output_down=True)
+                                          VBP="VBP", VCP="VCP", VCN="VDD"), output_down=True, halves=True)
 
     # xk1low: k1out | enkoff | VSS
     cols, bars = device(d, x, y0 + AMP_N, "xk1low", "t")
@@ -683,8 +735,9 @@ def amplifier_row(d, pins, x, y0):
     via_stack(d, x + 0.05, y0, "met1", "met2")
     right = max(ncols[-1] + 0.5, pcols[-1] + SD / 2) + 0.3
 
-    n_side = ["xk1low", "xscrst.xn", "xbias.xbn"] + [a + n for a in ("xa", "xk1", "xk2") for n in (".xne", ".xni", ".xnc")]
-    n_top = AMP_N + max(SIZES[name][1] / SIZES[name][3] for name in n_side)
+    n_side = ["xk1low", "xscrst.xn", "xbias.xbn"] + [a + n for a in ("xa", "xk2") for n in (".xne", ".xni", ".xnc")]
+    n_top = AMP_N + max([SIZES[name][1] / SIZES[name][3] for name in n_side] +
+                        [SIZES["xk1" + n][1] / 2 for n in (".xne", ".xni", ".xnc")])
     d.box("nsdm", start, y0 + AMP_N - 0.125, right, y0 + n_top + 0.125)
     d.box("psdm", start, y0 + n_top + 0.34, right, y0 + AMP_P + 0.125)
     d.box("nwell", start - 0.18, y0 + n_top + 0.34, right + 0.18, y0 + AMP_VDD + 0.325)
@@ -810,9 +863,8 @@ def cell_row(d, pins, x, y, cells, flip=False):
 
 
 def bias_parts(d, pins, x, y):
-    """The bypass capacitors and the replica's resistor in a row from x, their tops at y:
-    xccn on the substrate, xcbp and xccp in one well, then xbr. Gates and resistor ends
-    leave upwards."""
+    """xccn on its substrate tap and the replica's resistor, in a row from x, their tops at
+    y. The gate and the resistor's ends leave upwards. Returns the tap's centre."""
     y -= 5.0
     tap(d, x, y, x + 0.29, y + 5.0, "ptap")
     cols, bars = device(d, x + 0.8, y, "xbias.xccn", "t")
@@ -820,24 +872,24 @@ def bias_parts(d, pins, x, y):
     via_stack(d, *bars[0], "met1", "met2")
     pins.line("VCN", *bars[0])
 
-    px = well = cols[-1] + SD / 2 + 1.2
-    for name, net in (("xbias.xcbp", "VBP"), ("xbias.xccp", "VCP")):
-        cols, bars = device(d, px, y, name, "t")
-        d.box("met1", cols[0], y + 2.4, cols[-1], y + 2.6)
-        via_stack(d, *bars[0], "met1", "met2")
-        pins.line(net, *bars[0])
-        px = cols[-1] + SD / 2 + 0.5
-    d.box("psdm", well - 0.125, y - 0.125, px - 0.375, y + 5.125)
-    tap(d, px, y, px + 0.29, y + 5.0, "ntap")
-    d.box("nwell", well - 0.2, y - 0.2, px + 0.47, y + 5.8)
-    d.box("met1", well, y + 2.4, px + 0.29, y + 2.6)
-    px += 0.29
-
-    first, last = poly_resistor(d, px + 2.0, y + 5.0 - 7.0 - RES_HEAD - 0.3, 7, 7.0)
+    first, last = poly_resistor(d, cols[-1] + SD / 2 + 2.0, y + 5.0 - 7.0 - RES_HEAD - 0.3, 7, 7.0)
     for (cx, cy), net in ((first, "VBP"), (last, "VCP")):
         via_stack(d, cx, cy, "met1", "met2")
         pins.line(net, cx, cy)
-    return px + 2.0 + 6 * RES_PITCH + RES_WIDTH + 0.5
+    return x + 0.145, y + 2.5
+
+
+def bypass(d, pins, x, y):
+    """xcbp and xccp, MIM units on one bottom plate (VDD) from (x, y). Their top plates
+    leave upwards on met4. Returns the bottom plate's right edge."""
+    start = x
+    for name, net in (("xbias.xcbp", "VBP"), ("xbias.xccp", "VCP")):
+        side = MIMS[name]
+        mim_unit(d, x, y, side)
+        pins.line(net + "_plate", x + side / 2, y + side)
+        x += side + 1.0
+    d.box("met3", start - MIM_PLATE, y - MIM_PLATE, x - 1.0 + MIM_PLATE, y + side + MIM_PLATE)
+    return x - 1.0 + MIM_PLATE
 
 
 def trunk(d, net, y, points, layer="met3", reach=()):
@@ -896,27 +948,31 @@ def amplifier_wiring(d, pins, amp_y, right):
     below = {"k1out": amp_y - 0.85, "shield": amp_y - 1.55, "VBP": amp_y - 2.25,
              "VCP": amp_y - 2.95, "VCN": amp_y - 3.65, "VBN": amp_y - 4.35}
     points = pins.drops.pop("k1out")
-    trunk(d, "k1out", below["k1out"], points)
     xs = [x for x, _ in points]
+    trunk(d, "k1out", below["k1out"], points)
     path(d, "VSS", ("met3", min(xs) - 0.8, below["shield"]), ("met3", max(xs) + 0.8, below["shield"]))
-    ground = (max(x for x in xs if x < 55) + min(x for x in xs if x > 55)) / 2
+    crossing = [x for net in ("VBP", "VCP", "VCN", "VBN", "k1out") for x, _ in pins.drops.get(net, [])]
+    ground = spot(min(xs), max(xs), crossing + xs)
     path(d, "VSS", ("met3", ground, below["shield"]), ("met2", ground, below["shield"]),
          ("met2", ground, amp_y), ("met1", ground, amp_y))
     for net in ("VBP", "VCP"):
-        trunk(d, net, below[net], pins.drops.pop(net) + pins.lines.pop(net))
+        (x, y), = pins.lines.pop(net + "_plate")
+        path(d, net, ("met4", x, y - 1.0), ("met4", x, below[net]), ("met3", x, below[net]), width=0.6)
+        trunk(d, net, below[net], pins.drops.pop(net) + pins.lines.pop(net), reach=[x])
     trunk(d, "VCN", below["VCN"], pins.drops.pop("VCN") + pins.lines.pop("VCN"), reach=[right])
     d.label("met3", "VCN", right - 0.2, below["VCN"])
-    trunk(d, "VBN", below["VBN"], pins.drops.pop("VBN"), reach=[right])
+    trunk(d, "VBN", below["VBN"], pins.drops.pop("VBN"), reach=[right + 0.6])
     d.label("met3", "VBN", right - 0.2, below["VBN"])
 
-    # K1's nfet cascode gate on VDD
-    (x, y), = pins.lines.pop("VDD")
-    path(d, "VDD", ("met2", x, y), ("met2", x, amp_y + AMP_VDD), ("met1", x, amp_y + AMP_VDD))
+    # K1's nfet cascode gates on VDD
+    for x, y in pins.lines.pop("VDD"):
+        path(d, "VDD", ("met2", x, y), ("met2", x, amp_y + AMP_VDD), ("met1", x, amp_y + AMP_VDD))
 
-    above = {"enaoff": 38.7, "ENK": 38.7, "enaon": 39.4, "CRST": 39.4, "enkoff": 40.1,
-             "xdcrst_crstoff": 40.1, "crossed": 40.1, "EOC": 40.1, "k2out": 40.8, "eocraw": 40.8,
-             "crston": 42.5, "eocn": 42.5, "latched": 43.2, "COMP": 43.9, "ENA": 46.7}
-    for net, y in above.items():
+    above = {"enaoff": 0.65, "ENK": 0.65, "enaon": 1.35, "CRST": 1.35, "enkoff": 2.05,
+             "xdcrst_crstoff": 2.05, "crossed": 2.05, "EOC": 2.05, "k2out": 2.75, "eocraw": 2.75,
+             "crston": 4.45, "eocn": 4.45, "latched": 5.15, "COMP": 5.85, "ENA": 8.65}
+    for net, rise in above.items():
+        y = amp_y + AMP_VDD + rise
         points = pins.lines.pop(net)
         if net.isupper():
             trunk(d, net, y, points, reach=[right])
@@ -1012,6 +1068,48 @@ def out_y(points, x):
     return max(py for px, py in points if abs(px - x) < 1e-6)
 
 
+def power(d, row_y, logic_y, amp_y, right, well_x, supplies):
+    """VSS and VDD straps on met2 down both sides, every row's rails out to them, and the
+    array's frame and the bypass capacitors on met3."""
+    top = logic_y + 3 * ROW
+    sides = {"VSS": (-2.2, right + 1.4), "VDD": (-1.6, right + 2.0)}
+    for net, xs in sides.items():
+        for x in xs:
+            path(d, net, ("met2", x, 0.5), ("met2", x, top), width=0.4)
+        d.label("met2", net, xs[0], top - 0.3)
+
+    def rail(net, y, x1, x2):
+        """A rail from x1 to x2 that ends on a via to the strap of its net at x2."""
+        path(d, net, ("met1", x1, y), ("met1", x2, y), width=0.48)
+        via_stack(d, x2, y, "met1", "met2")
+
+    # left: switch and driver rows
+    rail("VSS", row_y, -1.0, sides["VSS"][0])
+    rail("VDD", row_y + VDD_RAIL, -1.0, sides["VDD"][0])
+    for k in range(4):
+        net = "VSS" if k % 2 == 0 else "VDD"
+        rail(net, logic_y + k * ROW, 4.5, sides[net][0])
+    # right: amplifier and comparator rows, pixel ring, and the top rail across
+    rail("VSS", amp_y, 60.0, sides["VSS"][1])
+    rail("VDD", amp_y + AMP_VDD, 60.0, sides["VDD"][1])
+    rail("VSS", amp_y + AMP_VDD + 2.4, 70.0, sides["VSS"][1])
+    rail("VDD", amp_y + AMP_VDD + 2.4 + ROW, 70.0, sides["VDD"][1])
+    rail("VDD", row_y - 1.0 + 0.345, well_x - 1.0, sides["VDD"][1])
+    rail("VDD", top, 30.0, sides["VDD"][1])
+
+    # the array's frame, at both straps
+    path(d, "VSS", ("met3", 0.5, 20.0), ("met3", sides["VSS"][0], 20.0), ("met2", sides["VSS"][0], 20.0))
+    path(d, "VSS", ("met3", ARRAY - 0.5, 0.5), ("met3", sides["VSS"][1], 0.5), ("met2", sides["VSS"][1], 0.5))
+
+    # xccn's substrate tap under the resistor, the bypass MIMs' bottom plate
+    x, y = supplies["VSS"]
+    track = amp_y - 13.2
+    path(d, "VSS", ("met1", x, y), ("met3", x, y), ("met3", x, track), ("met3", sides["VSS"][1], track),
+         ("met2", sides["VSS"][1], track))
+    path(d, "VDD", ("met3", supplies["VDD"] - 0.5, 6.0), ("met3", sides["VDD"][1], 6.0),
+         ("met2", sides["VDD"][1], 6.0), width=1.0)
+
+
 def tgdrive(name, source, on, off):
     return [("inv_1", {"A": source, "Y": off}), ("inv_1", {"A": off, "Y": on})]
 
@@ -1030,41 +1128,41 @@ def build():
     # gate line rises straight from its switch to its driver's output
     row_y = ARRAY + 9.0
     logic_y = row_y + VDD_RAIL + 2.1
-    tap = (TAP, {})
+    tapcell = (TAP, {})
     fill = (FILL, {})
     order = [4, 3, 1, "plate", "Z", 2, "YS"]
     block = {4: 5.98, 3: 5.98, 1: 5.98, "plate": 9.2, "Z": 1.84, 2: 5.98, "YS": 4.6}
     first, second, third = [], [], []
     for group in order:
         if group == "plate":
-            first += [tap] + tgdrive("xdacq", "ACQ", "acqon", "acqoff") + tgdrive("xdrd", "RD", "rdon", "rdoff")
-            first += [tap] + tgdrive("xdconv", "CONV", "convon", "convoff")
+            first += [tapcell] + tgdrive("xdacq", "ACQ", "acqon", "acqoff") + tgdrive("xdrd", "RD", "rdon", "rdoff")
+            first += [tapcell] + tgdrive("xdconv", "CONV", "convon", "convoff")
             second += [fill] * 20
             third += [fill] * 20
         elif group == "Z":
-            first += [tap, ("inv_1", {"A": "xdaz_azoff", "Y": "azon"})]
-            second += [tap, ("inv_1", {"A": "AZ", "Y": "xdaz_azoff"})]
+            first += [tapcell, ("inv_1", {"A": "xdaz_azoff", "Y": "azon"})]
+            second += [tapcell, ("inv_1", {"A": "AZ", "Y": "xdaz_azoff"})]
             third += [fill] * 4
         elif group == "YS":
-            first += [tap, ("inv_1", {"A": "xdref_both", "Y": "refon"}),
+            first += [tapcell, ("inv_1", {"A": "xdref_both", "Y": "refon"}),
                       ("nor2_1", {"A": "REF", "B": "xdref_refd", "Y": "yson"}),
                       ("inv_1", {"A": "yson", "Y": "ysoff"})]
-            first += [tap, ("clkdlybuf4s50_1", {"A": "REF", "X": "xdref_refm"}),
+            first += [tapcell, ("clkdlybuf4s50_1", {"A": "REF", "X": "xdref_refm"}),
                       ("clkdlybuf4s50_1", {"A": "xdref_refm", "X": "xdref_refd"}),
-                      ("nand2_1", {"A": "REF", "B": "xdref_refd", "Y": "xdref_both"}), tap]
+                      ("nand2_1", {"A": "REF", "B": "xdref_refd", "Y": "xdref_both"}), tapcell]
         else:
             i = group
-            first += [tap, ("nor2_1", {"A": f"RSTN{i}", "B": f"WR{i}", "Y": f"clear{i}"}),
+            first += [tapcell, ("nor2_1", {"A": f"RSTN{i}", "B": f"WR{i}", "Y": f"clear{i}"}),
                       ("inv_1", {"A": f"xdwr{i}_wrb", "Y": f"wx{i}"}),
                       ("inv_1", {"A": f"xdwr{i}_wrd", "Y": f"wyb{i}"}),
                       ("inv_1", {"A": f"wyb{i}", "Y": f"wy{i}"})]
-            second += [tap, ("clkdlybuf4s50_1", {"A": f"WR{i}", "X": f"xdwr{i}_wrm"}),
+            second += [tapcell, ("clkdlybuf4s50_1", {"A": f"WR{i}", "X": f"xdwr{i}_wrm"}),
                        ("inv_1", {"A": f"WR{i}", "Y": f"xdwr{i}_wrb"}), fill]
-            third += [tap, fill, ("clkdlybuf4s50_1", {"A": f"xdwr{i}_wrm", "X": f"xdwr{i}_wrd"})] + [fill] * 3
+            third += [tapcell, fill, ("clkdlybuf4s50_1", {"A": f"xdwr{i}_wrm", "X": f"xdwr{i}_wrd"})] + [fill] * 3
     logic_x = 4.5
     places = {net: x for net, (x, y) in cell_row(d, pins, logic_x, logic_y, first).items()}
-    cell_row(d, pins, logic_x, logic_y + ROW, second + [tap], flip=True)
-    cell_row(d, pins, logic_x, logic_y + 2 * ROW, third + [tap])
+    cell_row(d, pins, logic_x, logic_y + ROW, second + [tapcell], flip=True)
+    cell_row(d, pins, logic_x, logic_y + 2 * ROW, third + [tapcell])
     starts, x = {}, logic_x
     for group in order:
         starts[group] = x
@@ -1083,7 +1181,8 @@ def build():
         else:
             state_switches(d, pins, x + 1.385, row_y, group, places)
         x += block[group]
-    switch_row(d, -1.0, x + 0.3, row_y)
+    switch_end = x + 0.3
+    switch_row(d, -1.0, switch_end, row_y)
 
     comparator = [(TAP, {})] + tgdrive("xdena", "ENA", "enaon", "enaoff") + tgdrive("xdenk", "ENK", "xdenk_enkon", "enkoff")
     comparator += tgdrive("xdcrst", "CRST", "crston", "xdcrst_crstoff")
@@ -1097,17 +1196,34 @@ def build():
     amp_y = ARRAY - AMP_VDD - 3.0
     amp_x = ARRAY + 2.0
     amp_end = amplifier_row(d, pins, amp_x, amp_y)
-    bias_parts(d, pins, amp_x + 0.5, amp_y - 5.5)
-    cell_row(d, pins, amp_end - 4.0, amp_y + AMP_VDD + 2.4, comparator)
+    comparator_x = amp_end - 4.0
+    supplies = {"VSS": bias_parts(d, pins, amp_x + 3.0, amp_y - 5.5)}
+    supplies["VDD"] = bypass(d, pins, amp_x + 1.5, 2.5)
+    cell_row(d, pins, comparator_x, amp_y + AMP_VDD + 2.4, comparator)
+    right = comparator_x + sum(CELL_WIDTH[kind] for kind, _ in comparator) + 0.7
 
     # pixels at the top right, clear of every other well by the deep n-well's 4.5 um, and
     # the column sink beside them
     well_x, well_y = pixels(d, pins, ARRAY + 17.0, row_y - 1.0)
-    right = 77.0
+    sink_x, sink_y = well_x + 1.4, row_y + 1.2
+    cols, bars = device(d, sink_x, sink_y, "xsink", "t")
+    middle = sink_y + SIZES["xsink"][1] / 2
+    via_stack(d, cols[0], middle, "met1", "met2")
+    pins.drop("COL", cols[0], middle)
+    tap(d, cols[1] + 0.6, sink_y - 0.3, cols[1] + 0.89, sink_y + 0.8, "ptap")
+    d.box("met1", cols[1], middle - 0.1, right + 1.6, middle + 0.1)
+    via_stack(d, right + 1.4, middle, "met1", "met2")
+    via_stack(d, *bars[0], "met1", "met2")
+    path(d, "VBN", ("met2", *bars[0]), ("met2", right + 0.6, bars[0][1]), ("met2", right + 0.6, amp_y - 4.35),
+         ("met3", right + 0.6, amp_y - 4.35))
 
     channel(d, pins, exits, right)
     amplifier_wiring(d, pins, amp_y, right)
     driver_wiring(d, pins, starts, logic_y, places)
+    for i in (1, 2, 3, 4):
+        (x, y), = pins.lines.pop(f"SELN{i}")
+        port_up(d, f"SELN{i}", x, y, logic_y + TOP_EDGE)
+    power(d, row_y, logic_y, amp_y, right, well_x, supplies)
 
     return layout, d, pins, exits
 
