@@ -490,6 +490,11 @@ class Pins:
     def drop(self, net, x, y):
         self.drops.setdefault(net, []).append((snap(x), snap(y)))
 
+    def column(self, d, net, x, y):
+        """A source/drain column's via to met2, whose line goes down."""
+        via_stack(d, x, y, "met1", "met2")
+        self.drop(net, x, y)
+
     def line(self, net, x, y):
         self.lines.setdefault(net, []).append((snap(x), snap(y)))
 
@@ -530,7 +535,7 @@ def tgate(d, pins, x, y0, name, a, b, g, gb, places):
     for nx, px in zip(ncols, pcols):
         assert abs(nx - px) < 1e-6
         d.box("met1", nx - 0.13, ntop - 0.1, nx + 0.13, ptop - pw / pfingers + 0.1)
-        pins.drop(a if ncols.index(nx) % 2 == 0 else b, nx, y0 + N_BOTTOM + nw / fingers / 2)
+        pins.column(d, a if ncols.index(nx) % 2 == 0 else b, nx, y0 + N_BOTTOM + nw / fingers / 2)
     d.box("lvtn", min(x + nsd, pcols[0] + SD / 2) - 0.18, y0 + N_BOTTOM - 0.18,
           max(ncols[-1] - nsd / 2, pcols[-1] - SD / 2) + 0.18, ptop + 0.18)
     right = ncols[-1] + nsd / 2
@@ -545,7 +550,7 @@ def state_switches(d, pins, x, y0, i, places):
     cols, bars = stack(d, x, y0 + N_BOTTOM, [f"xsx{i}.xn", f"xsxc{i}.xn", f"xsyc{i}.xn"], "tbb")
     middle = y0 + N_BOTTOM + 0.21
     for net, cx in zip(("X", f"X{i}", "VREF"), cols):
-        pins.drop(net, cx, middle)
+        pins.column(d, net, cx, middle)
     lane(d, pins, f"wx{i}", bars[0], places[f"wx{i}"])
     lane(d, pins, f"clear{i}", bars[1], places[f"clear{i}"])
     gate_x = cols[-1] + 0.145 + 0.27
@@ -565,7 +570,7 @@ def sampling_switches(d, pins, x, y0, places):
     """xsx and xsaz share X: Z | acqon | X | azon | Y."""
     cols, bars = stack(d, x, y0 + N_BOTTOM, ["xsx.xn", "xsaz.xn"], "tb")
     for net, cx in zip(("Z", "X", "Y"), cols):
-        pins.drop(net, cx, y0 + N_BOTTOM + 0.21)
+        pins.column(d, net, cx, y0 + N_BOTTOM + 0.21)
     lane(d, pins, "acqon", bars[0], bars[0][0])
     lane(d, pins, "azon", bars[1], places["azon"])
 
@@ -573,8 +578,8 @@ def sampling_switches(d, pins, x, y0, places):
 def reference_switches(d, pins, x, y0, places):
     """xsref (YS to VREF) from x[0] and the tgate xsys (YS to Y) from x[1]."""
     cols, bars = device(d, x[0], y0 + N_BOTTOM, "xsref.xn", "t")
-    pins.drop("VREF", cols[0], y0 + N_BOTTOM + 0.21)
-    pins.drop("YS", cols[1], y0 + N_BOTTOM + 0.21)
+    pins.column(d, "VREF", cols[0], y0 + N_BOTTOM + 0.21)
+    pins.column(d, "YS", cols[1], y0 + N_BOTTOM + 0.21)
     lane(d, pins, "refon", bars[0], places["refon"])
     tgate(d, pins, x[1], y0, "xsys", "YS", "Y", "yson", "ysoff", places)
 
@@ -727,12 +732,11 @@ def amplifier_row(d, pins, x, y0):
         pins.drop(net, vx, by)
         taken.append(vx)
 
-    # xbe's gate to VSS, down past the replica's left end
+    # xbe's gate straight down to the VSS rail, over xbn's gate
     bx, by = pbars[0]
-    d.box("met1", x - 0.05, by - 0.145, bx, by + 0.145)
-    via_stack(d, x + 0.05, by, "met1", "met2")
-    d.box("met2", x - 0.05, y0, x + 0.15, by)
-    via_stack(d, x + 0.05, y0, "met1", "met2")
+    via_stack(d, bx, by, "met1", "met2")
+    d.box("met2", bx - 0.1, y0, bx + 0.1, by)
+    via_stack(d, bx, y0, "met1", "met2")
     right = max(ncols[-1] + 0.5, pcols[-1] + SD / 2) + 0.3
 
     n_side = ["xk1low", "xscrst.xn", "xbias.xbn"] + [a + n for a in ("xa", "xk2") for n in (".xne", ".xni", ".xnc")]
@@ -789,7 +793,7 @@ def pixels(d, pins, x, y):
         d.label("met2", pd, pcols[0], pfet_y + 0.21)
 
         # VDD column up to the well tap
-        d.box("met1", pcols[1] - 0.13, pfet_y, pcols[1] + 0.13, pfet_y + 1.5)
+        d.box("met1", pcols[1] - 0.13, pfet_y, pcols[1] + 0.13, pfet_y + 0.42 + 1.5)
         rx, ry = pbars[0]
         l = SIZES[name + ".xreset"][2]
         vx = spot(rx - l / 2 + 0.13, rx + l / 2 - 0.13, [pcols[0], cols[1]])
@@ -1068,7 +1072,7 @@ def out_y(points, x):
     return max(py for px, py in points if abs(px - x) < 1e-6)
 
 
-def power(d, row_y, logic_y, amp_y, right, well_x, supplies):
+def power(d, row_y, logic_y, amp_y, right, well_x, well_y, supplies):
     """VSS and VDD straps on met2 down both sides, every row's rails out to them, and the
     array's frame and the bypass capacitors on met3."""
     top = logic_y + 3 * ROW
@@ -1095,6 +1099,7 @@ def power(d, row_y, logic_y, amp_y, right, well_x, supplies):
     rail("VSS", amp_y + AMP_VDD + 2.4, 70.0, sides["VSS"][1])
     rail("VDD", amp_y + AMP_VDD + 2.4 + ROW, 70.0, sides["VDD"][1])
     rail("VDD", row_y - 1.0 + 0.345, well_x - 1.0, sides["VDD"][1])
+    rail("VDD", well_y - 0.45, well_x - 1.0, sides["VDD"][1])
     rail("VDD", top, 30.0, sides["VDD"][1])
 
     # the array's frame, at both straps
@@ -1223,7 +1228,7 @@ def build():
     for i in (1, 2, 3, 4):
         (x, y), = pins.lines.pop(f"SELN{i}")
         port_up(d, f"SELN{i}", x, y, logic_y + TOP_EDGE)
-    power(d, row_y, logic_y, amp_y, right, well_x, supplies)
+    power(d, row_y, logic_y, amp_y, right, well_x, well_y, supplies)
 
     return layout, d, pins, exits
 
