@@ -1,11 +1,13 @@
 IVERILOG ?= iverilog
 VVP      ?= vvp
 IVFLAGS  := -g2012 -Wall -Wno-timescale
+PYTHON_EXE ?= python3
+KLAYOUT  ?= klayout
 
 RTL   := rtl/conv_ctrl.sv
 COSIM := build/cosim
 
-.PHONY: cosim test test-logic test-scripts main9 clean
+.PHONY: cosim test test-logic test-scripts main9 layout layout-png clean
 
 cosim: $(COSIM)/main9.vvp $(COSIM)/frame.vvp $(COSIM)/supply.vvp $(COSIM)/codes.vvp
 
@@ -35,6 +37,16 @@ test-scripts:
 main9: cosim
 	signoff sim signoff/olapex.toml main9 --corner tt --out build/main9
 	cat build/main9/spec/main9/tt/post.log
+
+# drawn pe_core, read by signoff/pe_core.toml
+layout: build/layout/pe_core.gds
+
+build/layout/pe_core.gds: layout/pe_core.py
+	@mkdir -p $(@D)
+	$(PYTHON_EXE) layout/pe_core.py $@
+
+layout-png: build/layout/pe_core.gds
+	GDS=$< PNG=doc/pe_core_layout.png $(KLAYOUT) -zz -r layout/render.py
 
 clean:
 	rm -rf build
