@@ -917,9 +917,10 @@ def trunk(d, net, y, points, layer="met3", reach=()):
 
 # tracks of the channel between the array and the switch row, from the bottom; the B(i)
 # and X(i) runs share tracks, and each plate's exit rises to a track below every switch
-# drop that it passes
-CHANNEL = {"Bfan": 41.8, "B3": 42.5, "X3": 43.2, "Xfan": 43.9, "plate": 44.6, "COL": 45.3,
-           "RAMP": 46.0, "Z": 46.7, "Y": 47.4, "YS": 48.1, "VREF": 48.8, "X": 49.5}
+# drop that it passes. Z runs between a grounded track and VREF, because Y and RAMP
+# move while Z holds K1's auto-zeroed level.
+CHANNEL = {"Bfan": 41.8, "B3": 42.5, "X3": 43.2, "Xfan": 43.9, "RAMP": 44.6, "plate": 45.3, "COL": 46.0,
+           "shield": 46.7, "Z": 47.4, "VREF": 48.1, "Y": 48.8, "X": 49.5, "YS": 50.2}
 
 
 def channel(d, pins, exits, right):
@@ -936,7 +937,10 @@ def channel(d, pins, exits, right):
     trunk(d, "plate", CHANNEL["plate"], pins.drops.pop("plate") + [(x, ARRAY)])
     layer, x = exits["Z"]
     path(d, "Z", ("met4", x, ARRAY), ("met4", x, CHANNEL["Z"]), ("met3", x, CHANNEL["Z"]))
-    trunk(d, "Z", CHANNEL["Z"], pins.drops.pop("Z") + pins.lines.pop("Z"), reach=[x])
+    points = pins.drops.pop("Z") + pins.lines.pop("Z")
+    trunk(d, "Z", CHANNEL["Z"], points, reach=[x])
+    path(d, "VSS", ("met3", -2.2, CHANNEL["shield"]), ("met3", max(p[0] for p in points) + 0.8, CHANNEL["shield"]))
+    via_stack(d, -2.2, CHANNEL["shield"], "met2", "met3")
     for net in ("YS", "Y", "X", "COL"):
         trunk(d, net, CHANNEL[net], pins.drops.pop(net) + pins.lines.pop(net, []))
     trunk(d, "VREF", CHANNEL["VREF"], pins.drops.pop("VREF"), reach=[-2.5])
