@@ -330,7 +330,6 @@ def tap(d, x1, y1, x2, y2, kind):
     for cx in xs:
         for cy in ys:
             d.box("licon", cx - 0.085, cy - 0.085, cx + 0.085, cy + 0.085)
-    d.box("li", xs[0] - 0.085, ys[0] - 0.085, xs[-1] + 0.085, ys[-1] + 0.085)
     d.box("li", x1, y1, x2, y2)
     for cx in contacts(x1, x2, 0.17, 0.19, 0.03):
         for cy in contacts(y1, y2, 0.17, 0.19, 0.03):
@@ -397,20 +396,16 @@ RING_GAP = CAP_GAP - MIM_PLATE   # capm to the frame, as capm to a neighbour's b
 CAP_ORIGIN = RING + RING_GAP
 ARRAY = 2 * CAP_ORIGIN + 3 * MIM + 2 * CAP_GAP
 
-# C_S1..4 around C, dummies in the corners; rows from the bottom
-UNITS = [["dummy", "xcs3", "dummy"],
-         ["xcs4", "xc", "xcs2"],
-         ["dummy", "xcs1", "dummy"]]
-
 
 def capm_origin(row, column):
     return CAP_ORIGIN + column * CAP_PITCH, CAP_ORIGIN + row * CAP_PITCH
 
 
 def capacitors(d):
-    """The 3 x 3 array. Every unit has a neighbour's bottom plate or the frame at the
-    same distance on all four sides. Returns where each plate's wire leaves the array's
-    top edge: {net: (layer, x)}."""
+    """The 3 x 3 array: C in the centre, C_S1 above it, C_S2 right, C_S3 below, C_S4 left,
+    dummies in the corners. Every unit sees a neighbour's bottom plate or the frame at
+    the same distance on all four sides. Returns where each plate's wire leaves the
+    array's top edge: {net: (layer, x)}."""
     for x1, y1, x2, y2 in ((0, 0, ARRAY, RING), (0, ARRAY - RING, ARRAY, ARRAY),
                            (0, 0, RING, ARRAY), (ARRAY - RING, 0, ARRAY, ARRAY)):
         d.box("met3", x1, y1, x2, y2)
@@ -654,7 +649,7 @@ def dcinv(d, pins, x, y0, name, nets, input_down=False, output_down=False, halve
     else:
         pins.line(nets["OUT"], out, p_out)
 
-    # gates: EN and the cascode lines down, VCN down unless it is a supply, IN as asked
+    # gate lines
     for (bx, by), cell in zip(nbars, n_names):
         pin = {"xne": "EN", "xni": "IN", "xnc": "VCN"}[cell.split(".")[-1]]
         via_stack(d, bx, by, "met1", "met2")
@@ -755,7 +750,6 @@ def amplifier_row(d, pins, x, y0):
 # pixels
 
 PIXEL_PITCH = 2.7
-HOLE_MARGIN = 0.45     # follower diffusion to the edge of the ring's hole
 
 
 def pixels(d, pins, x, y):
@@ -772,7 +766,7 @@ def pixels(d, pins, x, y):
     hole_x2 = hole_x1 + 4 * PIXEL_PITCH + 0.2
     for i in range(4):
         name = f"xpix{i + 1}"
-        pd, drain = f"PD{i + 1}", f"{name}_drain"
+        pd = f"PD{i + 1}"
         left = hole_x1 + 0.35 + i * PIXEL_PITCH
 
         # follower: COL | PD | drain, its source down to the well tap
@@ -919,8 +913,8 @@ def trunk(d, net, y, points, layer="met3", reach=()):
 # and X(i) runs share tracks, and each plate's exit rises to a track below every switch
 # drop that it passes. Z runs between a grounded track and VREF, because Y and RAMP
 # move while Z holds K1's auto-zeroed level.
-CHANNEL = {"Bfan": 41.8, "B3": 42.5, "X3": 43.2, "Xfan": 43.9, "RAMP": 44.6, "plate": 45.3, "COL": 46.0,
-           "shield": 46.7, "Z": 47.4, "VREF": 48.1, "Y": 48.8, "X": 49.5, "YS": 50.2}
+CHANNEL = {net: ARRAY + 0.75 + 0.7 * k for k, net in enumerate(
+    ["Bfan", "B3", "X3", "Xfan", "RAMP", "plate", "COL", "shield", "Z", "VREF", "Y", "X", "YS"])}
 
 
 def channel(d, pins, exits, right):
@@ -1076,41 +1070,25 @@ def out_y(points, x):
     return max(py for px, py in points if abs(px - x) < 1e-6)
 
 
-def power(d, row_y, logic_y, amp_y, right, well_x, well_y, supplies):
+def power(d, right, top, rails, supplies, amp_y):
     """VSS and VDD straps on met2 down both sides, every row's rails out to them, and the
-    array's frame and the bypass capacitors on met3."""
-    top = logic_y + 3 * ROW
+    array's frame, xccn's tap and the bypass MIMs' bottom plate on met3. rails: [(net, y,
+    x on the rail, side)]."""
     sides = {"VSS": (-2.2, right + 1.4), "VDD": (-1.6, right + 2.0)}
     for net, xs in sides.items():
         for x in xs:
             path(d, net, ("met2", x, 0.5), ("met2", x, top), width=0.4)
         d.label("met2", net, xs[0], top - 0.3)
+    for net, y, x, side in rails:
+        strap = sides[net][side == "right"]
+        path(d, net, ("met1", x, y), ("met1", strap, y), width=0.48)
+        via_stack(d, strap, y, "met1", "met2")
 
-    def rail(net, y, x1, x2):
-        """A rail from x1 to x2 that ends on a via to the strap of its net at x2."""
-        path(d, net, ("met1", x1, y), ("met1", x2, y), width=0.48)
-        via_stack(d, x2, y, "met1", "met2")
-
-    # left: switch and driver rows
-    rail("VSS", row_y, -1.0, sides["VSS"][0])
-    rail("VDD", row_y + VDD_RAIL, -1.0, sides["VDD"][0])
-    for k in range(4):
-        net = "VSS" if k % 2 == 0 else "VDD"
-        rail(net, logic_y + k * ROW, 4.5, sides[net][0])
-    # right: amplifier and comparator rows, pixel ring, and the top rail across
-    rail("VSS", amp_y, 60.0, sides["VSS"][1])
-    rail("VDD", amp_y + AMP_VDD, 60.0, sides["VDD"][1])
-    rail("VSS", amp_y + AMP_VDD + 2.4, 70.0, sides["VSS"][1])
-    rail("VDD", amp_y + AMP_VDD + 2.4 + ROW, 70.0, sides["VDD"][1])
-    rail("VDD", row_y - 1.0 + 0.345, well_x - 1.0, sides["VDD"][1])
-    rail("VDD", well_y - 0.45, well_x - 1.0, sides["VDD"][1])
-    rail("VDD", top, 30.0, sides["VDD"][1])
-
-    # the array's frame, at both straps
+    # frame at both straps
     path(d, "VSS", ("met3", 0.5, 20.0), ("met3", sides["VSS"][0], 20.0), ("met2", sides["VSS"][0], 20.0))
     path(d, "VSS", ("met3", ARRAY - 0.5, 0.5), ("met3", sides["VSS"][1], 0.5), ("met2", sides["VSS"][1], 0.5))
 
-    # xccn's substrate tap under the resistor, the bypass MIMs' bottom plate
+    # xccn's tap, under the resistor; the bypass plate
     x, y = supplies["VSS"]
     track = amp_y - 13.2
     path(d, "VSS", ("met1", x, y), ("met3", x, y), ("met3", x, track), ("met3", sides["VSS"][1], track),
@@ -1119,7 +1097,7 @@ def power(d, row_y, logic_y, amp_y, right, well_x, well_y, supplies):
          ("met2", sides["VDD"][1], 6.0), width=1.0)
 
 
-def tgdrive(name, source, on, off):
+def tgdrive(source, on, off):
     return [("inv_1", {"A": source, "Y": off}), ("inv_1", {"A": off, "Y": on})]
 
 
@@ -1133,53 +1111,53 @@ def build():
     # capacitor array at the origin
     exits = capacitors(d)
 
-    # drivers first: each switch group sits under its own block of driver cells, and every
-    # gate line rises straight from its switch to its driver's output
+    # driver rows, one block of cells over each switch group, in the order of the array's
+    # exits so that plates reach their switches over short runs
     row_y = ARRAY + 9.0
     logic_y = row_y + VDD_RAIL + 2.1
-    tapcell = (TAP, {})
-    fill = (FILL, {})
+    logic_x = 4.5
+    tapcell, fill = (TAP, {}), (FILL, {})
     order = [4, 3, 1, "plate", "Z", 2, "YS"]
-    block = {4: 5.98, 3: 5.98, 1: 5.98, "plate": 9.2, "Z": 1.84, 2: 5.98, "YS": 4.6}
+    blocks = {}
     first, second, third = [], [], []
     for group in order:
         if group == "plate":
-            first += [tapcell] + tgdrive("xdacq", "ACQ", "acqon", "acqoff") + tgdrive("xdrd", "RD", "rdon", "rdoff")
-            first += [tapcell] + tgdrive("xdconv", "CONV", "convon", "convoff")
+            blocks[group] = [tapcell] + tgdrive("ACQ", "acqon", "acqoff") + tgdrive("RD", "rdon", "rdoff")
+            blocks[group] += [tapcell] + tgdrive("CONV", "convon", "convoff")
             second += [fill] * 20
             third += [fill] * 20
         elif group == "Z":
-            first += [tapcell, ("inv_1", {"A": "xdaz_azoff", "Y": "azon"})]
+            blocks[group] = [tapcell, ("inv_1", {"A": "xdaz_azoff", "Y": "azon"})]
             second += [tapcell, ("inv_1", {"A": "AZ", "Y": "xdaz_azoff"})]
             third += [fill] * 4
         elif group == "YS":
-            first += [tapcell, ("inv_1", {"A": "xdref_both", "Y": "refon"}),
-                      ("nor2_1", {"A": "REF", "B": "xdref_refd", "Y": "yson"}),
-                      ("inv_1", {"A": "yson", "Y": "ysoff"})]
-            first += [tapcell, ("clkdlybuf4s50_1", {"A": "REF", "X": "xdref_refm"}),
-                      ("clkdlybuf4s50_1", {"A": "xdref_refm", "X": "xdref_refd"}),
-                      ("nand2_1", {"A": "REF", "B": "xdref_refd", "Y": "xdref_both"}), tapcell]
+            blocks[group] = [tapcell, ("inv_1", {"A": "xdref_both", "Y": "refon"}),
+                             ("nor2_1", {"A": "REF", "B": "xdref_refd", "Y": "yson"}),
+                             ("inv_1", {"A": "yson", "Y": "ysoff"})]
         else:
             i = group
-            first += [tapcell, ("nor2_1", {"A": f"RSTN{i}", "B": f"WR{i}", "Y": f"clear{i}"}),
-                      ("inv_1", {"A": f"xdwr{i}_wrb", "Y": f"wx{i}"}),
-                      ("inv_1", {"A": f"xdwr{i}_wrd", "Y": f"wyb{i}"}),
-                      ("inv_1", {"A": f"wyb{i}", "Y": f"wy{i}"})]
+            blocks[group] = [tapcell, ("nor2_1", {"A": f"RSTN{i}", "B": f"WR{i}", "Y": f"clear{i}"}),
+                             ("inv_1", {"A": f"xdwr{i}_wrb", "Y": f"wx{i}"}),
+                             ("inv_1", {"A": f"xdwr{i}_wrd", "Y": f"wyb{i}"}),
+                             ("inv_1", {"A": f"wyb{i}", "Y": f"wy{i}"})]
             second += [tapcell, ("clkdlybuf4s50_1", {"A": f"WR{i}", "X": f"xdwr{i}_wrm"}),
                        ("inv_1", {"A": f"WR{i}", "Y": f"xdwr{i}_wrb"}), fill]
             third += [tapcell, fill, ("clkdlybuf4s50_1", {"A": f"xdwr{i}_wrm", "X": f"xdwr{i}_wrd"})] + [fill] * 3
-    logic_x = 4.5
+        first += blocks[group]
+    # the reference lag beside its gates, where rows 2 and 3 do not reach
+    first += [tapcell, ("clkdlybuf4s50_1", {"A": "REF", "X": "xdref_refm"}),
+              ("clkdlybuf4s50_1", {"A": "xdref_refm", "X": "xdref_refd"}),
+              ("nand2_1", {"A": "REF", "B": "xdref_refd", "Y": "xdref_both"}), tapcell]
     places = {net: x for net, (x, y) in cell_row(d, pins, logic_x, logic_y, first).items()}
     cell_row(d, pins, logic_x, logic_y + ROW, second + [tapcell], flip=True)
     cell_row(d, pins, logic_x, logic_y + 2 * ROW, third + [tapcell])
+    logic_end = logic_x + sum(CELL_WIDTH[kind] for kind, _ in first)
+    upper_end = logic_x + sum(CELL_WIDTH[kind] for kind, _ in third) + CELL_WIDTH[TAP]
+
+    # switch row: each group under its block, every gate line straight up to its driver
     starts, x = {}, logic_x
     for group in order:
         starts[group] = x
-        x += block[group]
-
-    # switch row, each group from the left edge of its block of drivers
-    x = logic_x
-    for group in order:
         if group == "plate":
             pair = x + CELL_WIDTH[TAP]
             plate_switches(d, pins, [pair + 0.4, pair + 2.76 + 0.4, pair + 5.98 + 0.3], row_y, places)
@@ -1189,36 +1167,36 @@ def build():
             reference_switches(d, pins, [x + 0.9, x + 2.7], row_y, places)
         else:
             state_switches(d, pins, x + 1.385, row_y, group, places)
-        x += block[group]
-    switch_end = x + 0.3
-    switch_row(d, -1.0, switch_end, row_y)
+        x += sum(CELL_WIDTH[kind] for kind, _ in blocks[group])
+    switch_row(d, -1.0, x + 0.3, row_y)
 
-    comparator = [(TAP, {})] + tgdrive("xdena", "ENA", "enaon", "enaoff") + tgdrive("xdenk", "ENK", "xdenk_enkon", "enkoff")
-    comparator += tgdrive("xdcrst", "CRST", "crston", "xdcrst_crstoff")
+    # amplifiers beside the array, close to X, Y and Z in the channel; the bias resistor
+    # and xccn below them, the bypass MIMs in the corner
+    amp_y = ARRAY - AMP_VDD - 3.0
+    amp_x = ARRAY + 2.0
+    amp_end = amplifier_row(d, pins, amp_x, amp_y)
+    supplies = {"VSS": bias_parts(d, pins, amp_x + 3.0, amp_y - 5.5)}
+    supplies["VDD"] = bypass(d, pins, amp_x + 1.5, 2.5)
+
+    # drivers of A and the comparator, and the end-of-conversion gates, right of the
+    # amplifiers' lines so that these rise clear of the cells' pins
+    comparator = [tapcell] + tgdrive("ENA", "enaon", "enaoff") + tgdrive("ENK", "xdenk_enkon", "enkoff")
+    comparator += tgdrive("CRST", "crston", "xdcrst_crstoff")
     comparator += [("inv_1", {"A": "k2out", "Y": "crossed"}),
                    ("nand2_1", {"A": "COMP", "B": "crossed", "Y": "eocraw"}),
                    ("inv_1", {"A": "eocraw", "Y": "latched"}),
                    ("inv_1", {"A": "eocraw", "Y": "eocn"}),
-                   ("inv_1", {"A": "eocn", "Y": "EOC"}), (TAP, {})]
-
-    # amplifiers to the right of the array, the bias parts below them
-    amp_y = ARRAY - AMP_VDD - 3.0
-    amp_x = ARRAY + 2.0
-    amp_end = amplifier_row(d, pins, amp_x, amp_y)
-    comparator_x = amp_end - 4.0
-    supplies = {"VSS": bias_parts(d, pins, amp_x + 3.0, amp_y - 5.5)}
-    supplies["VDD"] = bypass(d, pins, amp_x + 1.5, 2.5)
-    cell_row(d, pins, comparator_x, amp_y + AMP_VDD + 2.4, comparator)
+                   ("inv_1", {"A": "eocn", "Y": "EOC"}), tapcell]
+    comparator_x, comparator_y = amp_end - 4.0, amp_y + AMP_VDD + 2.4
+    cell_row(d, pins, comparator_x, comparator_y, comparator)
     right = comparator_x + sum(CELL_WIDTH[kind] for kind, _ in comparator) + 0.7
 
-    # pixels at the top right, clear of every other well by the deep n-well's 4.5 um, and
-    # the column sink beside them
+    # pixels at the top right, 4.5 um from every other well, near xsacq; the sink beside
     well_x, well_y = pixels(d, pins, ARRAY + 17.0, row_y - 1.0)
     sink_x, sink_y = well_x + 1.4, row_y + 1.2
     cols, bars = device(d, sink_x, sink_y, "xsink", "t")
     middle = sink_y + SIZES["xsink"][1] / 2
-    via_stack(d, cols[0], middle, "met1", "met2")
-    pins.drop("COL", cols[0], middle)
+    pins.column(d, "COL", cols[0], middle)
     tap(d, cols[1] + 0.6, sink_y - 0.3, cols[1] + 0.89, sink_y + 0.8, "ptap")
     d.box("met1", cols[1], middle - 0.1, right + 1.6, middle + 0.1)
     via_stack(d, right + 1.4, middle, "met1", "met2")
@@ -1226,19 +1204,27 @@ def build():
     path(d, "VBN", ("met2", *bars[0]), ("met2", right + 0.6, bars[0][1]), ("met2", right + 0.6, amp_y - 4.35),
          ("met3", right + 0.6, amp_y - 4.35))
 
+    # wiring
     channel(d, pins, exits, right)
     amplifier_wiring(d, pins, amp_y, right)
     driver_wiring(d, pins, starts, logic_y, places)
     for i in (1, 2, 3, 4):
         (x, y), = pins.lines.pop(f"SELN{i}")
         port_up(d, f"SELN{i}", x, y, logic_y + TOP_EDGE)
-    power(d, row_y, logic_y, amp_y, right, well_x, well_y, supplies)
-
-    return layout, d, pins, exits
+    top_rail = logic_y + 3 * ROW
+    rails = [("VSS", row_y, -1.0, "left"), ("VDD", row_y + VDD_RAIL, -1.0, "left")]
+    rails += [("VDD" if k % 2 else "VSS", logic_y + k * ROW, logic_x, "left") for k in range(4)]
+    rails += [("VSS", amp_y, amp_end - 1.0, "right"), ("VDD", amp_y + AMP_VDD, amp_end - 1.0, "right"),
+              ("VSS", comparator_y, comparator_x + 1.0, "right"), ("VDD", comparator_y + ROW, comparator_x + 1.0, "right"),
+              ("VDD", row_y - 1.0 + 0.345, well_x - 1.0, "right"), ("VDD", well_y - 0.45, well_x - 1.0, "right"),
+              ("VDD", top_rail, upper_end - 1.0, "right")]
+    power(d, right, top_rail, rails, supplies, amp_y)
+    d.box("boundary", -2.6, 0, right + 2.4, logic_y + TOP_EDGE)
+    return layout
 
 
 if __name__ == "__main__":
-    layout, d, pins, exits = build()
+    layout = build()
     out = sys.argv[1] if len(sys.argv) > 1 else "build/layout/pe_core.gds"
     os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
     layout.write(out)
