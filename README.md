@@ -88,6 +88,15 @@ Run the project's tests (the code-error report and the logic's self-checking tes
 
     make test
 
+Draw pe_core into build/layout/pe_core.gds with the klayout.db script layout/pe_core.py,
+and render doc/pe_core_layout.png from it (the PNG is generated, and committed):
+
+    make layout
+    make layout-png
+
+signoff/pe_core.toml signs the drawn element off on its own: DRC, LVS, and the comparator
+delay on the extracted netlist.
+
 CI (`.ci/run`) builds the cosimulated logic, runs the tests and then `signoff run
 signoff/olapex.toml`, whole.
 
