@@ -3,17 +3,13 @@ ramp buffer quiescent current with its bias branches
 * the buffer has its own supply, so iq holds its reference branch as well
 vbuf vbufsup 0 {vdd}
 vbias vbiassup 0 {vdd}
-xbias vbiassup 0 vbp vcp vcn vcp1 vcn1 vbn ibuf bias_gen
+xbias vbiassup 0 vcn vbn ibuf bias_gen
 xbuffer vbufsup 0 in out ibuf ramp_buffer
 cload out 0 4p
 vdac dac 0 0.81
 rdac dac in 1k
 
-cvbp vbp 0 0.5p
-cvcp vcp 0 0.5p
 cvcn vcn 0 0.5p
-cvcp1 vcp1 0 0.5p
-cvcn1 vcn1 0 0.5p
 cvbn vbn 0 0.5p
 
 .control

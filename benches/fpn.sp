@@ -16,7 +16,7 @@ vdda vdda 0 {vdd}
 xbufref ibuf ibuf vdda vdda sky130_fd_pr__pfet_01v8 W=16 L=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
 xdut vdd 0 pd1 pd2 pd3 pd4 rstn1 rstn2 rstn3 rstn4 seln1 seln2 seln3 seln4
-+ acq az ref wr1 wr2 wr3 wr4 ena rd crst conv enk comp vref ramp vbp vcp vcn vcp1 vcn1 vbn eoc
++ acq az ref wr1 wr2 wr3 wr4 ena rd crst conv enk comp vref ramp vcn vbn eoc
 + pe_core
 
 * photodiodes, pixel 1 at mid-scale

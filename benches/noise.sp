@@ -6,26 +6,14 @@ noise: follower, CDS and comparator noise at the CDS output, an estimate from .n
 * bias lines with the array's line loads
 * with quiet=1 each line passes a noiseless low-pass far below the band, which keeps the
 * operating point and removes the generator's noise, so that its share can be told apart
-.subckt lines VDD VSS VBP VCP VCN VCP1 VCN1 VBN quiet=0
-xbias VDD VSS bp cp cn cp1 cn1 bn IBUF bias_gen
+.subckt lines VDD VSS VCN VBN quiet=0
+xbias VDD VSS cn bn IBUF bias_gen
 xbuffer IBUF IBUF VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-cvbp bp VSS 0.5p
-cvcp cp VSS 0.5p
 cvcn cn VSS 0.5p
-cvcp1 cp1 VSS 0.5p
-cvcn1 cn1 VSS 0.5p
 cvbn bn VSS 0.5p
-rvbp bp VBP 1 noisy=0
-rvcp cp VCP 1 noisy=0
 rvcn cn VCN 1 noisy=0
-rvcp1 cp1 VCP1 1 noisy=0
-rvcn1 cn1 VCN1 1 noisy=0
 rvbn bn VBN 1 noisy=0
-cqbp VBP VSS {quiet}
-cqcp VCP VSS {quiet}
 cqcn VCN VSS {quiet}
-cqcp1 VCP1 VSS {quiet}
-cqcn1 VCN1 VSS {quiet}
 cqbn VBN VSS {quiet}
 .ends lines
 
@@ -52,10 +40,10 @@ xeoc EOC 0 0 VDD VDD eocload sky130_fd_sc_hd__buf_2
 
 * AZ opens (tick 12), A in unity gain, C_S on VREF, C on COL
 .subckt azphase VDD VREF RAMP PDMID Q quiet=0
-xlines VDD 0 vbp vcp vcn vcp1 vcn1 vbn lines quiet={quiet}
+xlines VDD 0 vcn vbn lines quiet={quiet}
 xlevels VDD hi lo levels
 xcore VDD 0 pd1 pd2 pd3 pd4 hi lo lo lo lo hi hi hi
-+ hi hi hi hi lo lo lo hi lo lo lo lo lo VREF RAMP vbp vcp vcn vcp1 vcn1 vbn eoc pe_core
++ hi hi hi hi lo lo lo hi lo lo lo lo lo VREF RAMP vcn vbn eoc pe_core
 xloads pd1 pd2 pd3 pd4 eoc VDD loads
 lpd pd1 VDD 1e9
 * charge held on the X island, referred to Y through C_S
@@ -64,10 +52,10 @@ bq Q 0 v = v(xcore.z) - v(xcore.plate) + v(xcore.x1) - v(xcore.b1) + kx*v(xcore.
 
 * X-side plate of C_S opens (tick 94), A closed by C_S, pixel at mid-scale
 .subckt holdphase VDD VREF RAMP PDMID Q quiet=0
-xlines VDD 0 vbp vcp vcn vcp1 vcn1 vbn lines quiet={quiet}
+xlines VDD 0 vcn vbn lines quiet={quiet}
 xlevels VDD hi lo levels
 xcore VDD 0 pd1 pd2 pd3 pd4 hi lo lo lo lo hi hi hi
-+ hi lo lo hi lo lo lo hi lo lo lo lo lo VREF RAMP vbp vcp vcn vcp1 vcn1 vbn eoc pe_core
++ hi lo lo hi lo lo lo hi lo lo lo lo lo VREF RAMP vcn vbn eoc pe_core
 xloads pd1 pd2 pd3 pd4 eoc VDD loads
 lpd pd1 PDMID 1e9
 lx xcore.x xcore.y 1e9
@@ -76,10 +64,10 @@ bq Q 0 v = v(xcore.x1) - v(xcore.b1)
 
 * CRST opens (tick 105), A reading back onto C, K1 auto-zeroed on Z
 .subckt crstphase VDD VREF RAMP PDMID Q quiet=0
-xlines VDD 0 vbp vcp vcn vcp1 vcn1 vbn lines quiet={quiet}
+xlines VDD 0 vcn vbn lines quiet={quiet}
 xlevels VDD hi lo levels
 xcore VDD 0 pd1 pd2 pd3 pd4 hi lo lo lo hi hi hi hi
-+ lo lo lo hi lo lo lo hi hi hi lo hi lo VREF RAMP vbp vcp vcn vcp1 vcn1 vbn eoc pe_core
++ lo lo lo hi lo lo lo hi hi hi lo hi lo VREF RAMP vcn vbn eoc pe_core
 xloads pd1 pd2 pd3 pd4 eoc VDD loads
 lpd pd1 PDMID 1e9
 lx xcore.x xcore.y 1e9
@@ -91,10 +79,10 @@ bq Q 0 v = v(xcore.plate) - (1 + kz)*v(xcore.z)
 * COMP is held low so that K2 keeps K1's nfet side on, because the latch-off would settle
 * crossed at this static point
 .subckt convphase VDD VREF RAMP PDMID Q quiet=0
-xlines VDD 0 vbp vcp vcn vcp1 vcn1 vbn lines quiet={quiet}
+xlines VDD 0 vcn vbn lines quiet={quiet}
 xlevels VDD hi lo levels
 xcore VDD 0 pd1 pd2 pd3 pd4 hi lo lo lo hi hi hi hi
-+ lo lo lo lo lo lo lo lo lo lo hi hi lo VREF RAMP vbp vcp vcn vcp1 vcn1 vbn eoc pe_core
++ lo lo lo lo lo lo lo lo lo lo hi hi lo VREF RAMP vcn vbn eoc pe_core
 xloads pd1 pd2 pd3 pd4 eoc VDD loads
 lpd pd1 PDMID 1e9
 lx xcore.x xcore.y 1e9

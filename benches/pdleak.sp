@@ -38,7 +38,7 @@ xbuf in 0 0 VPWR VPWR OUT sky130_fd_sc_hd__buf_2
 .ends phase_level
 
 xdut vdd 0 pd1 pd2 pd3 pd4 rstn1 rstn2 rstn3 rstn4 seln1 seln2 seln3 seln4
-+ acq az ref wr1 wr2 wr3 wr4 ena rd crst conv enk comp vref ramp vbp vcp vcn vcp1 vcn1 vbn eoc
++ acq az ref wr1 wr2 wr3 wr4 ena rd crst conv enk comp vref ramp vcn vbn eoc
 + pe_core
 
 * PD held at mid-range by a source, so its current is the node's leakage

@@ -2,30 +2,22 @@ bias generator start-up from 1 us and 1 ms supply ramps
 
 * fast ramp
 vfast sfast 0 pwl(0 0 1u {vdd})
-xfast sfast 0 vbpf vcpf vcnf vcp1f vcn1f vbnf ibf bias_gen
+xfast sfast 0 vcnf vbnf ibf bias_gen
 xbuff sfast 0 inf outf ibf ramp_buffer
 vinf srcf 0 0.8
 rinf srcf inf 1k
 coutf outf 0 4p
-cvbpf vbpf 0 0.5p
-cvcpf vcpf 0 0.5p
 cvcnf vcnf 0 0.5p
-cvcp1f vcp1f 0 0.5p
-cvcn1f vcn1f 0 0.5p
 cvbnf vbnf 0 0.5p
 
 * slow ramp
 vslow sslow 0 pwl(0 0 1m {vdd})
-xslow sslow 0 vbps vcps vcns vcp1s vcn1s vbns ibs bias_gen
+xslow sslow 0 vcns vbns ibs bias_gen
 xbufs sslow 0 ins outs ibs ramp_buffer
 vins srcs 0 0.8
 rins srcs ins 1k
 couts outs 0 4p
-cvbps vbps 0 0.5p
-cvcps vcps 0 0.5p
 cvcns vcns 0 0.5p
-cvcp1s vcp1s 0 0.5p
-cvcn1s vcn1s 0 0.5p
 cvbns vbns 0 0.5p
 
 * known answers for the settling measure

@@ -1,4 +1,4 @@
-.subckt bias_gen VDD VSS VBP VCP VCN VCP1 VCN1 VBN IBUF
+.subckt bias_gen VDD VSS VCN VBN IBUF
 
 * constant-gm core, 5 uA a branch
 * xm2 is eight times xm1, so xr1 alone sets gm of xm1 (59 to 73 uS over the corners)
@@ -19,35 +19,21 @@ xms3 PG S VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 p
 * ramp buffer reference, twice the core
 xmo1 IBUF N1 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* load source line, 5 uA
-xmo2 VBP N1 VSS VSS sky130_fd_pr__nfet_01v8 w=4.15 l=2 nf=1 ad=1.204 as=1.204 pd=8.88 ps=8.88
-xmo3e BP1 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmo3 VBP VBP BP1 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
 * column sink line, 1 uA
 xmo4 VBN PG VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=2 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
 xmo5 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* cascode lines
-* each replica copies a gain stage's enable, cascode and source devices at 5 uA, with a
-* high-po resistor in place of the source device, so the drop tracks the 0.1 V across xr1
-* over resistor corners: 50 kohm leaves 0.25 V on the load, 43 kohm 0.21 V on the input
-xmo6 VCP N1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmo7e CP1 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xr2 CP1 CP2 VSS sky130_fd_pr__res_high_po w=0.35 l=49
-xmo7 VCP VCP CP2 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-xmo8 VCP1 N1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmo9e CQ1 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xr3 CQ1 CQ2 VSS sky130_fd_pr__res_high_po w=0.35 l=49
-xmo9 VCP1 VCP1 CQ2 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
+* nfet cascode line
+* a replica of a gain stage's enable, cascode and input devices at 5 uA, with a high-po
+* resistor in place of the input device, so the drop tracks the 0.1 V across xr1 over
+* resistor corners: 43 kohm leaves 0.21 V on the input device
 xmo10 VCN PG VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=2 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 xmo11 VCN VCN CN2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xr4 CN1 CN2 VSS sky130_fd_pr__res_high_po w=0.35 l=42
 xmo11e CN1 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* K1's nfet cascode is held fully on
-xmo12 VCN1 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* bypass at the generator, against the element loads' coupling into the lines
+xcvcn VSS VCN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcvbn VSS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 .ends bias_gen

@@ -1,5 +1,5 @@
 .subckt pe_core VDD VSS PD1 PD2 PD3 PD4 RSTN1 RSTN2 RSTN3 RSTN4 SELN1 SELN2 SELN3 SELN4
-+ ACQ AZ REF WR1 WR2 WR3 WR4 ENA RD CRST CONV ENK COMP VREF RAMP VBP VCP VCN VCP1 VCN1 VBN EOC
++ ACQ AZ REF WR1 WR2 WR3 WR4 ENA RD CRST CONV ENK COMP VREF RAMP VCN VBN EOC
 
 * pixels
 xpix1 VDD PD1 RSTN1 SELN1 COL pixel
@@ -13,6 +13,21 @@ cwell COL VDD 12f
 
 * column sink, 1 uA
 xsink COL VBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* load bias on the element's own supply
+* a replica of a gain stage's enable, source and cascode devices at 5 uA; the cascode
+* gate sits I x R below the source gate, which leaves about 0.25 V across every source
+* device, and both lines follow VDD wherever it is in the array
+xbe bp1 VSS VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbs bp2 VBP bp1 VDD sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbc VBP VCP bp2 VDD sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbr VBP VCP VSS sky130_fd_pr__res_high_po w=0.35 l=49
+xbn VCP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2.5 L=4 ad=0.725 as=0.725 pd=5.58 ps=5.58
+
+* bypass, to VDD for the pfet lines so that they follow a supply step
+xcbp VDD VBP VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xccp VDD VCP VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xccn VSS VCN VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * phase drivers
 xdacq ACQ acqon acqoff VDD VSS tgdrive
@@ -58,16 +73,16 @@ xsy4 B4 YS wy4 wyb4 VDD VSS tgate
 * a floating C_S drifts until its X plate goes below ground and opens its X-side
 * switch, which then leaks from X with the signal on Y; hold it while its pixel is in
 * reset and WR is low, which leaves C_S alone from t1 to read-back
-xclr1 RSTN1 WR1 clear1 VDD VSS nor2
+xclr1 RSTN1 WR1 VSS VSS VDD VDD clear1 sky130_fd_sc_hd__nor2_1
 xsxc1 X1 VREF clear1 VSS nswitch
 xsyc1 B1 VREF clear1 VSS nswitch
-xclr2 RSTN2 WR2 clear2 VDD VSS nor2
+xclr2 RSTN2 WR2 VSS VSS VDD VDD clear2 sky130_fd_sc_hd__nor2_1
 xsxc2 X2 VREF clear2 VSS nswitch
 xsyc2 B2 VREF clear2 VSS nswitch
-xclr3 RSTN3 WR3 clear3 VDD VSS nor2
+xclr3 RSTN3 WR3 VSS VSS VDD VDD clear3 sky130_fd_sc_hd__nor2_1
 xsxc3 X3 VREF clear3 VSS nswitch
 xsyc3 B3 VREF clear3 VSS nswitch
-xclr4 RSTN4 WR4 clear4 VDD VSS nor2
+xclr4 RSTN4 WR4 VSS VSS VDD VDD clear4 sky130_fd_sc_hd__nor2_1
 xsxc4 X4 VREF clear4 VSS nswitch
 xsyc4 B4 VREF clear4 VSS nswitch
 xsref YS VREF refon VSS nswitch
@@ -76,17 +91,17 @@ xsys YS Y yson ysoff VDD VSS tgate
 * comparator: K1 auto-zeroed on C, K2 at full gain
 * after the crossing K2 turns K1's nfet side off and the gate below turns K2's pfet side
 * off, so both stop drawing current until COMP falls
-xk1 VDD VSS Z k1out VBP VCP1 VCN1 k2out enkoff dcinv
+xk1 VDD VSS Z k1out VBP VCP VDD k2out enkoff dcinv
 xscrst Z k1out crston VSS nswitch
 xk1low k1out enkoff VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xk2 VDD VSS k1out k2out VBP VCP VCN COMP latched dcinv
 
 * end of conversion
-xcrossed k2out crossed VDD VSS inverter
-xeoc COMP crossed eocraw VDD VSS nand2
-xlatch eocraw latched VDD VSS inverter
-xeob1 eocraw eocn VDD VSS inverter
-xeob2 eocn EOC VDD VSS inverter
+xcrossed k2out VSS VSS VDD VDD crossed sky130_fd_sc_hd__inv_1
+xeoc COMP crossed VSS VSS VDD VDD eocraw sky130_fd_sc_hd__nand2_1
+xlatch eocraw VSS VSS VDD VDD latched sky130_fd_sc_hd__inv_1
+xeob1 eocraw VSS VSS VDD VDD eocn sky130_fd_sc_hd__inv_1
+xeob2 eocn VSS VSS VDD VDD EOC sky130_fd_sc_hd__inv_1
 
 * estimated wiring and bottom-plate loads
 cwcol COL VSS 10f
@@ -101,5 +116,7 @@ cwb3 B3 VSS 5f
 cwb4 B4 VSS 5f
 cwk1 k1out VSS 2f
 cwk2 k2out VSS 2f
+cwbp VBP VSS 3f
+cwcp VCP VSS 3f
 
 .ends pe_core

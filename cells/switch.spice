@@ -1,34 +1,3 @@
-.subckt inverter A Y VDD VSS
-xn Y A VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xp Y A VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-.ends inverter
-
-.subckt nand2 A B Y VDD VSS
-xna Y A m VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xnb m B VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xpa Y A VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xpb Y B VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-.ends nand2
-
-.subckt nor2 A B Y VDD VSS
-xna Y A VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xnb Y B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpa m A VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xpb Y B m VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-.ends nor2
-
-* about 1 ns at tt, from four long-channel inverters
-.subckt lag A Y VDD VSS
-xn1 a1 A VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xp1 a1 A VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xn2 a2 a1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xp2 a2 a1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xn3 a3 a2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xp3 a3 a2 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xn4 Y a3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xp4 Y a3 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-.ends lag
-
 * minimum devices to keep injection small
 .subckt nswitch A B G VSS
 xn A G B VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -43,25 +12,28 @@ xp A GB B VDD sky130_fd_pr__pfet_01v8_lvt W={w} L=0.35 ad={0.29*w} as={0.29*w} p
 
 * buffered gate and its complement
 .subckt tgdrive IN G GB VDD VSS
-xi1 IN GB VDD VSS inverter
-xi2 GB G VDD VSS inverter
+xi1 IN VSS VSS VDD VDD GB sky130_fd_sc_hd__inv_1
+xi2 GB VSS VSS VDD VDD G sky130_fd_sc_hd__inv_1
 .ends tgdrive
 
 * VREF side on only while REF and its lagged copy are both high, Y side only while
 * both are low, so the two never conduct together
+* the lag is two delay buffers, about 0.7 ns at tt and 0.6 ns at ff_hot
 .subckt refdrive REF REFON YON YONB VDD VSS
-xlag REF refd VDD VSS lag
-xnand REF refd both VDD VSS nand2
-xon both REFON VDD VSS inverter
-xnor REF refd YON VDD VSS nor2
-xyb YON YONB VDD VSS inverter
+xlag1 REF VSS VSS VDD VDD refm sky130_fd_sc_hd__clkdlybuf4s50_1
+xlag2 refm VSS VSS VDD VDD refd sky130_fd_sc_hd__clkdlybuf4s50_1
+xnand REF refd VSS VSS VDD VDD both sky130_fd_sc_hd__nand2_1
+xon both VSS VSS VDD VDD REFON sky130_fd_sc_hd__inv_1
+xnor REF refd VSS VSS VDD VDD YON sky130_fd_sc_hd__nor2_1
+xyb YON VSS VSS VDD VDD YONB sky130_fd_sc_hd__inv_1
 .ends refdrive
 
 * the X-side plate must open before the Y-side one, so the Y side follows WR through a lag
 .subckt wrdrive WR WX WY WYB VDD VSS
-xbx WR wrb VDD VSS inverter
-xx wrb WX VDD VSS inverter
-xlag WR wrd VDD VSS lag
-xby wrd WYB VDD VSS inverter
-xy WYB WY VDD VSS inverter
+xbx WR VSS VSS VDD VDD wrb sky130_fd_sc_hd__inv_1
+xx wrb VSS VSS VDD VDD WX sky130_fd_sc_hd__inv_1
+xlag1 WR VSS VSS VDD VDD wrm sky130_fd_sc_hd__clkdlybuf4s50_1
+xlag2 wrm VSS VSS VDD VDD wrd sky130_fd_sc_hd__clkdlybuf4s50_1
+xby wrd VSS VSS VDD VDD WYB sky130_fd_sc_hd__inv_1
+xy WYB VSS VSS VDD VDD WY sky130_fd_sc_hd__inv_1
 .ends wrdrive
