@@ -1,7 +1,8 @@
-stability: loop gains of the CDS amplifier, the comparator's first stage and the ramp buffer
+stability: loop gains of the element's amplifiers and the ramp buffer
 
 .include $ROOT/cells/dcinv.spice
 .include $ROOT/cells/switch.spice
+.include $ROOT/cells/pe_bias.spice
 
 vdd vdd 0 {vdd}
 
@@ -12,20 +13,23 @@ vdda vdda 0 {vdd}
 * quiet levels for the plates that are driven in the element
 vcol col 0 1.1
 vref vref 0 0.5
-vplate ydrive 0 0.8
 
 * each loop is opened at an amplifier gate: a large inductor closes it at DC, a large
 * capacitor injects the test signal, and a copy of the gate loads the open end
-.param lbreak=1e6 cbreak=1
+* each copy's output is held at AC ground, because it shares the stage's bias lines and
+* its amplified signal would reach the measured stage through them
+.param lbreak=1e6 cbreak=1u cground=10n
 
-* CDS loop: A with C from COL and its state capacitor C_S in feedback; the second
-* inductor stands in for the auto-zero that sets X in the element
-xa vdd 0 xa ya vbp vcp vcn vdd 0 dcinv
+* CDS loop in acquisition: A with C from COL and its state capacitor C_S in feedback;
+* the second inductor stands in for the auto-zero that sets X in the element
+xba vdd 0 vbn vcn vbpa vcpa pe_bias
+xa vdd 0 xa ya vbpa vcpa vcn vdd 0 dcinv
 ldc ya xfa 1e9
 lcds xfa xa {lbreak}
 ccds injecta xa {cbreak}
 vcds injecta 0 dc 0 ac 1
-xaload vdd 0 xfa yaload vbp vcp vcn vdd 0 dcinv
+xaload vdd 0 xfa yaload vbpa vcpa vcn vdd 0 dcinv
+caload yaload 0 {cground}
 xca xfa pa sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85
 xsacq pa col vdd 0 vdd 0 tgate
 xcs1 x1a b1a sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85
@@ -43,11 +47,13 @@ cwb b1a 0 5f
 cwp pa 0 8f
 
 * A in auto-zero: X to Y, C to COL and C_S to VREF
-xaz vdd 0 xz yz vbp vcp vcn vdd 0 dcinv
+xbz vdd 0 vbn vcn vbpz vcpz pe_bias
+xaz vdd 0 xz yz vbpz vcpz vcn vdd 0 dcinv
 laz xfz xz {lbreak}
 caz injectz xz {cbreak}
 vaz injectz 0 dc 0 ac 1
-xazload vdd 0 xfz yzload vbp vcp vcn vdd 0 dcinv
+xazload vdd 0 xfz yzload vbpz vcpz vcn vdd 0 dcinv
+czload yzload 0 {cground}
 xsazon xfz yz vdd 0 nswitch
 xcz xfz pz sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85
 xszacq pz col vdd 0 vdd 0 tgate
@@ -61,20 +67,55 @@ cwysz ysz 0 4f
 cwbz b1z 0 5f
 cwpz pz 0 8f
 
-* K1 in auto-zero on C, with K2 on its output
-xk1 vdd 0 zk k1 vbp vcp1 vcn1 vdd 0 dcinv
-lk1 zfk zk {lbreak}
-ck1 injectk zk {cbreak}
-vk1 injectk 0 dc 0 ac 1
-xk1load vdd 0 zfk k1load vbp vcp1 vcn1 vdd 0 dcinv
-xscrst zfk k1 vdd 0 nswitch
-xck zfk pk sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85
-xskrd pk ydrive vdd 0 vdd 0 tgate
-xk2 vdd 0 k1 k2 vbp vcp vcn 0 0 dcinv
+* read-back: A closed by C_S drives the bottom plate of C through RD, K1 holds the top
+* plate in auto-zero and K2 sits on K1's output, held not-crossed; one copy is opened at
+* A's input and one at K1's
+.subckt readback VDD VBN VCN XA XFA ZK ZFK
+xb VDD 0 VBN VCN vbp vcp pe_bias
+xa VDD 0 XA y vbp vcp VCN VDD 0 dcinv
+xaload VDD 0 XFA yload vbp vcp VCN VDD 0 dcinv
+cyload yload 0 {cground}
+* X sits at A's trip point, as its auto-zero left it
+ldc y XFA 1e9
+xcs x1 b1 sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85
+xsx x1 XFA VDD 0 nswitch
+xsy b1 ys VDD 0 VDD 0 tgate
+xsys ys y VDD 0 VDD 0 tgate
+xsoff1 XFA xoff1 0 0 nswitch
+xsoff2 XFA xoff2 0 0 nswitch
+xsoff3 XFA xoff3 0 0 nswitch
+xsaz XFA y 0 0 nswitch
+xc ZFK plate sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85
+xsrd plate y VDD 0 VDD 0 tgate
+xsconv plate ramp 0 VDD VDD 0 tgate_wide
+vramp ramp 0 0.8
+xsacq plate col 0 VDD VDD 0 tgate
+vcol col 0 1.1
+xk1 VDD 0 ZK k1 vbp vcp VDD VDD 0 dcinv_k1
+xk1load VDD 0 ZFK k1load vbp vcp VDD VDD 0 dcinv_k1
+ck1load k1load 0 {cground}
+xscrst ZFK k1 VDD 0 nswitch_lvt
 xk1low k1 0 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-cwz zfk 0 3f
+xk2 VDD 0 k1 k2 vbp vcp VCN 0 0 dcinv
+cwx XFA 0 4f
+cwy y 0 5f
+cwys ys 0 4f
+cwb b1 0 5f
+cwp plate 0 8f
+cwz ZFK 0 3f
 cwk1 k1 0 2f
-cwpk pk 0 8f
+cwk2 k2 0 2f
+.ends readback
+
+xra vdd vbn vcn xr xfr zr zr readback
+lra xfr xr {lbreak}
+cra injectr xr {cbreak}
+vra injectr 0 dc 0 ac 1
+
+xrk vdd vbn vcn xk xk zk zfk readback
+lrk zfk zk {lbreak}
+crk injectk zk {cbreak}
+vrk injectk 0 dc 0 ac 1
 
 * ramp buffer in unity gain into 4 pF
 * the feedback input is the output node inside the cell, so the loop cannot be opened;
@@ -86,7 +127,7 @@ rbufdac bufdac bufin 1k
 
 * known answer for the opened-loop measures
 * a gain of 100 with poles at 1 MHz and 100 MHz, opened as the amplifiers are, gives
-* 40.00 dB at 10 kHz and 52.56 deg at 78.6 MHz
+* 40.00 dB at 1 kHz, no peaking and 52.56 deg at 78.6 MHz
 vcheck injectc 0 dc 0 ac 1
 ccheck injectc xc {cbreak}
 lcheck xfc xc {lbreak}
@@ -96,6 +137,13 @@ ccheck1 c1 0 1.59155p
 gcheck2 xfc 0 0 c1 1m
 rcheck2 xfc 0 1k
 ccheck2 xfc 0 1.59155p
+
+* known answer for the peaking measure: a second-order low-pass with Q = 2 peaks 6.30 dB
+* over its low-frequency gain
+vpeak peakin 0 dc 0 ac 1
+rpeak peakin peakmid 500
+lpeak peakmid peakout 159.155u
+cpeak peakout 0 159.155p
 
 * known answer for the closed-loop measure
 * two poles at 1 kHz and 1 MHz with a gain of 1000 give 51.90 deg in unity gain
@@ -108,43 +156,65 @@ rbufchk2 bufchkout 0 1k
 cbufchk2 bufchkout 0 159.155p
 
 .control
+set ok = 1
+define lesser(a, b) (a*(a le b) + b*(a gt b))
+define greater(a, b) (a*(a ge b) + b*(a lt b))
+
+* the worst-of measure, in both orders
+if lesser(3, 5) <> 3 or lesser(5, 3) <> 3 or greater(3, 5) <> 5 or greater(5, 3) <> 5
+  echo "error: the worst-of measure picks the wrong one of 3 and 5"
+  set ok = 0
+end
+
 * one loop is driven at a time, so none is disturbed by another through the bias lines
-set drives = ( vcheck vcds vaz vk1 vbufdac )
+set drives = ( vcheck vcds vaz vra vrk vpeak vbufdac )
 foreach source $drives
   alter $source acmag=0
 end
 
-* element margins; the first pass checks the measures on the known loop
-* A's output reaches its own cascode gates through the bias lines, which gives a sharp peak
-* near 200 kHz where the unwrapped phase can take a wrong turn, so each margin is brought
-* into -180 to 180 deg
-set fars = ( xfc xfa xfz zfk )
-set nears = ( xc xa xz zk )
-foreach pass 1 2 3 4
+* opened loops; each margin is read at the main crossover, the last fall through 0 dB,
+* from the phase unwrapped from the low end, so a swing of more than a turn before the
+* crossover shows as a small or negative margin instead of being wrapped away
+set names = ( check cds az readback k1az )
+set fars = ( xfc xfa xfz xfr zfk )
+set nears = ( xc xa xz xr zk )
+foreach pass 1 2 3 4 5
   alter $drives[$pass] acmag=1
-  ac dec 50 10k 10g
+  ac dec 100 1k 3g
   alter $drives[$pass] acmag=0
   let loop = -v($fars[$pass])/v($nears[$pass])
   let loop_db = db(loop)
-  let loop_lag = 180*cph(loop)/pi
-  meas ac loop_fu when loop_db=0 fall=1
-  meas ac loop_lag_fu find loop_lag at=$&loop_fu
-  meas ac loop_gain find loop_db at=10k
-  let margin = 180 + loop_lag_fu
-  while margin > 180
-    let margin = margin - 360
-  end
-  while margin <= -180
-    let margin = margin + 360
-  end
+  let loop_phase = 180*cph(loop)/pi
+  let turns = floor((loop_phase[0] + 180)/360)
+  let loop_phase = loop_phase - 360*turns
+  meas ac loop_fu when loop_db=0 fall=last
+  meas ac phase_fu find loop_phase at=$&loop_fu
+  let loop_low = loop_db[0]
+  let loop_peak = vecmax(loop_db)
+  let margin = 180 + phase_fu
+  let peaking = loop_peak - loop_low
   set margin$pass = $&margin
-  set gain$pass = $&loop_gain
+  set gain$pass = $&loop_low
+  set peaking$pass = $&peaking
+  echo "$names[$pass] loop: $&loop_low dB at 1 kHz, peaking $&peaking dB, crossover $&loop_fu Hz, margin $&margin deg"
 end
 if abs($margin1 - 52.56) > 0.1
   echo "error: margin measure reads $margin1 deg on a known loop, 52.56 deg expected"
+  set ok = 0
 end
-if abs($gain1 - 40) > 0.01
-  echo "error: gain measure reads $gain1 dB on a known loop, 40.00 dB expected"
+if abs($gain1 - 40) > 0.01 or abs($peaking1) > 0.01
+  echo "error: gain and peaking measures read $gain1 dB and $peaking1 dB on a known loop, 40.00 and 0 expected"
+  set ok = 0
+end
+
+* peaking measure on the known second-order response
+alter vpeak acmag=1
+ac dec 100 1k 100meg
+alter vpeak acmag=0
+let peak_db = vecmax(db(v(peakout))) - db(v(peakout))[0]
+if abs(peak_db - 6.30) > 0.02
+  echo "error: peaking measure reads $&peak_db dB on a known response, 6.30 dB expected"
+  set ok = 0
 end
 
 * worst buffer margin over the ramp range; the first pass checks the measure on the known loop
@@ -160,34 +230,43 @@ foreach level 0.49 0.81 1.13
     let buf_loop = buf_closed/(1-buf_closed)
     let buf_gain = abs(buf_loop)
     let buf_lag = cph(buf_loop)*180/pi
-    meas ac buf_ugf when buf_gain=1 fall=1
+    meas ac buf_ugf when buf_gain=1 fall=last
     meas ac buf_lag_ugf find buf_lag at=$&buf_ugf
     let buf_margin = 180 + buf_lag_ugf
     if $pass = 1
       if abs(buf_margin - 51.90) > 0.1
         echo "error: margin measure reads $&buf_margin deg on a known loop, 51.90 deg expected"
+        set ok = 0
       end
     else
       echo "ramp buffer at $level V: unity gain at $&buf_ugf Hz, phase margin $&buf_margin deg"
       let buf_prior = $buf_worst
-      if buf_margin < buf_prior
-        set buf_worst = $&buf_margin
-      end
+      let buf_next = lesser(buf_margin, buf_prior)
+      set buf_worst = "$&buf_next"
     end
   end
 end
 
-let cds_pm_deg = $margin2
-let a_az_pm_deg = $margin3
-let k1_az_pm_deg = $margin4
-let az_pm_deg = a_az_pm_deg
-if k1_az_pm_deg < az_pm_deg
-  let az_pm_deg = k1_az_pm_deg
+if $ok = 1
+  let cds_pm_deg = $margin2
+  let a_az_pm_deg = $margin3
+  let readback_pm_deg = $margin4
+  let k1_az_pm_deg = $margin5
+  let az_pm_deg = lesser(a_az_pm_deg, k1_az_pm_deg)
+  let cds_peaking_db = $peaking2
+  let a_az_peaking_db = $peaking3
+  let readback_peaking_db = $peaking4
+  let k1_az_peaking_db = $peaking5
+  let cds_loop_db = $gain2
+  let k1_gain_db = $gain5
+  let buf_pm_deg = $buf_worst
+  print cds_pm_deg cds_peaking_db a_az_pm_deg a_az_peaking_db k1_az_pm_deg k1_az_peaking_db
+  print az_pm_deg readback_pm_deg readback_peaking_db cds_loop_db k1_gain_db
+  print buf_pm_deg
+else
+  echo "error: a known-answer check failed, so no figure is printed"
+  quit 1
 end
-let k1_gain_db = $gain4
-let cds_loop_db = $gain2
-let buf_pm_deg = $buf_worst
-print cds_pm_deg az_pm_deg a_az_pm_deg k1_az_pm_deg k1_gain_db cds_loop_db buf_pm_deg
 .endc
 
 .end

@@ -32,7 +32,7 @@ cchecks checks 0 10p
 * the core resistor voltage stands for the reference current
 set supplies=( sfast sslow )
 set checks=( checkf checks )
-set cores=( xfast.rs xslow.rs )
+set cores=( xfast.xloop.rs xslow.xloop.rs )
 set steps=( 2n 20n )
 set maxsteps=( 10n 100n )
 set ends=( 40u 1.04m )

@@ -1,4 +1,9 @@
 .subckt bias_gen VDD VSS VCN VBN IBUF
+xloop VDD VSS VCN VBN IBUF PG PG bias_gen_loop
+.ends bias_gen
+
+* the core's loop is closed outside, at the gate of xm4, so that a bench can open it there
+.subckt bias_gen_loop VDD VSS VCN VBN IBUF PG PGLOOP
 
 * constant-gm core, 5 uA a branch
 * xm2 is eight times xm1, so xr1 alone sets gm of xm1 (59 to 73 uS over the corners)
@@ -6,7 +11,7 @@ xm1 N1 N1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 p
 xm2 PG N1 RS VSS sky130_fd_pr__nfet_01v8 w=32 l=2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 xr1 RS VSS VSS sky130_fd_pr__res_high_po w=1 l=60
 xm3 PG PG VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=2 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-xm4 N1 PG VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=2 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+xm4 N1 PGLOOP VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=2 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 
 * start-up
 * xms1 and xms1b are a weak pull-up of under 1 uA, so xms2 holds S low and xms3 off once
@@ -36,4 +41,4 @@ xmo11e CN1 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 p
 xcvcn VSS VCN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xcvbn VSS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-.ends bias_gen
+.ends bias_gen_loop

@@ -5,13 +5,31 @@ xpe p1 ENB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps
 xne n1 EN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * 5 uA load and its cascode, 0.25 V left on the source device
-xps p2 VBP p1 VDD sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpc OUT VCP p2 VDD sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* lvt, to leave the bias replica's sink headroom at ss_cold
+xps p2 VBP p1 VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpc OUT VCP p2 VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * input and its cascode, 0.2 V left on the input device
-* the cascode is kept small because K1 runs it fully on (VCN1 at the rail), so its
-* channel loads K1's output and sets much of the decision delay
 xnc OUT VCN n2 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xni n2 IN n1 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends dcinv
+
+* K1: twice the current of the other stages, for the decision delay
+* its nfet cascode runs fully on (gate at VDD) and is kept small, because its channel
+* loads K1's output and sets much of the delay
+.subckt dcinv_k1 VDD VSS IN OUT VBP VCP VCN EN ENB
+
+* enables
+xpe p1 ENB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xne n1 EN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* 10 uA load and its cascode
+xps p2 VBP p1 VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpc OUT VCP p2 VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* input and its cascode
+xnc OUT VCN n2 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xni n2 IN n1 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+.ends dcinv_k1

@@ -15,19 +15,7 @@ cwell COL VDD 12f
 xsink COL VBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * load bias on the element's own supply
-* a replica of a gain stage's enable, source and cascode devices at 5 uA; the cascode
-* gate sits I x R below the source gate, which leaves about 0.25 V across every source
-* device, and both lines follow VDD wherever it is in the array
-xbe bp1 VSS VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbs bp2 VBP bp1 VDD sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbc VBP VCP bp2 VDD sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbr VBP VCP VSS sky130_fd_pr__res_high_po w=0.35 l=49
-xbn VCP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2.5 L=4 ad=0.725 as=0.725 pd=5.58 ps=5.58
-
-* bypass, to VDD for the pfet lines so that they follow a supply step
-xcbp VDD VBP VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xccp VDD VCP VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xccn VSS VCN VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xbias VDD VSS VBN VCN VBP VCP pe_bias
 
 * phase drivers
 xdacq ACQ acqon acqoff VDD VSS tgdrive
@@ -47,8 +35,7 @@ xdenk ENK enkon enkoff VDD VSS tgdrive
 xc Z plate sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85
 xsacq plate COL acqon acqoff VDD VSS tgate
 xsrd plate Y rdon rdoff VDD VSS tgate
-* wide, because its resistance with C delays every ramp step at the plate
-xsconv plate RAMP convon convoff VDD VSS tgate w=2
+xsconv plate RAMP convon convoff VDD VSS tgate_wide
 xsx Z X acqon VSS nswitch
 
 * amplifier A and its auto-zero
@@ -91,8 +78,8 @@ xsys YS Y yson ysoff VDD VSS tgate
 * comparator: K1 auto-zeroed on C, K2 at full gain
 * after the crossing K2 turns K1's nfet side off and the gate below turns K2's pfet side
 * off, so both stop drawing current until COMP falls
-xk1 VDD VSS Z k1out VBP VCP VDD k2out enkoff dcinv
-xscrst Z k1out crston VSS nswitch
+xk1 VDD VSS Z k1out VBP VCP VDD k2out enkoff dcinv_k1
+xscrst Z k1out crston VSS nswitch_lvt
 xk1low k1out enkoff VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xk2 VDD VSS k1out k2out VBP VCP VCN COMP latched dcinv
 

@@ -3,12 +3,26 @@
 xn A G B VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends nswitch
 
-.subckt tgate A B G GB VDD VSS w=0.42
+* K1's auto-zero, because its resistance with the top plate of C is a second pole of
+* K1's auto-zero loop (40 deg of margin at ss_cold with the minimum standard device)
+* its gate sits 0.2 V or more below both ends while it is off, so the lvt device leaks
+* no more onto Z than the minimum standard one (a few pA at ff_hot)
+.subckt nswitch_lvt A B G VSS
+xn A G B VSS sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+.ends nswitch_lvt
+
+.subckt tgate A B G GB VDD VSS
 * lvt halves, because the standard pair leaves a gap near mid-supply at 1.7 V and -20 C
 * (about 750 kohm at 0.9 V); only bottom plates sit on these, so their off current is harmless
-xn A G B VSS sky130_fd_pr__nfet_01v8_lvt W={w} L=0.15 ad={0.29*w} as={0.29*w} pd={2*w+0.58} ps={2*w+0.58}
-xp A GB B VDD sky130_fd_pr__pfet_01v8_lvt W={w} L=0.35 ad={0.29*w} as={0.29*w} pd={2*w+0.58} ps={2*w+0.58}
+xn A G B VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xp A GB B VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends tgate
+
+* wide, for the ramp into C, because its resistance with C delays every ramp step
+.subckt tgate_wide A B G GB VDD VSS
+xn A G B VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp A GB B VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends tgate_wide
 
 * buffered gate and its complement
 .subckt tgdrive IN G GB VDD VSS
