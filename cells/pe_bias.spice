@@ -8,7 +8,9 @@ xbe bp1 VSS VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 p
 xbs bp2 VBP bp1 VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbc VBP VCP bp2 VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbr VBP VCP VSS sky130_fd_pr__res_high_po w=0.35 l=49
-xbn VCP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2.5 L=4 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* five copies of the column sink, so that the mirror ratio holds without a narrow-width
+* error and the stage current tracks the generator's nfet cascode replica
+xbn VCP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=5
 
 * bypass, to VDD for the pfet lines so that they follow a supply step
 * MIM units, because a pfet gate 0.5 to 0.9 V below VDD is hardly inverted
