@@ -26,7 +26,7 @@ SIZES = {
     "xbias.xbe": (PFET, 1, 0.15, 1),
     "xbias.xbs": (PLVT, 4, 1, 1),
     "xbias.xbc": (PLVT, 4, 1, 1),
-    "xbias.xbn": (NFET, 2.5, 4, 1),
+    "xbias.xbn": (NFET, 2.5, 4, 5),
     "xbias.xccn": (NFET, 5, 4, 1),
     "xk1low": (NFET, 0.42, 0.15, 1),
     "xscrst.xn": (NLVT, 0.84, 0.15, 1),
@@ -703,23 +703,14 @@ def amplifier_row(d, pins, x, y0):
     x = dcinv(d, pins, x, y0, "xk2", dict(IN="k1out", OUT="k2out", EN="COMP", ENB="latched",
                                           VBP="VBP", VCP="VCP", VCN="VCN"), input_down=True)
 
-    # load bias replica: VDD | xbe | bp1 | xbs | bp2 | xbc | VBP, and xbn below it
-    ncols, nbars = device(d, x + 0.3, y0 + AMP_N, "xbias.xbn", "b")
-    via_stack(d, *nbars[0], "met1", "met2")
-    pins.drop("VBN", *nbars[0])
-    middle = y0 + AMP_N + 0.5
-    via_stack(d, ncols[0], middle, "met1", "met2")
-    pins.drop("VCP", ncols[0], middle)
-    d.box("met1", ncols[1], middle - 0.1, ncols[1] + 0.5, middle + 0.1)
-    d.box("met1", ncols[1] + 0.3, y0, ncols[1] + 0.5, middle + 0.1)
-
+    # load bias replica: VDD | xbe | bp1 | xbs | bp2 | xbc | VBP
     pcols, pbars = chain(d, x + 0.6, y0 + AMP_P, ["xbias.xbe", "xbias.xbs", "xbias.xbc"], top=True)
     level = y0 + AMP_P - 0.21
     d.box("met1", x + 0.15, level - 0.1, pcols[0], level + 0.1)
     d.box("met1", x + 0.15, level - 0.1, x + 0.35, y0 + AMP_VDD)
     via_stack(d, pcols[-1], level, "met1", "met2")
     pins.drop("VBP", pcols[-1], level)
-    taken = [nbars[0][0], ncols[0], pcols[-1]]
+    taken = [pcols[-1]]
     for (bx, by), net, cell in zip(pbars[1:], ("VBP", "VCP"), ("xbias.xbs", "xbias.xbc")):
         l = SIZES[cell][2]
         vx = spot(bx - l / 2 + 0.13, bx + l / 2 - 0.13, taken)
@@ -727,14 +718,14 @@ def amplifier_row(d, pins, x, y0):
         pins.drop(net, vx, by)
         taken.append(vx)
 
-    # xbe's gate straight down to the VSS rail, over xbn's gate
+    # xbe's gate straight down to the VSS rail
     bx, by = pbars[0]
     via_stack(d, bx, by, "met1", "met2")
     d.box("met2", bx - 0.1, y0, bx + 0.1, by)
     via_stack(d, bx, y0, "met1", "met2")
-    right = max(ncols[-1] + 0.5, pcols[-1] + SD / 2) + 0.3
+    right = pcols[-1] + SD / 2 + 0.3
 
-    n_side = ["xk1low", "xscrst.xn", "xbias.xbn"] + [a + n for a in ("xa", "xk2") for n in (".xne", ".xni", ".xnc")]
+    n_side = ["xk1low", "xscrst.xn"] + [a + n for a in ("xa", "xk2") for n in (".xne", ".xni", ".xnc")]
     n_top = AMP_N + max([SIZES[name][1] / SIZES[name][3] for name in n_side] +
                         [SIZES["xk1" + n][1] / 2 for n in (".xne", ".xni", ".xnc")])
     d.box("nsdm", start, y0 + AMP_N - 0.125, right, y0 + n_top + 0.125)
@@ -861,9 +852,37 @@ def cell_row(d, pins, x, y, cells, flip=False):
 
 
 def bias_parts(d, pins, x, y):
-    """xccn on its substrate tap and the replica's resistor, in a row from x, their tops at
-    y. The gate and the resistor's ends leave upwards. Returns the tap's centre."""
+    """xbn's five copies, xccn on its substrate tap and the replica's resistor, in a row
+    from x, their tops at y. Gates, drains and the resistor's ends leave upwards. Returns
+    the tap's centre."""
     y -= 5.0
+
+    # xbn: VCP | VBN | VSS five times, in pairs that face one shared gate contact
+    model, w, l, copies = SIZES["xbias.xbn"]
+    w /= copies
+    rows, level = [], y - 0.2
+    for k in range(copies):
+        rows.append((level, "t" if k % 2 == 0 else "b"))
+        level += w + (2 * (GATE_CONTACT + 0.085) if k % 2 == 0 else 0.5)
+    ends = {}
+    for level, side in rows:
+        cols, bars = mosfet(d, x, level, model, w, l, 1, side)
+        for net, cx in zip(("VCP", "VSS"), cols):
+            via_stack(d, cx, level + w / 2, "met1", "met2")
+            ends.setdefault(net, []).append((cx, level + w / 2))
+        via_stack(d, *bars[0], "met1", "met2")
+        ends.setdefault("VBN", []).append(bars[0])
+    d.box("nsdm", x - 0.125, rows[0][0] - 0.125, cols[-1] + SD / 2 + 0.125, rows[-1][0] + w + 0.125)
+    for net, points in ends.items():
+        (cx, low), (_, high) = points[0], points[-1]
+        d.box("met2", cx - 0.1, low, cx + 0.1, high)
+        if net != "VSS":
+            pins.line(net, cx, high)
+    x = cols[-1] + SD / 2 + 0.7
+    vss_x, vss_y = ends["VSS"][0]
+    d.box("met2", vss_x - 0.1, vss_y - 0.1, x + 0.145, vss_y + 0.1)
+    via_stack(d, x + 0.145, vss_y, "met1", "met2")
+
     tap(d, x, y, x + 0.29, y + 5.0, "ptap")
     cols, bars = device(d, x + 0.8, y, "xbias.xccn", "t")
     d.box("met1", x, y + 2.4, cols[-1], y + 2.6)
@@ -963,7 +982,7 @@ def amplifier_wiring(d, pins, amp_y, right):
         trunk(d, net, below[net], pins.drops.pop(net) + pins.lines.pop(net), reach=[x])
     trunk(d, "VCN", below["VCN"], pins.drops.pop("VCN") + pins.lines.pop("VCN"), reach=[right])
     d.label("met3", "VCN", right - 0.2, below["VCN"])
-    trunk(d, "VBN", below["VBN"], pins.drops.pop("VBN"), reach=[right + 0.6])
+    trunk(d, "VBN", below["VBN"], pins.lines.pop("VBN"), reach=[right + 0.6])
     d.label("met3", "VBN", right - 0.2, below["VBN"])
 
     # K1's nfet cascode gates on VDD
@@ -1175,7 +1194,7 @@ def build():
     amp_y = ARRAY - AMP_VDD - 3.0
     amp_x = ARRAY + 2.0
     amp_end = amplifier_row(d, pins, amp_x, amp_y)
-    supplies = {"VSS": bias_parts(d, pins, amp_x + 3.0, amp_y - 5.5)}
+    supplies = {"VSS": bias_parts(d, pins, amp_x - 1.3, amp_y - 5.5)}
     supplies["VDD"] = bypass(d, pins, amp_x + 1.5, 2.5)
 
     # drivers of A and the comparator, and the end-of-conversion gates, right of the
