@@ -1002,7 +1002,8 @@ def amplifier_wiring(d, pins, amp_y, right):
             trunk(d, net, y, points)
 
 
-# heights in the driver rows: B between rows 1 and 2, C between rows 2 and 3, D above row 3
+# tracks over the driver rows, from the base of the first: A under it, B between rows 1
+# and 2, C between rows 2 and 3, D above row 3
 BAND_A = 1.05
 BAND_B = (2.05, 2.75, 3.4, 4.1)
 BAND_C = (4.75, 5.45, 6.14)
@@ -1025,15 +1026,15 @@ def driver_wiring(d, pins, starts, logic_y, places):
     lines = pins.lines
     gates = [f"{kind}{i}" for i in (1, 2, 3, 4) for kind in ("clear", "wx", "wyb", "wy")]
     gates += ["azon", "refon", "yson", "ysoff", "acqoff", "acqon", "rdoff", "rdon", "convoff", "convon"]
+    def y_of(net, x):
+        return max(py for px, py in lines[net] if abs(px - x) < 1e-6)
+
     for net in gates:
         out = places[net]
         for x, y in [p for p in lines[net] if p[1] < logic_y]:
             if abs(x - out) < 1e-6:
-                path(d, net, ("met2", x, y), ("met2", x, out_y(lines[net], out)))
+                path(d, net, ("met2", x, y), ("met2", x, y_of(net, out)))
     top = logic_y + TOP_EDGE
-
-    def y_of(net, x):
-        return next(py for px, py in lines[net] if abs(px - x) < 1e-6)
 
     # C_S(i) groups: WR up to the top edge, the delays over bands B and C, RSTN to band D
     for k, i in enumerate((4, 3, 1, 2)):
@@ -1083,10 +1084,6 @@ def driver_wiring(d, pins, starts, logic_y, places):
     # acqon's second switch, xsx in the Z group
     z = [p for p in lines["acqon"] if abs(p[0] - places["acqon"]) > 1e-6][0]
     trunk(d, "acqon", logic_y - BAND_A, [z, (places["acqon"], logic_y - BAND_A)])
-
-
-def out_y(points, x):
-    return max(py for px, py in points if abs(px - x) < 1e-6)
 
 
 def power(d, right, top, rails, supplies, amp_y):
