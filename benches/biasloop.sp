@@ -19,7 +19,7 @@ cvcno vcno 0 0.5p
 cvbno vbno 0 0.5p
 
 * closed generator with its array loads; a step couples into each line through 1 pF, as
-* from the cascode gates of many elements at once
+* from the cascode gates of many elements at once; the lines' filters recover in tens of us
 xbias vdda 0 vcn vbn ibuf bias_gen
 xbuf ibuf ibuf vdda vdda sky130_fd_pr__pfet_01v8 W=16 L=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 cvcn vcn 0 0.5p
@@ -38,7 +38,7 @@ rcheck xfc 0 1k
 ccheck1 xfc 0 159.155p
 
 * known answer for the ringing measure: a 10 mV kick that swings back to -2.5 mV is 25%
-vringchk ringchk 0 pwl(0 0 1u 0 1.01u 10m 1.2u 0 1.4u -2.5m 1.6u 0 4u 0)
+vringchk ringchk 0 pwl(0 0 1u 0 1.01u 10m 1.2u 0 1.4u -2.5m 1.6u 0 80u 0)
 
 .control
 set ok = 1
@@ -76,16 +76,16 @@ set core_low = "$&low_db"
 set core_peak = "$&peak_db"
 
 * lines after the kick; the first pass checks the measure on the known signal
-tran 1n 4u
+tran 10n 80u 0 20n
 set kicked = ( ringchk vcn vbn )
 set ring_worst = 0
 foreach pass 1 2 3
   meas tran before find v($kicked[$pass]) at=0.99u
   let swing = v($kicked[$pass]) - before
-  meas tran kick_peak max swing from=1u to=4u
+  meas tran kick_peak max swing from=1u to=80u
   let kick_half = kick_peak/2
-  meas tran kick_when when swing=kick_half fall=1 from=1u to=4u
-  meas tran kick_back min swing from=$&kick_when to=4u
+  meas tran kick_when when swing=kick_half fall=1 from=1u to=80u
+  meas tran kick_back min swing from=$&kick_when to=80u
   let ring_pct = 100*greater(0, -kick_back)/kick_peak
   if $pass = 1
     if abs(ring_pct - 25) > 0.1

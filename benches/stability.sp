@@ -96,7 +96,7 @@ xk1load VDD 0 ZFK k1load vbp vcp VDD VDD 0 dcinv_k1
 ck1load k1load 0 {cground}
 xscrst ZFK k1 VDD 0 nswitch_lvt
 xk1low k1 0 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xk2 VDD 0 k1 k2 vbp vcp VCN 0 0 dcinv
+xk2 VDD 0 k1 k2 vbp vcp VCN 0 0 dcinv_k2
 cwx XFA 0 4f
 cwy y 0 5f
 cwys ys 0 4f
@@ -116,6 +116,22 @@ xrk vdd vbn vcn xk xk zk zfk readback
 lrk zfk zk {lbreak}
 crk injectk zk {cbreak}
 vrk injectk 0 dc 0 ac 1
+
+* A's own gain over the range of Y: a copy in unity gain finds the trip point, and each
+* of three more copies is held by a bench servo at one output level and opened there
+xbg vdd 0 vbn vcn vbpg vcpg pe_bias
+xgtrip vdd 0 xtrip xtrip vbpg vcpg vcn vdd 0 dcinv
+vgain injectg 0 dc 0 ac 1
+.subckt gainat VDD VCN VBP VCP XTRIP INJECT level=0.8
+xa VDD 0 x y VBP VCP VCN VDD 0 dcinv
+bservo xs 0 v = v(XTRIP) + v(y) - {level}
+lservo xs x 1e6
+cinject INJECT x 1u
+cy y 0 100f
+.ends gainat
+xgbottom vdd vcn vbpg vcpg xtrip injectg gainat level=0.49
+xgmiddle vdd vcn vbpg vcpg xtrip injectg gainat level=0.8
+xgtop vdd vcn vbpg vcpg xtrip injectg gainat level=1.13
 
 * ramp buffer in unity gain into 4 pF
 * the feedback input is the output node inside the cell, so the loop cannot be opened;
@@ -167,7 +183,7 @@ if lesser(3, 5) <> 3 or lesser(5, 3) <> 3 or greater(3, 5) <> 5 or greater(5, 3)
 end
 
 * one loop is driven at a time, so none is disturbed by another through the bias lines
-set drives = ( vcheck vcds vaz vra vrk vpeak vbufdac )
+set drives = ( vcheck vcds vaz vra vrk vpeak vbufdac vgain )
 foreach source $drives
   alter $source acmag=0
 end
@@ -217,6 +233,25 @@ if abs(peak_db - 6.30) > 0.02
   set ok = 0
 end
 
+* A's gain at the ends of its range and in the middle, read as the opened loops are; the
+* known loop's first stage gives 40.00 dB in the same measure
+alter vgain acmag=1
+alter vcheck acmag=1
+ac lin 1 1k 1k
+alter vgain acmag=0
+alter vcheck acmag=0
+let gain_known = db(v(c1)/v(xc))
+if abs(gain_known - 40) > 0.01
+  echo "error: stage gain measure reads $&gain_known dB on a known stage, 40.00 dB expected"
+  set ok = 0
+end
+let gain_bottom = db(v(xgbottom.y)/v(xgbottom.x))
+let gain_middle = db(v(xgmiddle.y)/v(xgmiddle.x))
+let gain_top = db(v(xgtop.y)/v(xgtop.x))
+set a_bottom = "$&gain_bottom"
+set a_middle = "$&gain_middle"
+set a_top = "$&gain_top"
+
 * worst buffer margin over the ramp range; the first pass checks the measure on the known loop
 alter vbufdac acmag=1
 set buf_worst = 180
@@ -260,9 +295,12 @@ if $ok = 1
   let cds_loop_db = $gain2
   let k1_gain_db = $gain5
   let buf_pm_deg = $buf_worst
+  let a_gain_bottom_db = $a_bottom
+  let a_gain_middle_db = $a_middle
+  let a_gain_top_db = $a_top
   print cds_pm_deg cds_peaking_db a_az_pm_deg a_az_peaking_db k1_az_pm_deg k1_az_peaking_db
   print az_pm_deg readback_pm_deg readback_peaking_db cds_loop_db k1_gain_db
-  print buf_pm_deg
+  print buf_pm_deg a_gain_bottom_db a_gain_middle_db a_gain_top_db
 else
   echo "error: a known-answer check failed, so no figure is printed"
   quit 1

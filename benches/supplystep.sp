@@ -1,4 +1,4 @@
-supplystep: decision level shift for a step on the element's supply alone during a ramp
+supplystep: decision level shift for a step on the element's supply or ground alone during a ramp
 
 .include $ROOT/benches/pe_phases.inc
 .include $ROOT/cells/bias_gen.spice
@@ -6,8 +6,9 @@ supplystep: decision level shift for a step on the element's supply alone during
 .param iph=1.8n step=20m
 .param tstep={200n + 118*50n}
 
-* phase buffers and bias generator keep their own supplies, as the logic and the
-* generator do in the array; the three elements differ only in their own supply
+* phase buffers, bias generator and ramp keep their own supplies, as the logic, the
+* generator and the buffer do in the array; the five elements differ only in their own
+* supply or ground
 vdd vdd 0 {vdd}
 vdda vdda 0 {vdd}
 .include $ROOT/benches/bias_lines.inc
@@ -16,27 +17,34 @@ xbufref ibuf ibuf vdda vdda sky130_fd_pr__pfet_01v8 W=16 L=2 nf=2 ad=2.32 as=4.6
 vsupply0 vdd0 0 {vdd}
 vsupplyp vddp 0 pwl(0 {vdd} {tstep} {vdd} {tstep+5n} {vdd+step})
 vsupplym vddm 0 pwl(0 {vdd} {tstep} {vdd} {tstep+5n} {vdd-step})
+vgroundp vssp 0 pwl(0 0 {tstep} 0 {tstep+5n} {step})
+vgroundm vssm 0 pwl(0 0 {tstep} 0 {tstep+5n} {-step})
 
-.subckt element VDD PD EOC rstn1 seln1 acq az ref wr1 ena rd crst conv enk comp
+.subckt element VDD VSS PD EOC rstn1 seln1 acq az ref wr1 ena rd crst conv enk comp
 + rstn2 rstn3 rstn4 seln2 seln3 seln4 wr2 wr3 wr4 vref ramp vcn vbn
-xcore VDD 0 PD pd2 pd3 pd4 rstn1 rstn2 rstn3 rstn4 seln1 seln2 seln3 seln4
+xcore VDD VSS PD pd2 pd3 pd4 rstn1 rstn2 rstn3 rstn4 seln1 seln2 seln3 seln4
 + acq az ref wr1 wr2 wr3 wr4 ena rd crst conv enk comp vref ramp vcn vbn EOC pe_core
-ipd PD 0 {iph}
-cpd1 PD 0 20f
-cpd2 pd2 0 20f
-cpd3 pd3 0 20f
-cpd4 pd4 0 20f
-xload EOC 0 0 VDD VDD eocload sky130_fd_sc_hd__buf_2
-cweoc EOC 0 10f
+ipd PD VSS {iph}
+cpd1 PD VSS 20f
+cpd2 pd2 VSS 20f
+cpd3 pd3 VSS 20f
+cpd4 pd4 VSS 20f
+xload EOC VSS VSS VDD VDD eocload sky130_fd_sc_hd__buf_2
+cweoc EOC VSS 10f
 .ends element
 
-xe0 vdd0 pd0 eoc0 rstn1 seln1 acq az ref wr1 ena rd crst conv enk comp
+xe0 vdd0 0 pd0 eoc0 rstn1 seln1 acq az ref wr1 ena rd crst conv enk comp
 + rstn2 rstn3 rstn4 seln2 seln3 seln4 wr2 wr3 wr4 vref ramp vcn vbn element
-xep vddp pdp eocp rstn1 seln1 acq az ref wr1 ena rd crst conv enk comp
+xep vddp 0 pdp eocp rstn1 seln1 acq az ref wr1 ena rd crst conv enk comp
 + rstn2 rstn3 rstn4 seln2 seln3 seln4 wr2 wr3 wr4 vref ramp vcn vbn element
-xem vddm pdm eocm rstn1 seln1 acq az ref wr1 ena rd crst conv enk comp
+xem vddm 0 pdm eocm rstn1 seln1 acq az ref wr1 ena rd crst conv enk comp
++ rstn2 rstn3 rstn4 seln2 seln3 seln4 wr2 wr3 wr4 vref ramp vcn vbn element
+xgp vdd0 vssp pdgp eocgp rstn1 seln1 acq az ref wr1 ena rd crst conv enk comp
++ rstn2 rstn3 rstn4 seln2 seln3 seln4 wr2 wr3 wr4 vref ramp vcn vbn element
+xgm vdd0 vssm pdgm eocgm rstn1 seln1 acq az ref wr1 ena rd crst conv enk comp
 + rstn2 rstn3 rstn4 seln2 seln3 seln4 wr2 wr3 wr4 vref ramp vcn vbn element
 
+vzero zero 0 0
 vrefsrc vrefs 0 0.5
 rref vrefs vref 1k
 cref vref 0 0.5p
@@ -67,16 +75,19 @@ if greater(3, 5) <> 5 or greater(5, 3) <> 5
   set ok = 0
 end
 
-save v(ramp) v(eoc0) v(eocp) v(eocm) v(checkramp) v(checkeoc) v(held)
+save v(zero) v(ramp) v(eoc0) v(eocp) v(eocm) v(eocgp) v(eocgm) v(vssp) v(vssm) v(checkramp) v(checkeoc) v(held)
 let half = 0.5*@vdd[dc]
 let tstop = 200n + 140*50n
 tran 0.5n $&tstop 0 1n
 
 * decision levels; the first pass checks the measure on the known ramp
-set ramps = ( checkramp ramp ramp ramp )
-set eocs = ( checkeoc eoc0 eocp eocm )
-foreach pass 1 2 3 4
-  meas tran tdecide when v($eocs[$pass])=$&half fall=1
+* EOC of an element on a stepped ground is read against that ground
+set ramps = ( checkramp ramp ramp ramp ramp ramp )
+set eocs = ( checkeoc eoc0 eocp eocm eocgp eocgm )
+set grounds = ( zero zero zero zero vssp vssm )
+foreach pass 1 2 3 4 5 6
+  let eoc_local = v($eocs[$pass]) - v($grounds[$pass])
+  meas tran tdecide when eoc_local=$&half fall=1
   meas tran level find v($ramps[$pass]) at=$&tdecide
   let level_lsb = level/2.5m
   set level$pass = "$&level_lsb"
@@ -88,11 +99,14 @@ end
 let rise_lsb = $level3 - $level2
 let fall_lsb = $level4 - $level2
 let shift_lsb = greater(abs(rise_lsb), abs(fall_lsb))
+let ground_rise_lsb = $level5 - $level2
+let ground_fall_lsb = $level6 - $level2
+let ground_shift_lsb = greater(abs(ground_rise_lsb), abs(ground_fall_lsb))
 meas tran tstepped when v(eoc0)=$&half fall=1
 let lead_ns = (tstepped - 200n - 118*50n)*1e9
 
 if $ok = 1
-  print rise_lsb fall_lsb shift_lsb lead_ns
+  print rise_lsb fall_lsb shift_lsb ground_rise_lsb ground_fall_lsb ground_shift_lsb lead_ns
 else
   echo "error: a known-answer check failed, so no figure is printed"
   quit 1

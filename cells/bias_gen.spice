@@ -25,20 +25,27 @@ xms3 PG S VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 p
 xmo1 IBUF N1 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * column sink line, 1 uA
-xmo4 VBN PG VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=2 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
-xmo5 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmo4 VBNI PG VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=2 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xmo5 VBNI VBNI VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * nfet cascode line
 * a replica of a gain stage's enable, cascode and input devices at 5 uA, with a high-po
 * resistor in place of the input device, so the drop tracks the 0.1 V across xr1 over
 * resistor corners: 43 kohm leaves 0.21 V on the input device
-xmo10 VCN PG VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=2 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-xmo11 VCN VCN CN2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmo10 VCNI PG VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=2 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+xmo11 VCNI VCNI CN2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xr4 CN1 CN2 VSS sky130_fd_pr__res_high_po w=0.35 l=42
 xmo11e CN1 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* bypass at the generator, against the element loads' coupling into the lines
-xcvcn VSS VCN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcvbn VSS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* line filters
+* a long lvt device in triode (0.5 to 1.5 Mohm) and 8 pF take the generator's own noise
+* off the lines above a few tens of kHz, where the CDS samples no longer cancel it (it was
+* 0.26 of the 0.63 mV at the CDS output at tt); the lines carry gates only, so nothing
+* drops across them. VCN's is a pfet, because an nfet with its gate at VDD is nearly off
+* 1 V below VDD at ss_cold
+xrcn VCNI VSS VCN VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrbn VBNI VDD VBN VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcvcn VSS VCN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=10
+xcvbn VSS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=10
 
 .ends bias_gen_loop

@@ -5,15 +5,35 @@ xpe p1 ENB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps
 xne n1 EN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * 5 uA load and its cascode, 0.25 V left on the source device
-* lvt, to leave the bias replica's sink headroom at ss_cold
-xps p2 VBP p1 VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpc OUT VCP p2 VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* lvt, to leave the bias replica's sink headroom at ss_cold, and wide, because at
+* W = 4 um the cascode's knee held A under 46 dB at Y = 1.13 V at ss_hot
+xps p2 VBP p1 VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xpc OUT VCP p2 VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * input and its cascode, 0.2 V left on the input device
 xnc OUT VCN n2 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xni n2 IN n1 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* a large input, because its flicker noise was most of the noise sampled at auto-zero
+xni n2 IN n1 VSS sky130_fd_pr__nfet_01v8 W=6 L=0.6 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 .ends dcinv
+
+* K2: A's loads with a small input
+.subckt dcinv_k2 VDD VSS IN OUT VBP VCP VCN EN ENB
+
+* enables
+xpe p1 ENB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xne n1 EN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* 5 uA load and its cascode, as in A
+xps p2 VBP p1 VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xpc OUT VCP p2 VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+
+* input and its cascode
+* the input is small, because its gate loads K1's output
+xnc OUT VCN n2 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xni n2 IN n1 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+.ends dcinv_k2
 
 * K1: twice the current of the other stages, for the decision delay
 * its nfet cascode runs fully on (gate at VDD) and is kept small, because its channel
@@ -25,8 +45,8 @@ xpe p1 ENB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps
 xne n1 EN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * 10 uA load and its cascode
-xps p2 VBP p1 VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpc OUT VCP p2 VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xps p2 VBP p1 VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=1 nf=4 ad=2.32 as=3.48 pd=16.58 ps=24.87
+xpc OUT VCP p2 VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=1 nf=4 ad=2.32 as=3.48 pd=16.58 ps=24.87
 
 * input and its cascode
 xnc OUT VCN n2 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

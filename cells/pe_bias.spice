@@ -5,8 +5,8 @@
 * the pfets are lvt so that VCP stays 0.5 V or more above ground at ss_cold, where a
 * standard pfet's threshold near 1.2 V would leave the sink in triode
 xbe bp1 VSS VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbs bp2 VBP bp1 VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbc VBP VCP bp2 VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbs bp2 VBP bp1 VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xbc VBP VCP bp2 VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xbr VBP VCP VSS sky130_fd_pr__res_high_po w=0.35 l=49
 * five copies of the column sink, so that the mirror ratio holds without a narrow-width
 * error and the stage current tracks the generator's nfet cascode replica

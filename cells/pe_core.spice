@@ -81,7 +81,7 @@ xsys YS Y yson ysoff VDD VSS tgate
 xk1 VDD VSS Z k1out VBP VCP VDD k2out enkoff dcinv_k1
 xscrst Z k1out crston VSS nswitch_lvt
 xk1low k1out enkoff VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xk2 VDD VSS k1out k2out VBP VCP VCN COMP latched dcinv
+xk2 VDD VSS k1out k2out VBP VCP VCN COMP latched dcinv_k2
 
 * end of conversion
 xcrossed k2out VSS VSS VDD VDD crossed sky130_fd_sc_hd__inv_1

@@ -5,10 +5,10 @@ xn A G B VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=
 
 * K1's auto-zero, because its resistance with the top plate of C is a second pole of
 * K1's auto-zero loop (40 deg of margin at ss_cold with the minimum standard device)
-* its gate sits 0.2 V or more below both ends while it is off, so the lvt device leaks
-* no more onto Z than the minimum standard one (a few pA at ff_hot)
+* L = 0.3 um, because at 0.15 um the lvt device's leakage onto Z over a conversion
+* grows with the voltage across it (16 to 43 pA at ff_hot), which bends the transfer
 .subckt nswitch_lvt A B G VSS
-xn A G B VSS sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xn A G B VSS sky130_fd_pr__nfet_01v8_lvt W=1.26 L=0.3 ad=0.365 as=0.365 pd=3.1 ps=3.1
 .ends nswitch_lvt
 
 .subckt tgate A B G GB VDD VSS
