@@ -38,17 +38,12 @@ main9: cosim
 	signoff sim signoff/olapex.toml main9 --corner tt --out build/main9
 	cat build/main9/spec/main9/tt/post.log
 
-# drawn pe_core and the netlist that its LVS reads, both for signoff/pe_core.toml
-layout: build/layout/pe_core.gds build/layout/pe_core_lvs.spice
+# drawn pe_core for signoff/pe_core.toml
+layout: build/layout/pe_core.gds
 
 build/layout/pe_core.gds: layout/pe_core.py
 	@mkdir -p $(@D)
 	$(PYTHON_EXE) layout/pe_core.py $@
-
-# the estimated wire loads (cw..., cwell) are the schematic's stand-ins for the drawn wiring
-build/layout/pe_core_lvs.spice: cells/pe_core.spice
-	@mkdir -p $(@D)
-	grep -v '^cw' $< > $@
 
 layout-png: build/layout/pe_core.gds
 	GDS=$< PNG=doc/pe_core_layout.png $(KLAYOUT) -zz -r layout/render.py

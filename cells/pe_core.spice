@@ -7,10 +7,6 @@ xpix2 VDD PD2 RSTN2 SELN2 COL pixel
 xpix3 VDD PD3 RSTN3 SELN3 COL pixel
 xpix4 VDD PD4 RSTN4 SELN4 COL pixel
 
-* junction of the followers' shared p-well (about 4 x 8 um) to its deep n-well, as its
-* capacitance at 1 V reverse, because the kit's pw2dn diode model stalls the transient
-cwell COL VDD 12f
-
 * column sink, 1 uA
 xsink COL VBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
@@ -89,21 +85,5 @@ xeoc COMP crossed VSS VSS VDD VDD eocraw sky130_fd_sc_hd__nand2_1
 xlatch eocraw VSS VSS VDD VDD latched sky130_fd_sc_hd__inv_1
 xeob1 eocraw VSS VSS VDD VDD eocn sky130_fd_sc_hd__inv_1
 xeob2 eocn VSS VSS VDD VDD EOC sky130_fd_sc_hd__inv_1
-
-* estimated wiring and bottom-plate loads
-cwcol COL VSS 10f
-cwplate plate VSS 8f
-cwz Z VSS 3f
-cwx X VSS 4f
-cwy Y VSS 5f
-cwys YS VSS 4f
-cwb1 B1 VSS 5f
-cwb2 B2 VSS 5f
-cwb3 B3 VSS 5f
-cwb4 B4 VSS 5f
-cwk1 k1out VSS 2f
-cwk2 k2out VSS 2f
-cwbp VBP VSS 3f
-cwcp VCP VSS 3f
 
 .ends pe_core
