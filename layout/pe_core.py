@@ -20,28 +20,30 @@ PFET = "sky130_fd_pr__pfet_01v8"
 NLVT = "sky130_fd_pr__nfet_01v8_lvt"
 PLVT = "sky130_fd_pr__pfet_01v8_lvt"
 
-# every drawn transistor: schematic instance path -> (model, W, L, fingers), W in total
+# every drawn transistor: schematic instance path -> (model, W, L, fingers), W in total;
+# the gain stages and the bias replica are drawn as `fingers` copies of their chains
 SIZES = {
     "xsink": (NFET, 0.5, 4, 1),
-    "xbias.xbe": (PFET, 1, 0.15, 1),
-    "xbias.xbs": (PLVT, 4, 1, 1),
-    "xbias.xbc": (PLVT, 4, 1, 1),
+    "xbias.xbe": (PFET, 1, 0.15, 2),
+    "xbias.xbs": (PLVT, 8, 1, 2),
+    "xbias.xbc": (PLVT, 8, 1, 2),
     "xbias.xbn": (NFET, 2.5, 4, 5),
     "xbias.xccn": (NFET, 5, 4, 1),
     "xk1low": (NFET, 0.42, 0.15, 1),
-    "xscrst.xn": (NLVT, 0.84, 0.15, 1),
+    "xscrst.xn": (NLVT, 1.26, 0.3, 1),
 }
 for pixel in ("xpix1", "xpix2", "xpix3", "xpix4"):
     SIZES[pixel + ".xreset"] = (PFET, 0.42, 1, 1)
     SIZES[pixel + ".xfollow"] = (NLVT, 1, 0.5, 1)
     SIZES[pixel + ".xselect"] = (PFET, 0.42, 0.15, 1)
-for amplifier, scale in (("xa", 1), ("xk1", 2), ("xk2", 1)):
-    SIZES[amplifier + ".xpe"] = (PFET, 1 * scale, 0.15, 1)
-    SIZES[amplifier + ".xne"] = (NFET, 1 * scale, 0.15, 1)
-    SIZES[amplifier + ".xps"] = (PLVT, 4 * scale, 1, 1)
-    SIZES[amplifier + ".xpc"] = (PLVT, 4 * scale, 1, 1)
-    SIZES[amplifier + ".xnc"] = (NFET, 1, 0.5, 1)
-    SIZES[amplifier + ".xni"] = (NFET, 2 * scale, 0.3, 1)
+for amplifier, scale, input_w, input_l, n_copies, p_copies in (("xa", 1, 6, 0.6, 2, 2), ("xk1", 2, 4, 0.3, 2, 4),
+                                                              ("xk2", 1, 2, 0.3, 1, 2)):
+    SIZES[amplifier + ".xpe"] = (PFET, 1 * scale, 0.15, p_copies)
+    SIZES[amplifier + ".xps"] = (PLVT, 8 * scale, 1, p_copies)
+    SIZES[amplifier + ".xpc"] = (PLVT, 8 * scale, 1, p_copies)
+    SIZES[amplifier + ".xne"] = (NFET, 1 * scale, 0.15, n_copies)
+    SIZES[amplifier + ".xni"] = (NFET, input_w, input_l, n_copies)
+    SIZES[amplifier + ".xnc"] = (NFET, 1, 0.5, n_copies)
 for switch in ("xsx", "xsaz", "xsref", "xsx1", "xsx2", "xsx3", "xsx4", "xsxc1", "xsxc2",
                "xsxc3", "xsxc4", "xsyc1", "xsyc2", "xsyc3", "xsyc4"):
     SIZES[switch + ".xn"] = (NFET, 0.42, 0.15, 1)
@@ -226,41 +228,40 @@ STEP = 0.36    # a shared column where W changes: 0.25 of diffusion beyond the w
 MIXED = 0.6    # a shared column between an lvt and a standard gate, 0.415 or more apart
 
 
-def chain_spaces(names, scale=1):
+def chain_spaces(names):
     """Widths of a chain's source/drain columns; column k lies between gate k - 1 and gate k."""
     sizes = [SIZES[name] for name in names]
-    widths = [size[1] * scale for size in sizes]
+    widths = [size[1] / size[3] for size in sizes]
     lvt = [size[0].endswith("_lvt") for size in sizes]
     return [SD] + [MIXED if lvt[k - 1] != lvt[k] else SD if widths[k - 1] == widths[k] else STEP
                    for k in range(1, len(sizes))] + [SD]
 
 
-def chain_columns(names, scale=1):
+def chain_columns(names):
     """Offsets of a chain's column centres from its left end."""
-    spaces, x, centres = chain_spaces(names, scale), 0.0, []
+    spaces, x, centres = chain_spaces(names), 0.0, []
     for k, name in enumerate(names):
         centres.append(x + spaces[k] / 2 if k else SD / 2)
         x += spaces[k] + SIZES[name][2]
     return centres + [x + SD / 2]
 
 
-def chain(d, x, y, names, top=False, scale=1):
-    """Transistors of SIZES in series on one diffusion, each with its own W (times scale)
-    and L; neighbours share a source/drain column, where the diffusion steps. The
-    diffusions line up at y along their bottom, or their top, and every gate is contacted
-    on that flat side, clear of the steps. Returns the column centres and each gate
-    contact's centre."""
+def chain(d, x, y, names, top=False):
+    """Transistors of SIZES in series on one diffusion, each one finger of its own W and L;
+    neighbours share a source/drain column, where the diffusion steps. The diffusions line
+    up at y along their bottom, or their top, and every gate is contacted on that flat
+    side, clear of the steps. Returns the column centres and each gate contact's centre."""
     sizes = [SIZES[name] for name in names]
     pfet = "pfet" in sizes[0][0]
-    assert all(size[3] == 1 and ("pfet" in size[0]) == pfet for size in sizes), names
-    widths = [size[1] * scale for size in sizes]
+    assert all(("pfet" in size[0]) == pfet for size in sizes), names
+    widths = [size[1] / size[3] for size in sizes]
     lvt = [size[0].endswith("_lvt") for size in sizes]
     count = len(sizes)
 
     def span(w):
         return (y - w, y) if top else (y, y + w)
 
-    spaces = chain_spaces(names, scale)
+    spaces = chain_spaces(names)
     gates, edge = [], x
     for k, (model, w, l, fingers) in enumerate(sizes):
         edge += spaces[k]
@@ -582,8 +583,9 @@ def reference_switches(d, pins, x, y0, places):
 # amplifier row: heights above the centre of its VSS rail
 
 AMP_N = 0.9
-AMP_P = 8.8
-AMP_VDD = 9.7
+AMP_P = 9.8
+AMP_VDD = 10.7
+PAIR_GAP = 0.6     # between mirrored pairs on one side of a stage
 
 
 def spot(low, high, taken):
@@ -593,141 +595,205 @@ def spot(low, high, taken):
     return snap(max(candidates, key=lambda x: min([abs(x - t) for t in taken] + [9])))
 
 
-def dcinv(d, pins, x, y0, name, nets, input_down=False, output_down=False, halves=False):
-    """Double-cascode inverter `name` (dcinv) with its left edge at x: the nfet chain
-    VSS | ne | ni | nc | OUT on the row's n side and VDD | pe | ps | pc | OUT on its p side,
-    placed so that the OUT columns line up. With halves, each chain is drawn twice at half
-    W, mirrored about one shared OUT column, and the halves' inner nodes are strapped in
-    the middle of the row. Pins leave on met2: the enables upwards, the bias lines
-    downwards, the input and output upwards unless asked. Returns the right edge."""
-    n_names = [name + ".xne", name + ".xni", name + ".xnc"]
-    p_names = [name + ".xpe", name + ".xps", name + ".xpc"]
-    scale = 0.5 if halves else 1
-    if halves:
-        n_names, p_names = n_names + n_names[::-1], p_names + p_names[::-1]
-    out_index = 3
-    n_cols, p_cols = chain_columns(n_names, scale), chain_columns(p_names, scale)
-    px = x + 0.6 + max(0, n_cols[out_index] - p_cols[out_index])
-    nx = px + p_cols[out_index] - n_cols[out_index]
-    ncols, nbars = chain(d, nx, y0 + AMP_N, n_names, scale=scale)
-    pcols, pbars = chain(d, px, y0 + AMP_P, p_names, top=True, scale=scale)
-    out = ncols[out_index]
-    assert abs(out - pcols[out_index]) < 1e-6
-    n_high = [SIZES[n][1] * scale for n in n_names]
-    p_high = [SIZES[n][1] * scale for n in p_names]
+def copies(d, x, y, names, top=False):
+    """The chain `names` drawn as many times as its devices have fingers, from x: once, or
+    in pairs mirrored about their last column, the pairs PAIR_GAP apart. The pairs' inner
+    nodes are strapped on met1 on the side away from the gate contacts, the outer node
+    (column 1) in one strap over every pair and the inner one (column 2) in one strap a
+    pair, joined from pair to pair on li under the outer node's drops. Returns each
+    drawn chain's column centres and gate contact centres."""
+    count = SIZES[names[0]][3]
+    assert all(SIZES[name][3] == count for name in names), names
+    if count == 1:
+        cols, bars = chain(d, x, y, names, top)
+        return [cols], [bars]
+    assert count % 2 == 0, names
+    pair = names + names[::-1]
+    length = chain_columns(pair)[-1] + SD / 2
+    pieces, contacts_ = [], []
+    for k in range(count // 2):
+        cols, bars = chain(d, x + k * (length + PAIR_GAP), y, pair, top)
+        pieces.append(cols)
+        contacts_.append(bars)
 
-    # supplies from the end columns, round the side of the end gate contacts
-    ends = [(ncols[0], pcols[0], x + 0.25)]
-    if halves:
-        ends.append((ncols[-1], pcols[-1], max(ncols[-1], pcols[-1]) + 0.6))
-    for ncol, pcol, side in ends:
-        for cx, level, rail in ((ncol, y0 + AMP_N + 0.21, y0), (pcol, y0 + AMP_P - 0.21, y0 + AMP_VDD)):
-            d.box("met1", min(side, cx) - 0.1, level - 0.1, max(side, cx), level + 0.1)
+    height = max(SIZES[name][1] / count for name in names)
+    away = -1 if top else 1
+    edge = y + away * height
+    outer, inner = edge + away * 0.75, edge + away * 0.35
+    for cols in pieces:
+        for k, level in ((1, outer), (5, outer), (2, inner), (4, inner)):
+            d.box("met1", cols[k] - 0.13, y, cols[k] + 0.13, level + away * 0.1)
+        d.box("met1", cols[2] - 0.13, inner - 0.1, cols[4] + 0.13, inner + 0.1)
+    d.box("met1", pieces[0][1] - 0.13, outer - 0.1, pieces[-1][5] + 0.13, outer + 0.1)
+    for left, right in zip(pieces, pieces[1:]):
+        d.box("li", left[4] - 0.165, inner - 0.085, right[2] + 0.165, inner + 0.085)
+        for cx in (left[4], right[2]):
+            mcon(d, cx, inner)
+            d.box("met1", cx - 0.145, inner - 0.145, cx + 0.145, inner + 0.145)
+    return pieces, contacts_
+
+
+def supply_ends(d, pieces, count, level, rail):
+    """Each drawn chain's supply columns (its first, and its last where pairs are mirrored)
+    out on met1 at level and round the end gate contacts to the rail."""
+    for cols in pieces:
+        ends = [(cols[0], cols[0] - SD / 2 - 0.3)]
+        if count > 1:
+            ends.append((cols[-1], cols[-1] + SD / 2 + 0.3))
+        for cx, side in ends:
+            d.box("met1", min(side, cx) - 0.1, level - 0.1, max(side, cx) + 0.1, level + 0.1)
             d.box("met1", side - 0.1, min(level, rail), side + 0.1, max(level, rail))
 
-    # the halves' inner nodes: n1 and n2 over the nfets, p1 and p2 under the pfets
-    if halves:
-        n_top, p_bottom = y0 + AMP_N + max(n_high), y0 + AMP_P - max(p_high)
-        for (a, b), rise in (((2, 4), 0.35), ((1, 5), 0.75)):
-            level = n_top + rise
-            for k in (a, b):
-                d.box("met1", ncols[k] - 0.13, y0 + AMP_N, ncols[k] + 0.13, level + 0.1)
-            d.box("met1", ncols[a] - 0.13, level - 0.1, ncols[b] + 0.13, level + 0.1)
-            level = p_bottom - rise
-            for k in (a, b):
-                d.box("met1", pcols[k] - 0.13, level - 0.1, pcols[k] + 0.13, y0 + AMP_P)
-            d.box("met1", pcols[a] - 0.13, level - 0.1, pcols[b] + 0.13, level + 0.1)
 
-    # output: both OUT columns on one met2 line
-    n_out = y0 + AMP_N + min(n_high[out_index - 1], n_high[min(out_index, len(n_high) - 1)]) / 2
-    p_out = y0 + AMP_P - min(p_high[out_index - 1], p_high[min(out_index, len(p_high) - 1)]) / 2
+def drop_spot(d, bars, cells, k, taken):
+    """Where the line from gate contact k of a chain goes down: anywhere on the gate, or
+    on met1 out towards a short neighbour, whose contact takes no more than its own via."""
+    bx, by = bars[k]
+    l = SIZES[cells[k]][2]
+    low, high = bx - l / 2 + 0.13, bx + l / 2 - 0.13
+    if k > 0 and SIZES[cells[k - 1]][2] < 0.27:
+        low = bars[k - 1][0] + 0.45
+    if k + 1 < len(bars) and SIZES[cells[k + 1]][2] < 0.27:
+        high = bars[k + 1][0] - 0.45
+    vx = spot(low, high, taken)
+    assert min(abs(vx - t) for t in taken) > 0.37, (cells[k], vx)
+    d.box("met1", min(bx, vx) - 0.13, by - 0.145, max(bx, vx) + 0.13, by + 0.145)
+    return vx
+
+
+def dcinv(d, pins, x, y0, name, nets, input_down=False, output_down=False, avoid=(), under=None):
+    """Double-cascode inverter `name` (dcinv) with its left edge at x: the nfet chain
+    VSS | ne | ni | nc | OUT on the row's n side and VDD | pe | ps | pc | OUT on its p side,
+    each drawn as copies of SIZES' fingers, placed so that the first OUT columns line up.
+    Pins leave on met2: the enables upwards, the bias lines downwards, the input and
+    output upwards unless asked. The bias lines keep clear of the lines at x in avoid, and
+    of those of under(d, pins, x, y0), which draws devices on the n side below the last
+    OUT column at x. Returns the right edge."""
+    n_names = [name + ".xne", name + ".xni", name + ".xnc"]
+    p_names = [name + ".xpe", name + ".xps", name + ".xpc"]
+    n_count, p_count = SIZES[n_names[0]][3], SIZES[p_names[0]][3]
+
+    def drawn(names, count):
+        return names + names[::-1] if count > 1 else names
+
+    out_index = 3
+    n_cols = chain_columns(drawn(n_names, n_count))
+    p_cols = chain_columns(drawn(p_names, p_count))
+    px = x + 0.6 + max(0, n_cols[out_index] - p_cols[out_index])
+    nx = px + p_cols[out_index] - n_cols[out_index]
+    n_pieces, n_bars = copies(d, nx, y0 + AMP_N, n_names)
+    p_pieces, p_bars = copies(d, px, y0 + AMP_P, p_names, top=True)
+    out = n_pieces[0][out_index]
+    assert abs(out - p_pieces[0][out_index]) < 1e-6
+    supply_ends(d, n_pieces, n_count, y0 + AMP_N + 0.21, y0)
+    supply_ends(d, p_pieces, p_count, y0 + AMP_P - 0.21, y0 + AMP_VDD)
+
+    # output: the OUT columns on one met2 line, and any further pfet OUT columns down too
+    n_out = y0 + AMP_N + min(SIZES[name][1] / n_count for name in n_names[1:]) / 2
+    p_out = y0 + AMP_P - min(SIZES[name][1] / p_count for name in p_names[1:]) / 2
     via_stack(d, out, n_out, "met1", "met2")
     via_stack(d, out, p_out, "met1", "met2")
     d.box("met2", out - 0.1, n_out, out + 0.1, p_out)
+    assert output_down or len(p_pieces) == 1, name
     if output_down:
         pins.drop(nets["OUT"], out, n_out)
     else:
         pins.line(nets["OUT"], out, p_out)
+    outs = [out]
+    for cols in p_pieces[1:]:
+        via_stack(d, cols[out_index], p_out, "met1", "met2")
+        pins.drop(nets["OUT"], cols[out_index], p_out)
+        outs.append(cols[out_index])
+    if under:
+        outs += under(d, pins, outs[-1], y0)
 
     # gate lines
-    for (bx, by), cell in zip(nbars, n_names):
-        pin = {"xne": "EN", "xni": "IN", "xnc": "VCN"}[cell.split(".")[-1]]
-        via_stack(d, bx, by, "met1", "met2")
-        down = (pin == "IN" and input_down) or (pin == "VCN" and nets[pin] not in ("VDD", "VSS"))
-        (pins.drop if down else pins.line)(nets[pin], bx, by)
-    taken = [bx for bx, _ in nbars] + [out]
-    for (bx, by), cell in zip(pbars, p_names):
-        pin = {"xpe": "ENB", "xps": "VBP", "xpc": "VCP"}[cell.split(".")[-1]]
-        l = SIZES[cell][2]
-        vx = spot(bx - l / 2 + 0.13, bx + l / 2 - 0.13, taken) if l > 0.26 else bx
-        via_stack(d, vx, by, "met1", "met2")
-        if pin == "ENB":
-            pins.line(nets[pin], vx, by)
-        else:
+    for bars in n_bars:
+        for (bx, by), cell in zip(bars, drawn(n_names, n_count)):
+            pin = {"xne": "EN", "xni": "IN", "xnc": "VCN"}[cell.split(".")[-1]]
+            via_stack(d, bx, by, "met1", "met2")
+            down = (pin == "IN" and input_down) or (pin == "VCN" and nets[pin] not in ("VDD", "VSS"))
+            (pins.drop if down else pins.line)(nets[pin], bx, by)
+    taken = [bx for bars in n_bars for bx, _ in bars] + outs + list(avoid)
+    for bars in p_bars:
+        cells = drawn(p_names, p_count)
+        for k, ((bx, by), cell) in enumerate(zip(bars, cells)):
+            pin = {"xpe": "ENB", "xps": "VBP", "xpc": "VCP"}[cell.split(".")[-1]]
+            if pin == "ENB":
+                via_stack(d, bx, by, "met1", "met2")
+                pins.line(nets[pin], bx, by)
+                continue
+            vx = drop_spot(d, bars, cells, k, taken)
+            via_stack(d, vx, by, "met1", "met2")
             pins.drop(nets[pin], vx, by)
             taken.append(vx)
-    return max(pcols[-1], ncols[-1]) + SD / 2 + (0.9 if halves else 0.3)
+    return max(n_pieces[-1][-1], p_pieces[-1][-1]) + SD / 2 + (0.9 if max(n_count, p_count) > 1 else 0.3)
 
 
-def amplifier_row(d, pins, x, y0):
-    """A, K1 with its pull-down and auto-zero switch, K2 and the load bias replica, on one
-    pair of rails. k1out leaves K1, xk1low, xscrst and K2 downwards only, so that it runs
-    below the row, away from k2out and the phase lines above. Returns the right edge."""
-    start = x
-    x = dcinv(d, pins, x, y0, "xa", dict(IN="X", OUT="Y", EN="enaon", ENB="enaoff",
-                                         VBP="VBP", VCP="VCP", VCN="VCN"))
-    x = dcinv(d, pins, x, y0, "xk1", dict(IN="Z", OUT="k1out", EN="k2out", ENB="enkoff",
-                                          VBP="VBP", VCP="VCP", VCN="VDD"), output_down=True, halves=True)
+def k1_switches(d, pins, out, y0):
+    """xk1low and xscrst on one diffusion, VSS | enkoff | k1out | crston | Z, under K1's
+    second OUT column at out, whose line down takes their k1out. The crston and Z lines
+    rise between K1's bias line drops. Returns the x of every line."""
+    names = ["xk1low", "xscrst.xn"]
+    offset = chain_columns(names)[1]
+    cols, bars = chain(d, out - offset, y0 + AMP_N, names)
+    assert abs(cols[1] - out) < 1e-6
+    supply_ends(d, [cols], 1, y0 + AMP_N + 0.21, y0)
+    via_stack(d, out, y0 + AMP_N + SIZES["xk1low"][1] / 2, "met1", "met2")
 
-    # xk1low: k1out | enkoff | VSS
-    cols, bars = device(d, x, y0 + AMP_N, "xk1low", "t")
-    middle = y0 + AMP_N + SIZES["xk1low"][1] / 2
-    pins.drop("k1out", cols[0], middle)
-    via_stack(d, cols[0], middle, "met1", "met2")
     via_stack(d, *bars[0], "met1", "met2")
     pins.line("enkoff", *bars[0])
-    d.box("met1", cols[1], middle - 0.1, cols[1] + 0.5, middle + 0.1)
-    d.box("met1", cols[1] + 0.3, y0, cols[1] + 0.5, middle + 0.1)
-    x = cols[1] + 0.5 + 0.4
-
-    # xscrst: k1out | crston | Z, its gate out to a lane on the right
-    cols, bars = device(d, x, y0 + AMP_N, "xscrst.xn", "b")
+    lane(d, pins, "crston", bars[1], out + 1.3)
     middle = y0 + AMP_N + SIZES["xscrst.xn"][1] / 2
-    pins.drop("k1out", cols[0], middle)
-    via_stack(d, cols[0], middle, "met1", "met2")
-    pins.line("Z", cols[1], middle)
-    via_stack(d, cols[1], middle, "met1", "met2")
-    lane(d, pins, "crston", bars[0], cols[1] + 0.5)
-    x = cols[1] + 0.5 + 0.4
+    d.box("met1", cols[2], middle - 0.1, out + 2.7, middle + 0.1)
+    via_stack(d, out + 2.7, middle, "met1", "met2")
+    pins.line("Z", out + 2.7, middle)
+    return [bars[0][0], out + 1.3, out + 2.7]
+
+
+def amplifier_row(d, pins, x, y0, avoid):
+    """A, K1 with its pull-down and auto-zero switch, K2 and the load bias replica, on one
+    pair of rails. k1out leaves K1, xk1low, xscrst and K2 downwards only, so that it runs
+    below the row, away from k2out and the phase lines above. The bias lines down from
+    the row keep clear of the lines that rise past them at x in avoid. Returns the right
+    edge, and the x from which no line leaves the row upwards."""
+    start = x
+    x = dcinv(d, pins, x, y0, "xa", dict(IN="X", OUT="Y", EN="enaon", ENB="enaoff",
+                                         VBP="VBP", VCP="VCP", VCN="VCN"), avoid=avoid)
+    x = dcinv(d, pins, x, y0, "xk1", dict(IN="Z", OUT="k1out", EN="k2out", ENB="enkoff",
+                                          VBP="VBP", VCP="VCP", VCN="VDD"), output_down=True, avoid=avoid,
+              under=k1_switches)
 
     x = dcinv(d, pins, x, y0, "xk2", dict(IN="k1out", OUT="k2out", EN="COMP", ENB="latched",
-                                          VBP="VBP", VCP="VCP", VCN="VCN"), input_down=True)
+                                          VBP="VBP", VCP="VCP", VCN="VCN"), input_down=True, avoid=avoid)
 
-    # load bias replica: VDD | xbe | bp1 | xbs | bp2 | xbc | VBP
-    pcols, pbars = chain(d, x + 0.6, y0 + AMP_P, ["xbias.xbe", "xbias.xbs", "xbias.xbc"], top=True)
-    level = y0 + AMP_P - 0.21
-    d.box("met1", x + 0.15, level - 0.1, pcols[0], level + 0.1)
-    d.box("met1", x + 0.15, level - 0.1, x + 0.35, y0 + AMP_VDD)
-    via_stack(d, pcols[-1], level, "met1", "met2")
-    pins.drop("VBP", pcols[-1], level)
-    taken = [pcols[-1]]
-    for (bx, by), net, cell in zip(pbars[1:], ("VBP", "VCP"), ("xbias.xbs", "xbias.xbc")):
-        l = SIZES[cell][2]
-        vx = spot(bx - l / 2 + 0.13, bx + l / 2 - 0.13, taken)
+    quiet = x
+
+    # load bias replica: VDD | xbe | bp1 | xbs | bp2 | xbc | VBP, mirrored
+    names = ["xbias.xbe", "xbias.xbs", "xbias.xbc"]
+    pieces, bars = copies(d, x + 0.6, y0 + AMP_P, names, top=True)
+    supply_ends(d, pieces, SIZES[names[0]][3], y0 + AMP_P - 0.21, y0 + AMP_VDD)
+    vbp = pieces[0][3]
+    level = y0 + AMP_P - SIZES["xbias.xbc"][1] / SIZES["xbias.xbc"][3] / 2
+    via_stack(d, vbp, level, "met1", "met2")
+    pins.drop("VBP", vbp, level)
+    cells = names + names[::-1]
+    taken = [vbp, bars[0][0][0], bars[0][-1][0]] + list(avoid)
+    for k, ((bx, by), cell) in enumerate(zip(bars[0], cells)):
+        if cell == "xbias.xbe":
+            # xbe's gate straight down to the VSS rail
+            via_stack(d, bx, by, "met1", "met2")
+            d.box("met2", bx - 0.1, y0, bx + 0.1, by)
+            via_stack(d, bx, y0, "met1", "met2")
+            continue
+        vx = drop_spot(d, bars[0], cells, k, taken)
         via_stack(d, vx, by, "met1", "met2")
-        pins.drop(net, vx, by)
+        pins.drop("VBP" if cell == "xbias.xbs" else "VCP", vx, by)
         taken.append(vx)
+    right = pieces[-1][-1] + SD / 2 + 0.9
 
-    # xbe's gate straight down to the VSS rail
-    bx, by = pbars[0]
-    via_stack(d, bx, by, "met1", "met2")
-    d.box("met2", bx - 0.1, y0, bx + 0.1, by)
-    via_stack(d, bx, y0, "met1", "met2")
-    right = pcols[-1] + SD / 2 + 0.3
-
-    n_side = ["xk1low", "xscrst.xn"] + [a + n for a in ("xa", "xk2") for n in (".xne", ".xni", ".xnc")]
-    n_top = AMP_N + max([SIZES[name][1] / SIZES[name][3] for name in n_side] +
-                        [SIZES["xk1" + n][1] / 2 for n in (".xne", ".xni", ".xnc")])
+    n_side = ["xk1low", "xscrst.xn"] + [a + n for a in ("xa", "xk1", "xk2") for n in (".xne", ".xni", ".xnc")]
+    n_top = AMP_N + max(SIZES[name][1] / SIZES[name][3] for name in n_side)
     d.box("nsdm", start, y0 + AMP_N - 0.125, right, y0 + n_top + 0.125)
     d.box("psdm", start, y0 + n_top + 0.34, right, y0 + AMP_P + 0.125)
     d.box("nwell", start - 0.18, y0 + n_top + 0.34, right + 0.18, y0 + AMP_VDD + 0.325)
@@ -735,7 +801,7 @@ def amplifier_row(d, pins, x, y0):
     d.box("met1", start, y0 - 0.24, right, y0 + 0.24)
     tap(d, start, y0 + AMP_VDD - 0.145, right, y0 + AMP_VDD + 0.145, "ntap")
     d.box("met1", start, y0 + AMP_VDD - 0.24, right, y0 + AMP_VDD + 0.24)
-    return right
+    return right, quiet
 
 
 # pixels
@@ -853,8 +919,8 @@ def cell_row(d, pins, x, y, cells, flip=False):
 
 def bias_parts(d, pins, x, y):
     """xbn's five copies, xccn on its substrate tap and the replica's resistor, in a row
-    from x, their tops at y. Gates, drains and the resistor's ends leave upwards. Returns
-    the tap's centre."""
+    from x, their tops at y. Gates and drains leave upwards, the resistor's ends to the
+    bypass plates' lines. Returns the tap's centre."""
     y -= 5.0
 
     # xbn: VCP | VBN | VSS five times, in pairs that face one shared gate contact
@@ -890,9 +956,11 @@ def bias_parts(d, pins, x, y):
     pins.line("VCN", *bars[0])
 
     first, last = poly_resistor(d, cols[-1] + SD / 2 + 2.0, y + 5.0 - 7.0 - RES_HEAD - 0.3, 7, 7.0)
+    # the resistor's ends over to the bypass plates' lines on met3, so that no line rises
+    # from them through the bias lines coming down from the amplifier row
     for (cx, cy), net in ((first, "VBP"), (last, "VCP")):
-        via_stack(d, cx, cy, "met1", "met2")
-        pins.line(net, cx, cy)
+        (plate_x, _), = pins.lines[net + "_plate"]
+        path(d, net, ("met1", cx, cy), ("met3", cx, cy), ("met3", plate_x, cy), ("met4", plate_x, cy))
     return x + 0.145, y + 2.5
 
 
@@ -979,7 +1047,7 @@ def amplifier_wiring(d, pins, amp_y, right):
     for net in ("VBP", "VCP"):
         (x, y), = pins.lines.pop(net + "_plate")
         path(d, net, ("met4", x, y - 1.0), ("met4", x, below[net]), ("met3", x, below[net]), width=0.6)
-        trunk(d, net, below[net], pins.drops.pop(net) + pins.lines.pop(net), reach=[x])
+        trunk(d, net, below[net], pins.drops.pop(net) + pins.lines.pop(net, []), reach=[x])
     trunk(d, "VCN", below["VCN"], pins.drops.pop("VCN") + pins.lines.pop("VCN"), reach=[right])
     d.label("met3", "VCN", right - 0.2, below["VCN"])
     trunk(d, "VBN", below["VBN"], pins.lines.pop("VBN"), reach=[right + 0.6])
@@ -1190,9 +1258,10 @@ def build():
     # and xccn below them, the bypass MIMs in the corner
     amp_y = ARRAY - AMP_VDD - 3.0
     amp_x = ARRAY + 2.0
-    amp_end = amplifier_row(d, pins, amp_x, amp_y)
-    supplies = {"VSS": bias_parts(d, pins, amp_x - 1.3, amp_y - 5.5)}
-    supplies["VDD"] = bypass(d, pins, amp_x + 1.5, 2.5)
+    supplies = {"VDD": bypass(d, pins, amp_x + 1.5, 2.5)}
+    supplies["VSS"] = bias_parts(d, pins, amp_x - 1.3, amp_y - 5.5)
+    rising = [x for net in ("VBP", "VCP") for x, _ in pins.lines.get(net, [])]
+    amp_end, quiet = amplifier_row(d, pins, amp_x, amp_y, rising)
 
     # drivers of A and the comparator, and the end-of-conversion gates, right of the
     # amplifiers' lines so that these rise clear of the cells' pins
@@ -1203,7 +1272,7 @@ def build():
                    ("inv_1", {"A": "eocraw", "Y": "latched"}),
                    ("inv_1", {"A": "eocraw", "Y": "eocn"}),
                    ("inv_1", {"A": "eocn", "Y": "EOC"}), tapcell]
-    comparator_x, comparator_y = amp_end - 4.0, amp_y + AMP_VDD + 2.4
+    comparator_x, comparator_y = quiet + 0.5, amp_y + AMP_VDD + 2.4
     cell_row(d, pins, comparator_x, comparator_y, comparator)
     right = comparator_x + sum(CELL_WIDTH[kind] for kind, _ in comparator) + 0.7
 
