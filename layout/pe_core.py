@@ -36,8 +36,8 @@ for pixel in ("xpix1", "xpix2", "xpix3", "xpix4"):
     SIZES[pixel + ".xreset"] = (PFET, 0.42, 1, 1)
     SIZES[pixel + ".xfollow"] = (NLVT, 1, 0.5, 1)
     SIZES[pixel + ".xselect"] = (PFET, 0.42, 0.15, 1)
-for amplifier, scale, input_w, input_l, n_copies, p_copies in (("xa", 1, 6, 0.6, 2, 2), ("xk1", 2, 4, 0.3, 2, 4),
-                                                              ("xk2", 1, 2, 0.3, 1, 2)):
+for amplifier, scale, (input_w, input_l), (n_copies, p_copies) in (
+        ("xa", 1, (6, 0.6), (2, 2)), ("xk1", 2, (4, 0.3), (2, 4)), ("xk2", 1, (2, 0.3), (1, 2))):
     SIZES[amplifier + ".xpe"] = (PFET, 1 * scale, 0.15, p_copies)
     SIZES[amplifier + ".xps"] = (PLVT, 8 * scale, 1, p_copies)
     SIZES[amplifier + ".xpc"] = (PLVT, 8 * scale, 1, p_copies)
@@ -600,8 +600,8 @@ def copies(d, x, y, names, top=False):
     in pairs mirrored about their last column, the pairs PAIR_GAP apart. The pairs' inner
     nodes are strapped on met1 on the side away from the gate contacts, the outer node
     (column 1) in one strap over every pair and the inner one (column 2) in one strap a
-    pair, joined from pair to pair on li under the outer node's drops. Returns each
-    drawn chain's column centres and gate contact centres."""
+    pair, joined from pair to pair on li under the outer node's met1. Returns each drawn
+    chain's column centres and gate contact centres."""
     count = SIZES[names[0]][3]
     assert all(SIZES[name][3] == count for name in names), names
     if count == 1:
@@ -610,11 +610,11 @@ def copies(d, x, y, names, top=False):
     assert count % 2 == 0, names
     pair = names + names[::-1]
     length = chain_columns(pair)[-1] + SD / 2
-    pieces, contacts_ = [], []
+    pieces, gate_bars = [], []
     for k in range(count // 2):
         cols, bars = chain(d, x + k * (length + PAIR_GAP), y, pair, top)
         pieces.append(cols)
-        contacts_.append(bars)
+        gate_bars.append(bars)
 
     height = max(SIZES[name][1] / count for name in names)
     away = -1 if top else 1
@@ -630,7 +630,7 @@ def copies(d, x, y, names, top=False):
         for cx in (left[4], right[2]):
             mcon(d, cx, inner)
             d.box("met1", cx - 0.145, inner - 0.145, cx + 0.145, inner + 0.145)
-    return pieces, contacts_
+    return pieces, gate_bars
 
 
 def supply_ends(d, pieces, count, level, rail):
