@@ -95,7 +95,8 @@ and render doc/pe_core_layout.png from it (the PNG is generated, and committed):
     make layout-png
 
 signoff/pe_core.toml signs the drawn element off on its own: DRC, LVS, and the comparator
-delay on the extracted netlist.
+delay on the extracted netlist. Its planted layout fault (tests/faults/pixel_well_untied.patch)
+draws the followers' isolated p-well without its tap to COL, and LVS must fail on it.
 
 CI (`.ci/run`) builds the cosimulated logic, runs the tests and then `signoff run
 signoff/olapex.toml`, whole.
