@@ -35,7 +35,7 @@ xni n2 IN n1 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.
 
 .ends dcinv_k2
 
-* K1: twice the current of the other stages, for the decision delay
+* K1: two to three times the current of the other stages, for the decision delay
 * its nfet cascode runs fully on (gate at VDD) and is kept small, because its channel
 * loads K1's output and sets much of the delay
 .subckt dcinv_k1 VDD VSS IN OUT VBP VCP VCN EN ENB
@@ -44,9 +44,12 @@ xni n2 IN n1 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.
 xpe p1 ENB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xne n1 EN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* 10 uA load and its cascode
-xps p2 VBP p1 VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=1 nf=4 ad=2.32 as=3.48 pd=16.58 ps=24.87
-xpc OUT VCP p2 VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=1 nf=4 ad=2.32 as=3.48 pd=16.58 ps=24.87
+* load and its cascode, 12 to 20 uA over the corners
+* at half the length of the other stages' loads, which halves their capacitance on K1's
+* output (5 ns of the decision delay at ss_hot, drawn); K1 needs neither their gain nor
+* their range
+xps p2 VBP p1 VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xpc OUT VCP p2 VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * input and its cascode
 xnc OUT VCN n2 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
