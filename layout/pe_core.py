@@ -36,11 +36,11 @@ for pixel in ("xpix1", "xpix2", "xpix3", "xpix4"):
     SIZES[pixel + ".xreset"] = (PFET, 0.42, 1, 1)
     SIZES[pixel + ".xfollow"] = (NLVT, 1, 0.5, 1)
     SIZES[pixel + ".xselect"] = (PFET, 0.42, 0.15, 1)
-for amplifier, scale, (input_w, input_l), (n_copies, p_copies) in (
-        ("xa", 1, (6, 0.6), (2, 2)), ("xk1", 2, (4, 0.3), (2, 4)), ("xk2", 1, (2, 0.3), (1, 2))):
+for amplifier, scale, load_l, (input_w, input_l), (n_copies, p_copies) in (
+        ("xa", 1, 1, (6, 0.6), (2, 2)), ("xk1", 2, 0.5, (4, 0.3), (1, 2)), ("xk2", 1, 1, (2, 0.3), (1, 2))):
     SIZES[amplifier + ".xpe"] = (PFET, 1 * scale, 0.15, p_copies)
-    SIZES[amplifier + ".xps"] = (PLVT, 8 * scale, 1, p_copies)
-    SIZES[amplifier + ".xpc"] = (PLVT, 8 * scale, 1, p_copies)
+    SIZES[amplifier + ".xps"] = (PLVT, 8, load_l, p_copies)
+    SIZES[amplifier + ".xpc"] = (PLVT, 8, load_l, p_copies)
     SIZES[amplifier + ".xne"] = (NFET, 1 * scale, 0.15, n_copies)
     SIZES[amplifier + ".xni"] = (NFET, input_w, input_l, n_copies)
     SIZES[amplifier + ".xnc"] = (NFET, 1, 0.5, n_copies)
@@ -228,29 +228,36 @@ STEP = 0.36    # a shared column where W changes: 0.25 of diffusion beyond the w
 MIXED = 0.6    # a shared column between an lvt and a standard gate, 0.415 or more apart
 
 
-def chain_spaces(names):
-    """Widths of a chain's source/drain columns; column k lies between gate k - 1 and gate k."""
+def chain_spaces(names, wide=None):
+    """Widths of a chain's source/drain columns; column k lies between gate k - 1 and gate k.
+    wide gives some columns a larger width, {k: width}."""
     sizes = [SIZES[name] for name in names]
     widths = [size[1] / size[3] for size in sizes]
     lvt = [size[0].endswith("_lvt") for size in sizes]
-    return [SD] + [MIXED if lvt[k - 1] != lvt[k] else SD if widths[k - 1] == widths[k] else STEP
-                   for k in range(1, len(sizes))] + [SD]
+    spaces = [SD] + [MIXED if lvt[k - 1] != lvt[k] else SD if widths[k - 1] == widths[k] else STEP
+                     for k in range(1, len(sizes))] + [SD]
+    for k, width in (wide or {}).items():
+        assert width >= spaces[k], (names, k)
+        spaces[k] = width
+    return spaces
 
 
-def chain_columns(names):
+def chain_columns(names, wide=None):
     """Offsets of a chain's column centres from its left end."""
-    spaces, x, centres = chain_spaces(names), 0.0, []
+    spaces, x, centres = chain_spaces(names, wide), 0.0, []
     for k, name in enumerate(names):
         centres.append(x + spaces[k] / 2 if k else SD / 2)
         x += spaces[k] + SIZES[name][2]
     return centres + [x + SD / 2]
 
 
-def chain(d, x, y, names, top=False):
+def chain(d, x, y, names, top=False, wide=None, far=()):
     """Transistors of SIZES in series on one diffusion, each one finger of its own W and L;
     neighbours share a source/drain column, where the diffusion steps. The diffusions line
     up at y along their bottom, or their top, and every gate is contacted on that flat
-    side, clear of the steps. Returns the column centres and each gate contact's centre."""
+    side, clear of the steps, except the gates k in far, contacted beyond their own
+    diffusion, which no neighbour may overtop. Returns the column centres and each gate
+    contact's centre."""
     sizes = [SIZES[name] for name in names]
     pfet = "pfet" in sizes[0][0]
     assert all(("pfet" in size[0]) == pfet for size in sizes), names
@@ -261,7 +268,7 @@ def chain(d, x, y, names, top=False):
     def span(w):
         return (y - w, y) if top else (y, y + w)
 
-    spaces = chain_spaces(names)
+    spaces = chain_spaces(names, wide)
     gates, edge = [], x
     for k, (model, w, l, fingers) in enumerate(sizes):
         edge += spaces[k]
@@ -279,13 +286,19 @@ def chain(d, x, y, names, top=False):
         d.box("diff", left, *span(w)[:1], right, span(w)[1])
 
     bars = []
-    centre = snap(y + (1 if top else -1) * (GATE_CONTACT + 0.085))
+    near = snap(y + (1 if top else -1) * (GATE_CONTACT + 0.085))
     for k, (model, l) in enumerate((size[0], size[2]) for size in sizes):
         bottom, upper = span(widths[k])
         middle = snap(gates[k] + l / 2)
         pad_left, pad_right = min(gates[k], middle - 0.135), max(gates[k] + l, middle + 0.135)
+        centre = near
+        if k in far:
+            assert all(widths[j] <= widths[k] for j in (k - 1, k + 1) if 0 <= j < count), names
+            centre = snap(bottom - GATE_CONTACT - 0.085 if top else upper + GATE_CONTACT + 0.085)
+            d.box("npc", pad_left - 0.1, centre - 0.185, pad_right + 0.1, centre + 0.185)
         d.box("poly", pad_left, centre - 0.165, pad_right, centre + 0.165)
-        d.box("poly", gates[k], bottom - ENDCAP if top else upper + ENDCAP, gates[k] + l, centre)
+        stem = (bottom - ENDCAP) if top != (k in far) else (upper + ENDCAP)
+        d.box("poly", gates[k], stem, gates[k] + l, centre)
         cuts = contacts(pad_left, pad_right, 0.17, 0.17, 0.05)
         for cx in cuts:
             d.box("licon", cx - 0.085, centre - 0.085, cx + 0.085, centre + 0.085)
@@ -296,7 +309,7 @@ def chain(d, x, y, names, top=False):
         d.box("met1", min(pads[0] - 0.145, middle - 0.16), centre - 0.145,
               max(pads[-1] + 0.145, middle + 0.16), centre + 0.145)
         bars.append((middle, centre))
-    d.box("npc", gates[0] - 0.1, centre - 0.185, gates[-1] + sizes[-1][2] + 0.1, centre + 0.185)
+    d.box("npc", gates[0] - 0.1, near - 0.185, gates[-1] + sizes[-1][2] + 0.1, near + 0.185)
 
     for k, cx in enumerate(columns):
         bottom, upper = span(min(widths[max(k - 1, 0)], widths[min(k, count - 1)]))
@@ -661,24 +674,36 @@ def drop_spot(d, bars, cells, k, taken):
     return vx
 
 
-def dcinv(d, pins, x, y0, name, nets, input_down=False, output_down=False, avoid=(), under=None):
+def load_lines(d, pins, bars, cells, nets, taken):
+    """The enable lines up and the bias lines down from the gate contacts of a stage's
+    pfet chains, the bias lines clear of the lines at x in taken."""
+    for k, ((bx, by), cell) in enumerate(zip(bars, cells)):
+        pin = {"xpe": "ENB", "xps": "VBP", "xpc": "VCP"}[cell.split(".")[-1]]
+        if pin == "ENB":
+            via_stack(d, bx, by, "met1", "met2")
+            pins.line(nets[pin], bx, by)
+            continue
+        vx = drop_spot(d, bars, cells, k, taken)
+        via_stack(d, vx, by, "met1", "met2")
+        pins.drop(nets[pin], vx, by)
+        taken.append(vx)
+
+
+def dcinv(d, pins, x, y0, name, nets, avoid=()):
     """Double-cascode inverter `name` (dcinv) with its left edge at x: the nfet chain
     VSS | ne | ni | nc | OUT on the row's n side and VDD | pe | ps | pc | OUT on its p side,
-    each drawn as copies of SIZES' fingers, placed so that the first OUT columns line up.
-    Pins leave on met2: the enables upwards, the bias lines downwards, the input and
-    output upwards unless asked. The bias lines keep clear of the lines at x in avoid, and
-    of those of under(d, pins, x, y0), which draws devices on the n side below the last
-    OUT column at x. Returns the right edge."""
+    each drawn as mirrored pairs of SIZES' fingers, placed so that the OUT columns line up.
+    Pins leave on met2: the enables, the input and the output upwards, the bias lines
+    downwards, clear of the lines at x in avoid. Returns the right edge."""
     n_names = [name + ".xne", name + ".xni", name + ".xnc"]
     p_names = [name + ".xpe", name + ".xps", name + ".xpc"]
     n_count, p_count = SIZES[n_names[0]][3], SIZES[p_names[0]][3]
-
-    def drawn(names, count):
-        return names + names[::-1] if count > 1 else names
+    assert n_count == p_count == 2, name
+    n_cells, p_cells = n_names + n_names[::-1], p_names + p_names[::-1]
 
     out_index = 3
-    n_cols = chain_columns(drawn(n_names, n_count))
-    p_cols = chain_columns(drawn(p_names, p_count))
+    n_cols = chain_columns(n_cells)
+    p_cols = chain_columns(p_cells)
     px = x + 0.6 + max(0, n_cols[out_index] - p_cols[out_index])
     nx = px + p_cols[out_index] - n_cols[out_index]
     n_pieces, n_bars = copies(d, nx, y0 + AMP_N, n_names)
@@ -688,67 +713,125 @@ def dcinv(d, pins, x, y0, name, nets, input_down=False, output_down=False, avoid
     supply_ends(d, n_pieces, n_count, y0 + AMP_N + 0.21, y0)
     supply_ends(d, p_pieces, p_count, y0 + AMP_P - 0.21, y0 + AMP_VDD)
 
-    # output: the OUT columns on one met2 line, and any further pfet OUT columns down too
+    # output: both OUT columns on one met2 line
     n_out = y0 + AMP_N + min(SIZES[name][1] / n_count for name in n_names[1:]) / 2
     p_out = y0 + AMP_P - min(SIZES[name][1] / p_count for name in p_names[1:]) / 2
     via_stack(d, out, n_out, "met1", "met2")
     via_stack(d, out, p_out, "met1", "met2")
     d.box("met2", out - 0.1, n_out, out + 0.1, p_out)
-    assert output_down or len(p_pieces) == 1, name
-    if output_down:
-        pins.drop(nets["OUT"], out, n_out)
-    else:
-        pins.line(nets["OUT"], out, p_out)
-    outs = [out]
-    for cols in p_pieces[1:]:
-        via_stack(d, cols[out_index], p_out, "met1", "met2")
-        pins.drop(nets["OUT"], cols[out_index], p_out)
-        outs.append(cols[out_index])
-    if under:
-        outs += under(d, pins, outs[-1], y0)
+    pins.line(nets["OUT"], out, p_out)
 
     # gate lines
-    for bars in n_bars:
-        for (bx, by), cell in zip(bars, drawn(n_names, n_count)):
-            pin = {"xne": "EN", "xni": "IN", "xnc": "VCN"}[cell.split(".")[-1]]
-            via_stack(d, bx, by, "met1", "met2")
-            down = (pin == "IN" and input_down) or (pin == "VCN" and nets[pin] not in ("VDD", "VSS"))
-            (pins.drop if down else pins.line)(nets[pin], bx, by)
-    taken = [bx for bars in n_bars for bx, _ in bars] + outs + list(avoid)
-    for bars in p_bars:
-        cells = drawn(p_names, p_count)
-        for k, ((bx, by), cell) in enumerate(zip(bars, cells)):
-            pin = {"xpe": "ENB", "xps": "VBP", "xpc": "VCP"}[cell.split(".")[-1]]
-            if pin == "ENB":
-                via_stack(d, bx, by, "met1", "met2")
-                pins.line(nets[pin], bx, by)
-                continue
-            vx = drop_spot(d, bars, cells, k, taken)
-            via_stack(d, vx, by, "met1", "met2")
-            pins.drop(nets[pin], vx, by)
-            taken.append(vx)
-    return max(n_pieces[-1][-1], p_pieces[-1][-1]) + SD / 2 + (0.9 if max(n_count, p_count) > 1 else 0.3)
+    for (bx, by), cell in zip(n_bars[0], n_cells):
+        pin = {"xne": "EN", "xni": "IN", "xnc": "VCN"}[cell.split(".")[-1]]
+        via_stack(d, bx, by, "met1", "met2")
+        (pins.drop if pin == "VCN" else pins.line)(nets[pin], bx, by)
+    taken = [bx for bx, _ in n_bars[0]] + [out] + list(avoid)
+    load_lines(d, pins, p_bars[0], p_cells, nets, taken)
+    return max(n_pieces[-1][-1], p_pieces[-1][-1]) + SD / 2 + 0.9
 
 
-def k1_switches(d, pins, out, y0):
-    """xk1low and xscrst on one diffusion, VSS | enkoff | k1out | crston | Z, under K1's
-    second OUT column at out, whose line down takes their k1out. The crston and Z lines
-    rise between K1's bias line drops. Returns the x of every line."""
-    names = ["xk1low", "xscrst.xn"]
-    offset = chain_columns(names)[1]
-    cols, bars = chain(d, out - offset, y0 + AMP_N, names)
-    assert abs(cols[1] - out) < 1e-6
+# comparator: offsets from the k1out column, heights above the row's VSS rail
+
+K1_SPACES = {1: 0.655, 2: 0.79, 4: 0.7}   # n1 and n2 put Z and k2out between K1's load contacts
+SWITCH_Y = 2.45      # xscrst above K1's output column
+K2_RUN = 3.22        # k1out over to K2's input, contacted above it
+K2_OUT_RUN = 2.4     # k2out over to K2's loads
+BELOW = -0.7         # enkoff and COMP under the VSS rail
+LEFT = {"VBP": -3.1, "crston": -3.55, "enkoff": -4.0}
+RIGHT = {"VCP": 3.25, "COMP": 3.75, "xk2": 4.3}
+VBP_RUN = 9.4
+
+
+def comparator(d, pins, x, y0, avoid):
+    """K1, xk1low, xscrst and K2 from x, arranged to keep k1out short and alone. One nfet
+    diffusion carries VSS | K1 | k1out | xk1low | VSS | K2 | k2out, K1's loads sit over
+    its output column, and xscrst (Z | crston | k1out) sits on that column between them,
+    so that k1out is one short met1 and met2 line up the column with a met1 branch to
+    K2's input. Every other line keeps to the far side of a static one or leaves
+    sideways: K1's gate lines rise left of the column with VDD nearest, the load bias
+    lines leave over the top, and the enable, COMP and crston lines go round through the
+    gaps beside the stage. Returns the right edge."""
+    out = snap(x - LEFT["enkoff"] + 0.3)
+    cells = ["xk1.xne", "xk1.xni", "xk1.xnc", "xk1low", "xk2.xne", "xk2.xni", "xk2.xnc"]
+    nx = out - chain_columns(cells, K1_SPACES)[3]
+    cols, bars = chain(d, nx, y0 + AMP_N, cells, wide=K1_SPACES, far=(5,))
+    assert abs(cols[3] - out) < 1e-6
     supply_ends(d, [cols], 1, y0 + AMP_N + 0.21, y0)
-    via_stack(d, out, y0 + AMP_N + SIZES["xk1low"][1] / 2, "met1", "met2")
+    d.box("li", cols[4] - 0.085, y0, cols[4] + 0.085, y0 + AMP_N + 0.2)
+    for (bx, by), cell in zip(bars, cells):
+        if cell not in ("xk1.xnc", "xk2.xni"):
+            via_stack(d, bx, by, "met1", "met2")
+    (ne, _), (ni, _), (nc, low), (xk1low, _), (k2_ne, _), (k2_ni, run), (k2_nc, _) = bars
 
-    via_stack(d, *bars[0], "met1", "met2")
-    pins.line("enkoff", *bars[0])
-    lane(d, pins, "crston", bars[1], out + 1.3)
-    middle = y0 + AMP_N + SIZES["xscrst.xn"][1] / 2
-    d.box("met1", cols[2], middle - 0.1, out + 2.7, middle + 0.1)
-    via_stack(d, out + 2.7, middle, "met1", "met2")
-    pins.line("Z", out + 2.7, middle)
-    return [bars[0][0], out + 1.3, out + 2.7]
+    # K1's gate lines, the cascode's VDD nearest the output column
+    pins.line("k2out", ne, low)
+    pins.line("Z", ni, low)
+    vdd = nc - 0.12
+    d.box("met1", vdd - 0.13, low - 0.145, nc, low + 0.145)
+    via_stack(d, vdd, low, "met1", "met2")
+    pins.line("VDD", vdd, low)
+
+    # xk1low's enkoff and K2's COMP under the rail to the gaps
+    for net, bx, side in (("enkoff", xk1low, out + LEFT["enkoff"]), ("COMP", k2_ne, out + RIGHT["COMP"])):
+        path(d, net, ("met2", bx, low), ("met2", bx, y0 + BELOW), ("met3", bx, y0 + BELOW),
+             ("met3", side, y0 + BELOW), ("met2", side, y0 + BELOW))
+        pins.line(net, side, y0 + BELOW)
+    pins.drop("VCN", k2_nc, low)
+
+    # xscrst on the output column: Z left to K1's input line, crston left to the gap
+    (z, column), ((gate, top),) = device(d, out - SD / 2 - SD - SIZES["xscrst.xn"][2], y0 + SWITCH_Y, "xscrst.xn", "t")
+    assert abs(column - out) < 1e-6
+    middle = y0 + SWITCH_Y + SIZES["xscrst.xn"][1] / 2
+    path(d, "Z", ("met1", z, middle), ("met1", ni, middle), ("met2", ni, middle))
+    lane(d, pins, "crston", (gate, top), out + LEFT["crston"])
+    switch_top = y0 + SWITCH_Y + SIZES["xscrst.xn"][1]
+
+    # k1out: up the column on met1, across to K2's input, up to the loads on met2
+    d.box("met1", out - 0.13, y0 + AMP_N, out + 0.13, switch_top)
+    d.box("met1", out, run - 0.1, k2_ni, run + 0.1)
+    link = snap(switch_top - 0.2)
+    via_stack(d, out, link, "met1", "met2")
+
+    # K1's loads over the column
+    names = ["xk1.xpe", "xk1.xps", "xk1.xpc"]
+    pair = names + names[::-1]
+    pieces, load_bars = copies(d, out - chain_columns(pair)[3], y0 + AMP_P, names, top=True)
+    assert abs(pieces[0][3] - out) < 1e-6
+    supply_ends(d, pieces, 2, y0 + AMP_P - 0.21, y0 + AMP_VDD)
+    p_low = y0 + AMP_P - SIZES["xk1.xpc"][1] / SIZES["xk1.xpc"][3] + 0.2
+    via_stack(d, out, p_low, "met1", "met2")
+    d.box("met2", out - 0.1, link, out + 0.1, p_low)
+
+    # load bias over the top: VCP on met3 to the right gap, VBP on met3 below it to the left
+    (pe, by), (ps, _), (pc, _), (pc2, _), (ps2, _), (pe2, _) = load_bars[0]
+    for bx in (pe, pe2):
+        via_stack(d, bx, by, "met1", "met2")
+        pins.line("enkoff", bx, by)
+    d.box("met1", pc, by - 0.145, pc2, by + 0.145)
+    path(d, "VCP", ("met1", pc2, by), ("met3", pc2, by), ("met3", out + RIGHT["VCP"], by),
+         ("met2", out + RIGHT["VCP"], by))
+    pins.drop("VCP", out + RIGHT["VCP"], by)
+    for bx in (ps, ps2):
+        path(d, "VBP", ("met1", bx, by), ("met2", bx, by), ("met2", bx, y0 + VBP_RUN), ("met3", bx, y0 + VBP_RUN))
+    path(d, "VBP", ("met3", ps2, y0 + VBP_RUN), ("met3", out + LEFT["VBP"], y0 + VBP_RUN),
+         ("met2", out + LEFT["VBP"], y0 + VBP_RUN))
+    pins.drop("VBP", out + LEFT["VBP"], y0 + VBP_RUN)
+
+    # K2's loads right of the gap, k2out over to them below K2's input run
+    names = ["xk2.xpe", "xk2.xps", "xk2.xpc"]
+    pair = names + names[::-1]
+    pieces, load_bars = copies(d, out + RIGHT["xk2"], y0 + AMP_P, names, top=True)
+    supply_ends(d, pieces, 2, y0 + AMP_P - 0.21, y0 + AMP_VDD)
+    k2 = pieces[0][3]
+    p_out = y0 + AMP_P - SIZES["xk2.xpc"][1] / SIZES["xk2.xpc"][3] / 2
+    k2out = cols[-1]
+    d.box("met1", k2out - 0.13, y0 + AMP_N + 1, k2out + 0.13, y0 + K2_OUT_RUN + 0.1)
+    path(d, "k2out", ("met1", k2out, y0 + K2_OUT_RUN), ("met1", k2, y0 + K2_OUT_RUN), ("met2", k2, y0 + K2_OUT_RUN),
+         ("met2", k2, p_out), ("met1", k2, p_out))
+    pins.line("k2out", k2, p_out)
+    load_lines(d, pins, load_bars[0], pair, dict(ENB="latched", VBP="VBP", VCP="VCP"), [k2] + list(avoid))
+    return pieces[-1][-1] + SD / 2 + 0.9
 
 
 def amplifier_row(d, pins, x, y0, avoid):
@@ -760,12 +843,7 @@ def amplifier_row(d, pins, x, y0, avoid):
     start = x
     x = dcinv(d, pins, x, y0, "xa", dict(IN="X", OUT="Y", EN="enaon", ENB="enaoff",
                                          VBP="VBP", VCP="VCP", VCN="VCN"), avoid=avoid)
-    x = dcinv(d, pins, x, y0, "xk1", dict(IN="Z", OUT="k1out", EN="k2out", ENB="enkoff",
-                                          VBP="VBP", VCP="VCP", VCN="VDD"), output_down=True, avoid=avoid,
-              under=k1_switches)
-
-    x = dcinv(d, pins, x, y0, "xk2", dict(IN="k1out", OUT="k2out", EN="COMP", ENB="latched",
-                                          VBP="VBP", VCP="VCP", VCN="VCN"), input_down=True, avoid=avoid)
+    x = comparator(d, pins, x, y0, avoid)
 
     quiet = x
 
@@ -1031,19 +1109,9 @@ def channel(d, pins, exits, right):
 
 
 def amplifier_wiring(d, pins, amp_y, right):
-    """Below the amplifier row: k1out with a grounded wire under it, then the bias lines to
-    the capacitors and the resistor. Above it: the enables to their drivers and the
-    comparator's ports."""
-    below = {"k1out": amp_y - 0.85, "shield": amp_y - 1.55, "VBP": amp_y - 2.25,
-             "VCP": amp_y - 2.95, "VCN": amp_y - 3.65, "VBN": amp_y - 4.35}
-    points = pins.drops.pop("k1out")
-    xs = [x for x, _ in points]
-    trunk(d, "k1out", below["k1out"], points)
-    path(d, "VSS", ("met3", min(xs) - 0.8, below["shield"]), ("met3", max(xs) + 0.8, below["shield"]))
-    crossing = [x for net in ("VBP", "VCP", "VCN", "VBN", "k1out") for x, _ in pins.drops.get(net, [])]
-    ground = spot(min(xs), max(xs), crossing + xs)
-    path(d, "VSS", ("met3", ground, below["shield"]), ("met2", ground, below["shield"]),
-         ("met2", ground, amp_y), ("met1", ground, amp_y))
+    """Below the amplifier row: the bias lines to the capacitors and the resistor. Above
+    it: the enables to their drivers and the comparator's ports."""
+    below = {"VBP": amp_y - 2.25, "VCP": amp_y - 2.95, "VCN": amp_y - 3.65, "VBN": amp_y - 4.35}
     for net in ("VBP", "VCP"):
         (x, y), = pins.lines.pop(net + "_plate")
         path(d, net, ("met4", x, y - 1.0), ("met4", x, below[net]), ("met3", x, below[net]), width=0.6)
@@ -1272,7 +1340,8 @@ def build():
                    ("inv_1", {"A": "eocraw", "Y": "latched"}),
                    ("inv_1", {"A": "eocraw", "Y": "eocn"}),
                    ("inv_1", {"A": "eocn", "Y": "EOC"}), tapcell]
-    comparator_x, comparator_y = quiet + 0.5, amp_y + AMP_VDD + 2.4
+    # 1.2 from the replica puts ENA's line clear of the pixels' COL line coming down
+    comparator_x, comparator_y = quiet + 1.2, amp_y + AMP_VDD + 2.4
     cell_row(d, pins, comparator_x, comparator_y, comparator)
     right = comparator_x + sum(CELL_WIDTH[kind] for kind, _ in comparator) + 0.7
 
