@@ -155,11 +155,13 @@ ENDCAP = 0.13
 GATE_CONTACT = 0.235   # diffusion edge to the gate licon
 
 
-def mosfet(d, x, y, model, w, l, fingers=1, gates=None, sd=SD):
+def mosfet(d, x, y, model, w, l, fingers=1, gates=None, sd=SD, bare=(), reach=0):
     """Gates side by side on one diffusion whose lower left corner is (x, y).
     gates gives each gate's contact side, t or b; neighbours with the same letter share
-    one contact bar, so "tt" is a two-finger device and "tb" two devices in series.
-    Returns the source/drain column centres and the centre of each contact bar."""
+    one contact bar, so "tt" is a two-finger device and "tb" two devices in series. The
+    columns k in bare are left on li, and reach moves each bar's contact sideways along
+    its poly. Returns the source/drain column centres and the centre of each contact
+    bar."""
     gates = gates or "t" * fingers
     count = len(gates)
     length = sd + count * (l + sd)
@@ -173,10 +175,12 @@ def mosfet(d, x, y, model, w, l, fingers=1, gates=None, sd=SD):
 
     columns = [snap(x + sd / 2 + i * (l + sd)) for i in range(count + 1)]
     rows = contacts(y, y + w, 0.17, 0.17, 0.06)
-    for cx in columns:
+    for k, cx in enumerate(columns):
         for cy in rows:
             d.box("licon", cx - 0.085, cy - 0.085, cx + 0.085, cy + 0.085)
         d.box("li", cx - 0.085, min(rows) - 0.165, cx + 0.085, max(rows) + 0.165)
+        if k in bare:
+            continue
         for cy in contacts(min(rows) - 0.085, max(rows) + 0.085, 0.17, 0.19, 0):
             mcon(d, cx, cy)
         d.box("met1", cx - 0.13, y, cx + 0.13, y + w)
@@ -191,10 +195,10 @@ def mosfet(d, x, y, model, w, l, fingers=1, gates=None, sd=SD):
         edge = y + w if up else y
         centre = snap(edge + (1 if up else -1) * (GATE_CONTACT + 0.085))
         left, right = starts[first], starts[i - 1] + l
-        middle = snap((left + right) / 2)
+        middle = snap((left + right) / 2 + reach)
         left, right = min(left, middle - 0.135), max(right, middle + 0.135)
         d.box("poly", left, centre - 0.165, right, centre + 0.165)
-        cuts = contacts(left, right, 0.17, 0.17, 0.05)
+        cuts = contacts(left, right, 0.17, 0.17, 0.05) if not reach else [middle]
         for cx in cuts:
             d.box("licon", cx - 0.085, centre - 0.085, cx + 0.085, centre + 0.085)
         d.box("npc", cuts[0] - 0.185, centre - 0.185, cuts[-1] + 0.185, centre + 0.185)
@@ -211,10 +215,10 @@ def mosfet(d, x, y, model, w, l, fingers=1, gates=None, sd=SD):
     return columns, centres
 
 
-def device(d, x, y, name, gates=None, sd=SD):
+def device(d, x, y, name, gates=None, sd=SD, **options):
     """The transistor `name` of SIZES with its lower left diffusion corner at (x, y)."""
     model, w, l, fingers = SIZES[name]
-    return mosfet(d, x, y, model, w / fingers, l, fingers, gates, sd)
+    return mosfet(d, x, y, model, w / fingers, l, fingers, gates, sd, **options)
 
 
 def stack(d, x, y, names, gates):
@@ -251,13 +255,13 @@ def chain_columns(names, wide=None):
     return centres + [x + SD / 2]
 
 
-def chain(d, x, y, names, top=False, wide=None, far=()):
+def chain(d, x, y, names, top=False, wide=None, far=(), bare=()):
     """Transistors of SIZES in series on one diffusion, each one finger of its own W and L;
     neighbours share a source/drain column, where the diffusion steps. The diffusions line
     up at y along their bottom, or their top, and every gate is contacted on that flat
     side, clear of the steps, except the gates k in far, contacted beyond their own
-    diffusion, which no neighbour may overtop. Returns the column centres and each gate
-    contact's centre."""
+    diffusion, which no neighbour may overtop. The columns k in bare are left on li.
+    Returns the column centres and each gate contact's centre."""
     sizes = [SIZES[name] for name in names]
     pfet = "pfet" in sizes[0][0]
     assert all(("pfet" in size[0]) == pfet for size in sizes), names
@@ -317,6 +321,8 @@ def chain(d, x, y, names, top=False, wide=None, far=()):
         for cy in rows:
             d.box("licon", cx - 0.085, cy - 0.085, cx + 0.085, cy + 0.085)
         d.box("li", cx - 0.085, min(rows) - 0.165, cx + 0.085, max(rows) + 0.165)
+        if k in bare:
+            continue
         for cy in contacts(min(rows) - 0.085, max(rows) + 0.085, 0.17, 0.19, 0):
             mcon(d, cx, cy)
         d.box("met1", cx - 0.13, bottom, cx + 0.13, upper)
@@ -608,24 +614,25 @@ def spot(low, high, taken):
     return snap(max(candidates, key=lambda x: min([abs(x - t) for t in taken] + [9])))
 
 
-def copies(d, x, y, names, top=False):
+def copies(d, x, y, names, top=False, bare=()):
     """The chain `names` drawn as many times as its devices have fingers, from x: once, or
     in pairs mirrored about their last column, the pairs PAIR_GAP apart. The pairs' inner
     nodes are strapped on met1 on the side away from the gate contacts, the outer node
     (column 1) in one strap over every pair and the inner one (column 2) in one strap a
-    pair, joined from pair to pair on li under the outer node's met1. Returns each drawn
-    chain's column centres and gate contact centres."""
+    pair, joined from pair to pair on li under the outer node's met1. The columns k in
+    bare are left on li. Returns each drawn chain's column centres and gate contact
+    centres."""
     count = SIZES[names[0]][3]
     assert all(SIZES[name][3] == count for name in names), names
     if count == 1:
-        cols, bars = chain(d, x, y, names, top)
+        cols, bars = chain(d, x, y, names, top, bare=bare)
         return [cols], [bars]
     assert count % 2 == 0, names
     pair = names + names[::-1]
     length = chain_columns(pair)[-1] + SD / 2
     pieces, gate_bars = [], []
     for k in range(count // 2):
-        cols, bars = chain(d, x + k * (length + PAIR_GAP), y, pair, top)
+        cols, bars = chain(d, x + k * (length + PAIR_GAP), y, pair, top, bare=bare)
         pieces.append(cols)
         gate_bars.append(bars)
 
@@ -755,7 +762,7 @@ def comparator(d, pins, x, y0, avoid):
     out = snap(x - LEFT["enkoff"] + 0.3)
     cells = ["xk1.xne", "xk1.xni", "xk1.xnc", "xk1low", "xk2.xne", "xk2.xni", "xk2.xnc"]
     nx = out - chain_columns(cells, K1_SPACES)[3]
-    cols, bars = chain(d, nx, y0 + AMP_N, cells, wide=K1_SPACES, far=(5,))
+    cols, bars = chain(d, nx, y0 + AMP_N, cells, wide=K1_SPACES, far=(5,), bare=(3,))
     assert abs(cols[3] - out) < 1e-6
     supply_ends(d, [cols], 1, y0 + AMP_N + 0.21, y0)
     d.box("li", cols[4] - 0.085, y0, cols[4] + 0.085, y0 + AMP_N + 0.2)
@@ -779,29 +786,26 @@ def comparator(d, pins, x, y0, avoid):
         pins.line(net, side, y0 + BELOW)
     pins.drop("VCN", k2_nc, low)
 
-    # xscrst on the output column: Z left to K1's input line, crston left to the gap
-    (z, column), ((gate, top),) = device(d, out - SD / 2 - SD - SIZES["xscrst.xn"][2], y0 + SWITCH_Y, "xscrst.xn", "t")
+    # xscrst on the output column: Z left to K1's input line, crston left to the gap, its
+    # contact moved off the column
+    (z, column), ((gate, top),) = device(d, out - SD / 2 - SD - SIZES["xscrst.xn"][2], y0 + SWITCH_Y, "xscrst.xn", "t",
+                                         bare=(1,), reach=-0.255)
     assert abs(column - out) < 1e-6
     middle = y0 + SWITCH_Y + SIZES["xscrst.xn"][1] / 2
     path(d, "Z", ("met1", z, middle), ("met1", ni, middle), ("met2", ni, middle))
     lane(d, pins, "crston", (gate, top), out + LEFT["crston"])
-    switch_top = y0 + SWITCH_Y + SIZES["xscrst.xn"][1]
 
-    # k1out: up the column on met1, across to K2's input, up to the loads on met2
-    d.box("met1", out - 0.13, y0 + AMP_N, out + 0.13, switch_top)
-    d.box("met1", out, run - 0.1, k2_ni, run + 0.1)
-    link = snap(switch_top - 0.2)
-    via_stack(d, out, link, "met1", "met2")
+    # k1out on li alone: up the column to the loads, and across to K2's input
+    p_low = y0 + AMP_P - SIZES["xk1.xpc"][1] / SIZES["xk1.xpc"][3] + 0.2
+    d.box("li", out - 0.085, y0 + AMP_N, out + 0.085, p_low)
+    d.box("li", out, run - 0.085, k2_ni, run + 0.085)
 
     # K1's loads over the column
     names = ["xk1.xpe", "xk1.xps", "xk1.xpc"]
     pair = names + names[::-1]
-    pieces, load_bars = copies(d, out - chain_columns(pair)[3], y0 + AMP_P, names, top=True)
+    pieces, load_bars = copies(d, out - chain_columns(pair)[3], y0 + AMP_P, names, top=True, bare=(3,))
     assert abs(pieces[0][3] - out) < 1e-6
     supply_ends(d, pieces, 2, y0 + AMP_P - 0.21, y0 + AMP_VDD)
-    p_low = y0 + AMP_P - SIZES["xk1.xpc"][1] / SIZES["xk1.xpc"][3] + 0.2
-    via_stack(d, out, p_low, "met1", "met2")
-    d.box("met2", out - 0.1, link, out + 0.1, p_low)
 
     # load bias over the top: VCP on met3 to the right gap, VBP on met3 below it to the left
     (pe, by), (ps, _), (pc, _), (pc2, _), (ps2, _), (pe2, _) = load_bars[0]
