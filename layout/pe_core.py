@@ -1131,7 +1131,7 @@ def amplifier_wiring(d, pins, amp_y, right):
 
     above = {"enaoff": 0.65, "ENK": 0.65, "enaon": 1.35, "CRST": 1.35, "enkoff": 2.05,
              "xdcrst_crstoff": 2.05, "crossed": 2.05, "EOC": 2.05, "k2out": 2.75, "eocraw": 2.75,
-             "crston": 4.45, "eocn": 4.45, "latched": 5.15, "COMP": 5.85, "ENA": 8.65}
+             "crston": 4.45, "eocn": 4.45, "latched": 5.15, "COMP": 5.85, "ENA": 3.6}
     for net, rise in above.items():
         y = amp_y + AMP_VDD + rise
         points = pins.lines.pop(net)
@@ -1344,8 +1344,7 @@ def build():
                    ("inv_1", {"A": "eocraw", "Y": "latched"}),
                    ("inv_1", {"A": "eocraw", "Y": "eocn"}),
                    ("inv_1", {"A": "eocn", "Y": "EOC"}), tapcell]
-    # 1.2 from the replica puts ENA's line clear of the pixels' COL line coming down
-    comparator_x, comparator_y = quiet + 1.2, amp_y + AMP_VDD + 2.4
+    comparator_x, comparator_y = quiet + 0.5, amp_y + AMP_VDD + 2.4
     cell_row(d, pins, comparator_x, comparator_y, comparator)
     right = comparator_x + sum(CELL_WIDTH[kind] for kind, _ in comparator) + 0.7
 
