@@ -740,32 +740,33 @@ def dcinv(d, pins, x, y0, name, nets, avoid=()):
 
 # comparator: offsets from the k1out column, heights above the row's VSS rail
 
-K1_SPACES = {1: 0.655, 2: 0.79, 4: 0.7}   # n1 and n2 put Z and k2out between K1's load contacts
-SWITCH_Y = 2.45      # xscrst above K1's output column
-K2_RUN = 3.22        # k1out over to K2's input, contacted above it
+# wider n1 and n2 columns put the Z and k2out lines clear of the loads' contacts, and the
+# shared VSS column gets room for its li to the rail between two gate contacts
+K1_SPACES = {1: 0.655, 2: 0.79, 4: 0.7}
+SWITCH_Y = 2.45      # xscrst over K1's output column
 K2_OUT_RUN = 2.4     # k2out over to K2's loads
 BELOW = -0.7         # enkoff and COMP under the VSS rail
+VBP_RUN = 9.4        # VBP under VCP over K1's loads
 LEFT = {"VBP": -3.1, "crston": -3.55, "enkoff": -4.0}
-RIGHT = {"VCP": 3.25, "COMP": 3.75, "xk2": 4.3}
-VBP_RUN = 9.4
+RIGHT = {"VCP": 3.25, "COMP": 3.75, "loads": 4.3}
 
 
 def comparator(d, pins, x, y0, avoid):
     """K1, xk1low, xscrst and K2 from x, arranged to keep k1out short and alone. One nfet
     diffusion carries VSS | K1 | k1out | xk1low | VSS | K2 | k2out, K1's loads sit over
     its output column, and xscrst (Z | crston | k1out) sits on that column between them,
-    so that k1out is one short met1 and met2 line up the column with a met1 branch to
-    K2's input. Every other line keeps to the far side of a static one or leaves
-    sideways: K1's gate lines rise left of the column with VDD nearest, the load bias
-    lines leave over the top, and the enable, COMP and crston lines go round through the
-    gaps beside the stage. Returns the right edge."""
+    so that k1out is one li line up the column with one li branch to K2's input,
+    contacted above it. No other line runs along k1out: K1's gate lines rise left of the
+    column with VDD nearest, the load bias lines leave over the top, and the enkoff, COMP
+    and crston lines go round through the gaps beside the stage. K2's loads follow right
+    of the gap. Returns the right edge."""
     out = snap(x - LEFT["enkoff"] + 0.3)
     cells = ["xk1.xne", "xk1.xni", "xk1.xnc", "xk1low", "xk2.xne", "xk2.xni", "xk2.xnc"]
     nx = out - chain_columns(cells, K1_SPACES)[3]
     cols, bars = chain(d, nx, y0 + AMP_N, cells, wide=K1_SPACES, far=(5,), bare=(3,))
     assert abs(cols[3] - out) < 1e-6
     supply_ends(d, [cols], 1, y0 + AMP_N + 0.21, y0)
-    d.box("li", cols[4] - 0.085, y0, cols[4] + 0.085, y0 + AMP_N + 0.2)
+    d.box("li", cols[4] - 0.085, y0, cols[4] + 0.085, y0 + AMP_N + 0.2)   # shared VSS column
     for (bx, by), cell in zip(bars, cells):
         if cell not in ("xk1.xnc", "xk2.xni"):
             via_stack(d, bx, by, "met1", "met2")
@@ -795,7 +796,8 @@ def comparator(d, pins, x, y0, avoid):
     path(d, "Z", ("met1", z, middle), ("met1", ni, middle), ("met2", ni, middle))
     lane(d, pins, "crston", (gate, top), out + LEFT["crston"])
 
-    # k1out on li alone: up the column to the loads, and across to K2's input
+    # k1out on li alone, which couples less than metal; its few hundred ohms are nothing
+    # beside K1's output resistance
     p_low = y0 + AMP_P - SIZES["xk1.xpc"][1] / SIZES["xk1.xpc"][3] + 0.2
     d.box("li", out - 0.085, y0 + AMP_N, out + 0.085, p_low)
     d.box("li", out, run - 0.085, k2_ni, run + 0.085)
@@ -825,12 +827,12 @@ def comparator(d, pins, x, y0, avoid):
     # K2's loads right of the gap, k2out over to them below K2's input run
     names = ["xk2.xpe", "xk2.xps", "xk2.xpc"]
     pair = names + names[::-1]
-    pieces, load_bars = copies(d, out + RIGHT["xk2"], y0 + AMP_P, names, top=True)
+    pieces, load_bars = copies(d, out + RIGHT["loads"], y0 + AMP_P, names, top=True)
     supply_ends(d, pieces, 2, y0 + AMP_P - 0.21, y0 + AMP_VDD)
     k2 = pieces[0][3]
     p_out = y0 + AMP_P - SIZES["xk2.xpc"][1] / SIZES["xk2.xpc"][3] / 2
     k2out = cols[-1]
-    d.box("met1", k2out - 0.13, y0 + AMP_N + 1, k2out + 0.13, y0 + K2_OUT_RUN + 0.1)
+    d.box("met1", k2out - 0.13, y0 + AMP_N + SIZES["xk2.xnc"][1], k2out + 0.13, y0 + K2_OUT_RUN + 0.1)
     path(d, "k2out", ("met1", k2out, y0 + K2_OUT_RUN), ("met1", k2, y0 + K2_OUT_RUN), ("met2", k2, y0 + K2_OUT_RUN),
          ("met2", k2, p_out), ("met1", k2, p_out))
     pins.line("k2out", k2, p_out)
@@ -839,11 +841,9 @@ def comparator(d, pins, x, y0, avoid):
 
 
 def amplifier_row(d, pins, x, y0, avoid):
-    """A, K1 with its pull-down and auto-zero switch, K2 and the load bias replica, on one
-    pair of rails. k1out leaves K1, xk1low, xscrst and K2 downwards only, so that it runs
-    below the row, away from k2out and the phase lines above. The bias lines down from
-    the row keep clear of the lines that rise past them at x in avoid. Returns the right
-    edge, and the x from which no line leaves the row upwards."""
+    """A, the comparator and the load bias replica, on one pair of rails. The bias lines
+    down from the row keep clear of the lines that rise past them at x in avoid. Returns
+    the right edge, and the x from which no line leaves the row upwards."""
     start = x
     x = dcinv(d, pins, x, y0, "xa", dict(IN="X", OUT="Y", EN="enaon", ENB="enaoff",
                                          VBP="VBP", VCP="VCP", VCN="VCN"), avoid=avoid)
