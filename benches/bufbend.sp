@@ -14,6 +14,7 @@ rdac dac in 1k
 dc vdac 0.49 1.1275 0.0025
 let error=v(out)-v(in)
 let last=length(error)-1
+set failed = 0
 
 * the first pass checks the bend measure on a tilted parabola that bends by 0.1016 at mid-range
 let parabola=0.2+0.5*(v(in)-0.49)+(v(in)-0.49)*(1.1275-v(in))
@@ -28,11 +29,14 @@ foreach pass 1 2
   if $pass = 1
     if abs(bend-0.1016) > 1e-5
       echo "error: bend measure reads $&bend on a known parabola, 0.1016 expected"
+      set failed = 1
     end
   end
 end
 let bend_lsb=bend/2.5e-3
 let offset_mv=error[128]*1e3
-print bend_lsb offset_mv
+if $failed = 0
+  print bend_lsb offset_mv
+end
 .endc
 .end

@@ -23,6 +23,7 @@ ccheck check 0 4p
 
 .control
 dc vdac 0.49 1.13 0.01
+set failed = 0
 let error=v(out)-v(in)
 let last=length(error)-1
 let offset_lo_mv=error[0]*1e3
@@ -43,6 +44,7 @@ foreach pass 1 2
   if $pass = 1
     if abs(bend-0.1024) > 1e-6
       echo "error: bend measure reads $&bend on a known parabola, 0.1024 expected"
+      set failed = 1
     end
   end
 end
@@ -63,10 +65,12 @@ foreach start 500n 750n 1500n 1750n 2500n 2750n 3500n 3750n 4500n 4750n
     if $pass = 1
       if abs(delay-24.04) > 0.2
         echo "error: settling measure reads $&delay ns on a 10 ns RC, 24.04 ns expected"
+        set failed = 1
       end
     else
       if drift > 0.1m
         echo "error: the output still moves 200 ns after the step at $start"
+        set failed = 1
       end
       echo "step at $start settles in $&delay ns"
       if delay > settle_ns
@@ -79,6 +83,8 @@ let offset_lo_mv=$static[1]
 let offset_mid_mv=$static[2]
 let offset_hi_mv=$static[3]
 let bend_lsb=$static[4]
-print settle_ns offset_lo_mv offset_mid_mv offset_hi_mv bend_lsb
+if $failed = 0
+  print settle_ns offset_lo_mv offset_mid_mv offset_hi_mv bend_lsb
+end
 .endc
 .end

@@ -137,6 +137,7 @@ set band = "dec 10 1k 10g"
 set split = "dec 10 1k 10g 1"
 
 * known answers
+set failed = 0
 noise v(kr) vrefsource $band
 let kelvin = @rcheck[temp] + 273.15
 let ktc = 1.380649e-23*kelvin/200f
@@ -146,6 +147,7 @@ let ratio = sqrt(trapz(onoise_spectrum^2, frequency)/$ktc)
 echo "kt_resistor_ratio = $&ratio"
 if abs(ratio - 1) > 0.02
   echo "error: noise of 100 kohm across 200 fF integrates to $&ratio of sqrt(kT/C)"
+  set failed = 1
 end
 
 noise v(ks) vrefsource $band
@@ -156,6 +158,7 @@ let ratio = sqrt(trapz(onoise_spectrum^2*weight(frequency, $tcds), frequency)/($
 echo "kt_weighted_ratio = $&ratio"
 if abs(ratio - 1) > 0.03
   echo "error: weighted noise of 20 Mohm across 200 fF is $&ratio of its known value"
+  set failed = 1
 end
 
 * the kit's poly resistors and MOSFETs must make noise in .noise
@@ -165,6 +168,7 @@ let ratio = sqrt(trapz(onoise_spectrum^2, frequency)/$ktc)
 echo "kt_poly_ratio = $&ratio"
 if abs(ratio - 1) > 0.1
   echo "error: the poly resistor across 200 fF gives $&ratio of sqrt(kT/C)"
+  set failed = 1
 end
 
 * BSIM4 channel noise at zero drain bias comes out somewhat under 4kT/R, so the switch only
@@ -175,6 +179,7 @@ let ratio = sqrt(trapz(onoise_spectrum^2, frequency)/$ktc)
 echo "kt_switch_ratio = $&ratio"
 if ratio < 0.8 or ratio > 1.1
   echo "error: the on switch across 200 fF gives $&ratio of sqrt(kT/C)"
+  set failed = 1
 end
 
 * AZ opens
@@ -264,15 +269,17 @@ let readback_mv = 1e3*sqrt($readback)
 let k1_mv = 1e3*sqrt($k1)
 let bias_mv = 1e3*sqrt($bias_az + $bias_hold + $bias_crst + $bias_conv)
 let cds_mv = sqrt(az_mv^2 + ref_mv^2 + hold_mv^2 + follower_mv^2 + k1az_mv^2 + readback_mv^2 + k1_mv^2 + bias_mv^2)
-echo "az_mv = $&az_mv"
-echo "ref_mv = $&ref_mv"
-echo "hold_mv = $&hold_mv"
-echo "follower_mv = $&follower_mv"
-echo "k1az_mv = $&k1az_mv"
-echo "readback_mv = $&readback_mv"
-echo "k1_mv = $&k1_mv"
-echo "bias_mv = $&bias_mv"
-echo "cds_mv = $&cds_mv"
+if $failed = 0
+  echo "az_mv = $&az_mv"
+  echo "ref_mv = $&ref_mv"
+  echo "hold_mv = $&hold_mv"
+  echo "follower_mv = $&follower_mv"
+  echo "k1az_mv = $&k1az_mv"
+  echo "readback_mv = $&readback_mv"
+  echo "k1_mv = $&k1_mv"
+  echo "bias_mv = $&bias_mv"
+  echo "cds_mv = $&cds_mv"
+end
 .endc
 
 .end

@@ -59,18 +59,22 @@ icheck check 0 0.75p
 
 .control
 op
+set failed = 0
 set holds = ( vcheck vpd )
 foreach pass 1 2
   let leak_pa = -i($holds[$pass])*1e12
   if $pass = 1
     if abs(leak_pa - 0.75) > 1e-3
       echo "error: leakage measure reads $&leak_pa pA on a known current, 0.75 pA expected"
+      set failed = 1
     end
   end
 end
 let leak_abs_pa = abs(leak_pa)
-echo "leak_pa = $&leak_pa"
-echo "leak_abs_pa = $&leak_abs_pa"
+if $failed = 0
+  echo "leak_pa = $&leak_pa"
+  echo "leak_abs_pa = $&leak_abs_pa"
+end
 .endc
 
 .end

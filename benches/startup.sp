@@ -38,6 +38,7 @@ set maxsteps=( 10n 100n )
 set ends=( 40u 1.04m )
 set finals=( 35u 1.03m )
 set expected=( 7.445 82.00 )
+set failed = 0
 
 foreach ramp 1 2
   tran $steps[$ramp] $ends[$ramp] 0 $maxsteps[$ramp]
@@ -57,10 +58,12 @@ foreach ramp 1 2
       let known=$expected[$ramp]
       if abs(delay-known) > 0.05
         echo "error: settling measure reads $&delay us on a 2 us RC, $&known us expected"
+        set failed = 1
       end
     else
       if final < 0.05 or drift > 0.002
         echo "error: the reference did not start or still moves at the end of ramp $ramp"
+        set failed = 1
       end
       * a reference already within 2% at the 90% point settled at once
       if delay < 0
@@ -77,6 +80,8 @@ let settle_us=settle_fast_us
 if settle_slow_us > settle_us
   let settle_us=settle_slow_us
 end
-print settle_fast_us settle_slow_us settle_us
+if $failed = 0
+  print settle_fast_us settle_slow_us settle_us
+end
 .endc
 .end
