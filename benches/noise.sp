@@ -103,14 +103,13 @@ cramp ramp 0 4p
 * photodiode at mid-scale
 vmid pdmid 0 {vdd-0.3}
 
-xaz vdd vref ramp pdmid qaz azphase
-xhold vdd vref ramp pdmid qhold holdphase
-xcrst vdd vref ramp pdmid qcrst crstphase
-xconv vdd vref ramp pdmid qconv convphase
-xazquiet vdd vref ramp pdmid qazquiet azphase quiet=1
-xholdquiet vdd vref ramp pdmid qholdquiet holdphase quiet=1
-xcrstquiet vdd vref ramp pdmid qcrstquiet crstphase quiet=1
-xconvquiet vdd vref ramp pdmid qconvquiet convphase quiet=1
+* the lines turn quiet for every phase at once by alterparam and reset, because a .noise
+* run takes every device in the circuit and a second set of phases would double its cost
+.param quiet=0
+xaz vdd vref ramp pdmid qaz azphase quiet={quiet}
+xhold vdd vref ramp pdmid qhold holdphase quiet={quiet}
+xcrst vdd vref ramp pdmid qcrst crstphase quiet={quiet}
+xconv vdd vref ramp pdmid qconv convphase quiet={quiet}
 
 * known answers across 200 fF
 rcheck kr 0 100k
@@ -182,80 +181,86 @@ if ratio < 0.8 or ratio > 1.1
   set failed = 1
 end
 
-* AZ opens
+* every phase with its generator's noise on the lines
 noise v(qaz) vrefsource $band
 setplot previous
 let total = trapz(onoise_spectrum^2*weight(frequency, $tcds), frequency)
-set total = "$&total"
-noise v(qazquiet) vrefsource $split
+set total_az = "$&total"
+noise v(qhold) vrefsource $band
+setplot previous
+let total = trapz(onoise_spectrum^2*weight(frequency, $tcds), frequency)
+set total_hold = "$&total"
+noise v(qcrst) vrefsource $band
+setplot previous
+let total = trapz(onoise_spectrum^2*weight(frequency, $tcds), frequency)
+set total_crst = "$&total"
+noise v(qconv) vrefsource $band
+setplot previous
+let total = trapz(onoise_spectrum^2*weight(frequency, $tk1), frequency)
+set total_conv = "$&total"
+
+* every phase on quiet lines
+alterparam quiet=1
+reset
+
+* AZ opens
+noise v(qaz) vrefsource $split
 setplot previous
 let w = weight(frequency, $tcds)
 let quiet = trapz(onoise_spectrum^2*w, frequency)
-let follower = trapz(({onoise.m.xazquiet.xcore.xpix1.xfollow.msky130_fd_pr__nfet_01v8_lvt}^2
-+ + {onoise.m.xazquiet.xcore.xpix1.xselect.msky130_fd_pr__pfet_01v8}^2
-+ + {onoise.m.xazquiet.xcore.xsink.msky130_fd_pr__nfet_01v8}^2)*w, frequency)
-let ref = trapz({onoise.m.xazquiet.xcore.xsref.xn.msky130_fd_pr__nfet_01v8}^2*w, frequency)
+let follower = trapz(({onoise.m.xaz.xcore.xpix1.xfollow.msky130_fd_pr__nfet_01v8_lvt}^2
++ + {onoise.m.xaz.xcore.xpix1.xselect.msky130_fd_pr__pfet_01v8}^2
++ + {onoise.m.xaz.xcore.xsink.msky130_fd_pr__nfet_01v8}^2)*w, frequency)
+let ref = trapz({onoise.m.xaz.xcore.xsref.xn.msky130_fd_pr__nfet_01v8}^2*w, frequency)
 let az = quiet - follower - ref
-let bias = $total - quiet
+let bias = $total_az - quiet
 set follower_az = "$&follower"
 set az = "$&az"
 set ref = "$&ref"
 set bias_az = "$&bias"
 
 * X-side plate of C_S opens
-noise v(qhold) vrefsource $band
-setplot previous
-let total = trapz(onoise_spectrum^2*weight(frequency, $tcds), frequency)
-set total = "$&total"
-noise v(qholdquiet) vrefsource $split
+noise v(qhold) vrefsource $split
 setplot previous
 let w = weight(frequency, $tcds)
 let quiet = trapz(onoise_spectrum^2*w, frequency)
-let follower = trapz(({onoise.m.xholdquiet.xcore.xpix1.xfollow.msky130_fd_pr__nfet_01v8_lvt}^2
-+ + {onoise.m.xholdquiet.xcore.xpix1.xselect.msky130_fd_pr__pfet_01v8}^2
-+ + {onoise.m.xholdquiet.xcore.xsink.msky130_fd_pr__nfet_01v8}^2)*w, frequency)
+let follower = trapz(({onoise.m.xhold.xcore.xpix1.xfollow.msky130_fd_pr__nfet_01v8_lvt}^2
++ + {onoise.m.xhold.xcore.xpix1.xselect.msky130_fd_pr__pfet_01v8}^2
++ + {onoise.m.xhold.xcore.xsink.msky130_fd_pr__nfet_01v8}^2)*w, frequency)
 let hold = quiet - follower
-let bias = $total - quiet
+let bias = $total_hold - quiet
 set follower_hold = "$&follower"
 set hold = "$&hold"
 set bias_hold = "$&bias"
 
 * CRST opens
-noise v(qcrst) vrefsource $band
-setplot previous
-let total = trapz(onoise_spectrum^2*weight(frequency, $tcds), frequency)
-set total = "$&total"
-noise v(qcrstquiet) vrefsource $split
+noise v(qcrst) vrefsource $split
 setplot previous
 let w = weight(frequency, $tcds)
-let k1 = {onoise.m.xcrstquiet.xcore.xk1.xpe.msky130_fd_pr__pfet_01v8}^2
-+ + {onoise.m.xcrstquiet.xcore.xk1.xps.msky130_fd_pr__pfet_01v8}^2
-+ + {onoise.m.xcrstquiet.xcore.xk1.xpc.msky130_fd_pr__pfet_01v8}^2
-+ + {onoise.m.xcrstquiet.xcore.xk1.xnc.msky130_fd_pr__nfet_01v8}^2
-+ + {onoise.m.xcrstquiet.xcore.xk1.xni.msky130_fd_pr__nfet_01v8}^2
-+ + {onoise.m.xcrstquiet.xcore.xk1.xne.msky130_fd_pr__nfet_01v8}^2
-+ + {onoise.m.xcrstquiet.xcore.xscrst.xn.msky130_fd_pr__nfet_01v8}^2
+let k1 = {onoise.m.xcrst.xcore.xk1.xpe.msky130_fd_pr__pfet_01v8}^2
++ + {onoise.m.xcrst.xcore.xk1.xps.msky130_fd_pr__pfet_01v8}^2
++ + {onoise.m.xcrst.xcore.xk1.xpc.msky130_fd_pr__pfet_01v8}^2
++ + {onoise.m.xcrst.xcore.xk1.xnc.msky130_fd_pr__nfet_01v8}^2
++ + {onoise.m.xcrst.xcore.xk1.xni.msky130_fd_pr__nfet_01v8}^2
++ + {onoise.m.xcrst.xcore.xk1.xne.msky130_fd_pr__nfet_01v8}^2
++ + {onoise.m.xcrst.xcore.xscrst.xn.msky130_fd_pr__nfet_01v8}^2
 let k1az = trapz(k1*weight(frequency, $tk1), frequency)
 let readback = trapz((onoise_spectrum^2 - k1)*w, frequency)
-let bias = $total - trapz(onoise_spectrum^2*w, frequency)
+let bias = $total_crst - trapz(onoise_spectrum^2*w, frequency)
 set k1az = "$&k1az"
 set readback = "$&readback"
 set bias_crst = "$&bias"
 
-* conversion, K1's output referred to the ramp by its gain
+* conversion, K1's output referred to the ramp by its gain on quiet lines
 ac lin 1 100k 100k
-let gain = mag(v(qconvquiet))/mag(v(ramp))
+let gain = mag(v(qconv))/mag(v(ramp))
 let gain_db = db(gain)
 echo "k1_gain_db = $&gain_db"
 set gain = "$&gain"
 noise v(qconv) vrefsource $band
 setplot previous
-let total = trapz((onoise_spectrum/$gain)^2*weight(frequency, $tk1), frequency)
-set total = "$&total"
-noise v(qconvquiet) vrefsource $band
-setplot previous
 let k1 = trapz((onoise_spectrum/$gain)^2*weight(frequency, $tk1), frequency)
-let bias = $total - k1
+let bias = $total_conv/$gain^2 - k1
 set k1 = "$&k1"
 set bias_conv = "$&bias"
 
