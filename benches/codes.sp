@@ -2,7 +2,7 @@ olapex code error, nine levels on pixel 1 in 24-code windows, logic in the loop
 
 .include $ROOT/top/olapex.spice
 .include $ROOT/benches/models.inc
-.model conv_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/codes.vvp"]
+.model conv_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/codes.vvp"] delay=2n
 .include $ROOT/benches/logic_harness.inc
 .include $ROOT/benches/element.inc
 

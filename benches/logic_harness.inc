@@ -1,14 +1,19 @@
 * conv_ctrl in ngspice, on the olapex top's phase, RAMPIN and EOC nodes
-* the deck defines the d_cosim model conv_logic and includes the bench models first
+* the deck defines the d_cosim model conv_logic, with delay=2n, and includes the bench
+* models first
 
 vlogic VDDD 0 {vdd}
 
 * clock, reset and EOC in
+* the bridges pass their inputs on after 1 ps and the logic answers 2 ns later, so the
+* phases and ramp code still change 2.7 ns into the tick. The first step after a clock
+* edge, at most a tenth of the largest step, must end before the answer, or d_cosim cuts
+* that step back to before the time that Icarus has reached, which Icarus cannot undo
 xclock logic_clock clock
 vreset logic_reset 0 pwl(0 0 140n 0 141n {vdd})
 xeoc EOC 0 0 VDDD VDDD logic_eoc sky130_fd_sc_hd__buf_2
 ainputs [logic_clock logic_reset logic_eoc] [logic_clk logic_rst_n logic_eoc_d] logic_adc
-.model logic_adc adc_bridge in_low={vdd/2} in_high={vdd/2}
+.model logic_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 
 acontrol [logic_clk logic_rst_n logic_eoc_d]
 + [logic_rstn1 logic_rstn2 logic_rstn3 logic_rstn4 logic_sel1 logic_sel2 logic_sel3 logic_sel4

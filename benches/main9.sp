@@ -2,7 +2,7 @@ olapex nine-level staircase on four pixels, full ramps, logic in the loop
 
 .include $ROOT/top/olapex.spice
 .include $ROOT/benches/models.inc
-.model conv_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/main9.vvp"]
+.model conv_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/main9.vvp"] delay=2n
 .include $ROOT/benches/logic_harness.inc
 .include $ROOT/benches/element.inc
 

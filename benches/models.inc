@@ -17,7 +17,9 @@ vlevel source 0 {level}
 rsource source OUT 200
 .ends reference
 
-.subckt clock OUT period=50n edge=1n
-vclock source 0 pulse(0 {vdd} 0 {edge} {edge} {period/2 - edge} {period})
-rsource source OUT 50
+* timing mark for the logic's clock
+* a sawtooth that jumps to VDD at each edge, so that the edge is its only breakpoint;
+* a pulse has two corners an edge, and each costs about ten time steps
+.subckt clock OUT period=50n delay=0.7n
+vmark OUT 0 pwl(0 {vdd} {period} 0) td={delay} r=0
 .ends clock

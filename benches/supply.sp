@@ -2,7 +2,7 @@ olapex element supply current over a four-pixel frame, full ramps, logic in the 
 
 .include $ROOT/top/olapex.spice
 .include $ROOT/benches/models.inc
-.model conv_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/supply.vvp"]
+.model conv_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/supply.vvp"] delay=2n
 .include $ROOT/benches/logic_harness.inc
 .include $ROOT/benches/element.inc
 
