@@ -6,7 +6,7 @@ fpn: decision level at the element's ramp input for one mismatch sample
 .param mc_mm_switch=1
 
 .param iph=1.8n
-.param hold=1.1275 slope=0.125m
+.param top=1.1275 lead=7.5m slope=0.125m
 
 vdd vdd 0 {vdd}
 
@@ -30,8 +30,19 @@ vrefsrc vrefs 0 0.5
 rref vrefs vref 1k
 cref vref 0 0.5p
 
-* ramp held through read-back, then falling 0.05 LSB a tick from tick 108
-vramp rampsrc 0 pwl(0 {hold} {tk(108)} {hold} {tk(400)} {hold-292*slope})
+* read-back level held by the bench
+* a copy of Y charges an ideal hold node until half a tick before CRST opens; the copy
+* draws nothing from Y
+vtrack track 0 pwl(0 1 {tk(104.5)} 1 {tk(104.5)+100p} 0)
+bhold 0 held i = v(track)*1m*(v(xdut.y) - v(held))
+chold held 0 1p
+rhold held 0 1T
+
+* ramp at the top code through acquisition, 3 LSB above the held level from read-back,
+* then falling 0.05 LSB a tick from tick 108
+vplace place 0 pwl(0 0 {tk(96)} 0 {tk(96)+phase_edge} 1)
+bramp rampsrc 0 v = (1 - v(place))*{top} + v(place)*(v(held) + {lead})
++ - {slope}*max(time - {tk(108)}, 0)/{phase_tick}
 rramp rampsrc ramp 200
 cramp ramp 0 4p
 
@@ -39,30 +50,24 @@ xload eoc 0 0 vdd vdd eocload sky130_fd_sc_hd__buf_2
 
 * known answer for the level measure
 * the copy falls 2 mV a tick from 1.2 V at tick 108 and its EOC, armed at tick 90, falls
-* with its midpoint at tick 158, where the copy is at 1.1 V (440 LSB)
+* with its midpoint at tick 120, where the copy is at 1.176 V (470.4 LSB)
 vcheckramp checkramp 0 pwl(0 1.2 {tk(108)} 1.2 {tk(208)} 1.0)
-vcheckeoc checkeoc 0 pwl(0 0 {tk(90)} 0 {tk(90)+2n} {vdd} {tk(158)-1n} {vdd} {tk(158)+1n} 0)
+vcheckeoc checkeoc 0 pwl(0 0 {tk(90)} 0 {tk(90)+2n} {vdd} {tk(120)-1n} {vdd} {tk(120)+1n} 0)
 
 .control
-save v(ramp) v(eoc) v(xdut.y) v(checkramp) v(checkeoc)
+save v(ramp) v(eoc) v(checkramp) v(checkeoc)
 let half = 0.5*@vdd[dc]
 let tick = 50n
 let start = 200n
-let tread = start + 105*tick
-let tsample = start + 104.5*tick
 let tarm = start + 96*tick
 let tmove = start + 109*tick
 let tstop = start + 240*tick
 
-* stored level as read back on Y
-tran 0.5n $&tread
-meas tran vs find v(xdut.y) at=$&tsample
-let hold2 = vs + 3*2.5m
-alterparam hold=$&hold2
-reset
+* the run ends a little after EOC has fallen
+stop when v(eoc) < 0.1
+tran 10n $&tstop
 
-* fine ramp from 3 LSB above the read-back level
-tran 0.5n $&tstop
+set failed = 0
 set ramps = ( checkramp ramp )
 set eocs = ( checkeoc eoc )
 foreach pass 1 2
@@ -70,15 +75,18 @@ foreach pass 1 2
   meas tran level find v($ramps[$pass]) at=$&tdecide
   let level_lsb = level/2.5m
   if $pass = 1
-    if abs(level_lsb - 440) > 0.01
-      echo "error: level measure reads $&level_lsb LSB on a known ramp, 440 LSB expected"
+    if abs(level_lsb - 470.4) > 0.01
+      echo "error: level measure reads $&level_lsb LSB on a known ramp, 470.4 LSB expected"
+      set failed = 1
     end
   end
 end
 meas tran eocmin min v(eoc) from=$&tarm to=$&tmove
 let early_eoc = eocmin lt half
-echo "level_lsb = $&level_lsb"
-echo "early_eoc = $&early_eoc"
+if $failed = 0
+  echo "level_lsb = $&level_lsb"
+  echo "early_eoc = $&early_eoc"
+end
 .endc
 
 .end
