@@ -1,11 +1,12 @@
 IVERILOG ?= iverilog
 VVP      ?= vvp
+PYTHON   ?= python3
 IVFLAGS  := -g2012 -Wall -Wno-timescale
 
 RTL   := rtl/conv_ctrl.sv
 COSIM := build/cosim
 
-.PHONY: cosim test test-logic test-scripts main9 clean
+.PHONY: cosim test test-logic test-scripts main9 known-answers clean
 
 cosim: $(COSIM)/main9.vvp $(COSIM)/frame.vvp $(COSIM)/supply.vvp $(COSIM)/codes.vvp
 
@@ -29,12 +30,16 @@ test-logic: build/logic/conv_ctrl_tb.vvp
 test: test-scripts test-logic
 
 test-scripts:
-	python3 -m pytest -q tests
+	$(PYTHON) -m pytest -q tests
 
 # nine-level staircase on four pixels at typical, with its code table
 main9: cosim
 	signoff sim signoff/olapex.toml main9 --corner tt --out build/main9
 	cat build/main9/spec/main9/tt/post.log
+
+# a broken measure in each bench must leave its row without a value (signoff sim, minutes)
+known-answers:
+	scripts/known_answers.sh
 
 clean:
 	rm -rf build
