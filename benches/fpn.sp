@@ -49,10 +49,11 @@ cramp ramp 0 4p
 xload eoc 0 0 vdd vdd eocload sky130_fd_sc_hd__buf_2
 
 * known answer for the level measure
-* the copy falls 2 mV a tick from 1.2 V at tick 108 and its EOC, armed at tick 90, falls
-* with its midpoint at tick 120, where the copy is at 1.176 V (470.4 LSB)
-vcheckramp checkramp 0 pwl(0 1.2 {tk(108)} 1.2 {tk(208)} 1.0)
-vcheckeoc checkeoc 0 pwl(0 0 {tk(90)} 0 {tk(90)+2n} {vdd} {tk(120)-1n} {vdd} {tk(120)+1n} 0)
+* the copy falls 2 mV a tick from 1.2 V at tick 90 and its EOC, armed at tick 80, falls
+* with its midpoint at tick 100, where the copy is at 1.18 V (472 LSB); that is before
+* COMP rises, so the run never stops ahead of it
+vcheckramp checkramp 0 pwl(0 1.2 {tk(90)} 1.2 {tk(190)} 1.0)
+vcheckeoc checkeoc 0 pwl(0 0 {tk(80)} 0 {tk(80)+2n} {vdd} {tk(100)-1n} {vdd} {tk(100)+1n} 0)
 
 .control
 save v(ramp) v(eoc) v(checkramp) v(checkeoc)
@@ -75,8 +76,8 @@ foreach pass 1 2
   meas tran level find v($ramps[$pass]) at=$&tdecide
   let level_lsb = level/2.5m
   if $pass = 1
-    if abs(level_lsb - 470.4) > 0.01
-      echo "error: level measure reads $&level_lsb LSB on a known ramp, 470.4 LSB expected"
+    if abs(level_lsb - 472) > 0.01
+      echo "error: level measure reads $&level_lsb LSB on a known ramp, 472 LSB expected"
       set failed = 1
     end
   end

@@ -12,8 +12,8 @@ nothing from Y), and the ramp follows that held level 3 LSB up from tick 96. The
 step is 10 ns, because every phase edge is a breakpoint and the step shrinks there
 anyway, and `stop when` ends the run once EOC has fallen. A 1 Tohm resistor on the hold
 node gives it a DC path, since ngspice otherwise finds its matrix singular at the
-operating point. The known answer of the level measure moved to tick 120, before any
-sample decides.
+operating point. The known answer of the level measure now falls at tick 100,
+before COMP rises, so that the stop never comes ahead of it.
 
 | 30 samples at tt | CPU | sigma of level_lsb | mean of level_lsb |
 |---|---|---|---|
