@@ -13,9 +13,11 @@ vlight3 light3 0 0
 vlight4 light4 0 0
 
 * the frame runs from 150 ns for four cycles of 366 ticks
-* an average current needs no more than the default tolerance, which takes 30% less time
+* an average current needs neither the tight tolerance of the code benches nor the trtol
+* of 1 that ngspice sets in a deck with XSPICE devices; the average moves by 0.02%, and
+* the run takes 40% less time
 .tran 10n 73.5u
-.option klu reltol=1e-3
+.option klu reltol=1e-3 xtrtol=7
 .save i(vdd) v(EOC)
 .meas tran ivdd avg i(vdd) from=150n to=73.35u
 .meas tran avg_ua param='-ivdd*1e6'
