@@ -1,5 +1,6 @@
 IVERILOG ?= iverilog
 VVP      ?= vvp
+PYTHON   ?= python3
 IVFLAGS  := -g2012 -Wall -Wno-timescale
 PYTHON_EXE ?= python3
 KLAYOUT  ?= klayout
@@ -7,7 +8,7 @@ KLAYOUT  ?= klayout
 RTL   := rtl/conv_ctrl.sv
 COSIM := build/cosim
 
-.PHONY: cosim test test-logic test-scripts main9 layout layout-png clean
+.PHONY: cosim test test-logic test-scripts main9 known-answers layout layout-png crossed clean
 
 cosim: $(COSIM)/main9.vvp $(COSIM)/frame.vvp $(COSIM)/supply.vvp $(COSIM)/codes.vvp
 
@@ -31,12 +32,16 @@ test-logic: build/logic/conv_ctrl_tb.vvp
 test: test-scripts test-logic
 
 test-scripts:
-	python3 -m pytest -q tests
+	$(PYTHON) -m pytest -q tests
 
 # nine-level staircase on four pixels at typical, with its code table
 main9: cosim
 	signoff sim signoff/olapex.toml main9 --corner tt --out build/main9
 	cat build/main9/spec/main9/tt/post.log
+
+# a broken measure in each bench must leave its row without a value (signoff sim, minutes)
+known-answers:
+	scripts/known_answers.sh
 
 # drawn pe_core for signoff/pe_core.toml
 layout: build/layout/pe_core.gds
@@ -47,6 +52,10 @@ build/layout/pe_core.gds: layout/pe_core.py
 
 layout-png: build/layout/pe_core.gds
 	GDS=$< PNG=doc/pe_core_layout.png $(KLAYOUT) -zz -r layout/render.py
+
+# short benches of each block at the crossed corners, outside CI (about an hour of CPU)
+crossed: cosim layout
+	scripts/crossed.sh
 
 clean:
 	rm -rf build

@@ -103,14 +103,13 @@ cramp ramp 0 4p
 * photodiode at mid-scale
 vmid pdmid 0 {vdd-0.3}
 
-xaz vdd vref ramp pdmid qaz azphase
-xhold vdd vref ramp pdmid qhold holdphase
-xcrst vdd vref ramp pdmid qcrst crstphase
-xconv vdd vref ramp pdmid qconv convphase
-xazquiet vdd vref ramp pdmid qazquiet azphase quiet=1
-xholdquiet vdd vref ramp pdmid qholdquiet holdphase quiet=1
-xcrstquiet vdd vref ramp pdmid qcrstquiet crstphase quiet=1
-xconvquiet vdd vref ramp pdmid qconvquiet convphase quiet=1
+* the lines turn quiet for every phase at once by alterparam and reset, because a .noise
+* run takes every device in the circuit and a second set of phases would double its cost
+.param quiet=0
+xaz vdd vref ramp pdmid qaz azphase quiet={quiet}
+xhold vdd vref ramp pdmid qhold holdphase quiet={quiet}
+xcrst vdd vref ramp pdmid qcrst crstphase quiet={quiet}
+xconv vdd vref ramp pdmid qconv convphase quiet={quiet}
 
 * known answers across 200 fF
 rcheck kr 0 100k
@@ -137,6 +136,7 @@ set band = "dec 10 1k 10g"
 set split = "dec 10 1k 10g 1"
 
 * known answers
+set failed = 0
 noise v(kr) vrefsource $band
 let kelvin = @rcheck[temp] + 273.15
 let ktc = 1.380649e-23*kelvin/200f
@@ -146,6 +146,7 @@ let ratio = sqrt(trapz(onoise_spectrum^2, frequency)/$ktc)
 echo "kt_resistor_ratio = $&ratio"
 if abs(ratio - 1) > 0.02
   echo "error: noise of 100 kohm across 200 fF integrates to $&ratio of sqrt(kT/C)"
+  set failed = 1
 end
 
 noise v(ks) vrefsource $band
@@ -156,6 +157,7 @@ let ratio = sqrt(trapz(onoise_spectrum^2*weight(frequency, $tcds), frequency)/($
 echo "kt_weighted_ratio = $&ratio"
 if abs(ratio - 1) > 0.03
   echo "error: weighted noise of 20 Mohm across 200 fF is $&ratio of its known value"
+  set failed = 1
 end
 
 * the kit's poly resistors and MOSFETs must make noise in .noise
@@ -165,6 +167,7 @@ let ratio = sqrt(trapz(onoise_spectrum^2, frequency)/$ktc)
 echo "kt_poly_ratio = $&ratio"
 if abs(ratio - 1) > 0.1
   echo "error: the poly resistor across 200 fF gives $&ratio of sqrt(kT/C)"
+  set failed = 1
 end
 
 * BSIM4 channel noise at zero drain bias comes out somewhat under 4kT/R, so the switch only
@@ -175,82 +178,89 @@ let ratio = sqrt(trapz(onoise_spectrum^2, frequency)/$ktc)
 echo "kt_switch_ratio = $&ratio"
 if ratio < 0.8 or ratio > 1.1
   echo "error: the on switch across 200 fF gives $&ratio of sqrt(kT/C)"
+  set failed = 1
 end
 
-* AZ opens
+* every phase with its generator's noise on the lines
 noise v(qaz) vrefsource $band
 setplot previous
 let total = trapz(onoise_spectrum^2*weight(frequency, $tcds), frequency)
-set total = "$&total"
-noise v(qazquiet) vrefsource $split
+set total_az = "$&total"
+noise v(qhold) vrefsource $band
+setplot previous
+let total = trapz(onoise_spectrum^2*weight(frequency, $tcds), frequency)
+set total_hold = "$&total"
+noise v(qcrst) vrefsource $band
+setplot previous
+let total = trapz(onoise_spectrum^2*weight(frequency, $tcds), frequency)
+set total_crst = "$&total"
+noise v(qconv) vrefsource $band
+setplot previous
+let total = trapz(onoise_spectrum^2*weight(frequency, $tk1), frequency)
+set total_conv = "$&total"
+
+* every phase on quiet lines
+alterparam quiet=1
+reset
+
+* AZ opens
+noise v(qaz) vrefsource $split
 setplot previous
 let w = weight(frequency, $tcds)
 let quiet = trapz(onoise_spectrum^2*w, frequency)
-let follower = trapz(({onoise.m.xazquiet.xcore.xpix1.xfollow.msky130_fd_pr__nfet_01v8_lvt}^2
-+ + {onoise.m.xazquiet.xcore.xpix1.xselect.msky130_fd_pr__pfet_01v8}^2
-+ + {onoise.m.xazquiet.xcore.xsink.msky130_fd_pr__nfet_01v8}^2)*w, frequency)
-let ref = trapz({onoise.m.xazquiet.xcore.xsref.xn.msky130_fd_pr__nfet_01v8}^2*w, frequency)
+let follower = trapz(({onoise.m.xaz.xcore.xpix1.xfollow.msky130_fd_pr__nfet_01v8_lvt}^2
++ + {onoise.m.xaz.xcore.xpix1.xselect.msky130_fd_pr__pfet_01v8}^2
++ + {onoise.m.xaz.xcore.xsink.msky130_fd_pr__nfet_01v8}^2)*w, frequency)
+let ref = trapz({onoise.m.xaz.xcore.xsref.xn.msky130_fd_pr__nfet_01v8}^2*w, frequency)
 let az = quiet - follower - ref
-let bias = $total - quiet
+let bias = $total_az - quiet
 set follower_az = "$&follower"
 set az = "$&az"
 set ref = "$&ref"
 set bias_az = "$&bias"
 
 * X-side plate of C_S opens
-noise v(qhold) vrefsource $band
-setplot previous
-let total = trapz(onoise_spectrum^2*weight(frequency, $tcds), frequency)
-set total = "$&total"
-noise v(qholdquiet) vrefsource $split
+noise v(qhold) vrefsource $split
 setplot previous
 let w = weight(frequency, $tcds)
 let quiet = trapz(onoise_spectrum^2*w, frequency)
-let follower = trapz(({onoise.m.xholdquiet.xcore.xpix1.xfollow.msky130_fd_pr__nfet_01v8_lvt}^2
-+ + {onoise.m.xholdquiet.xcore.xpix1.xselect.msky130_fd_pr__pfet_01v8}^2
-+ + {onoise.m.xholdquiet.xcore.xsink.msky130_fd_pr__nfet_01v8}^2)*w, frequency)
+let follower = trapz(({onoise.m.xhold.xcore.xpix1.xfollow.msky130_fd_pr__nfet_01v8_lvt}^2
++ + {onoise.m.xhold.xcore.xpix1.xselect.msky130_fd_pr__pfet_01v8}^2
++ + {onoise.m.xhold.xcore.xsink.msky130_fd_pr__nfet_01v8}^2)*w, frequency)
 let hold = quiet - follower
-let bias = $total - quiet
+let bias = $total_hold - quiet
 set follower_hold = "$&follower"
 set hold = "$&hold"
 set bias_hold = "$&bias"
 
 * CRST opens
-noise v(qcrst) vrefsource $band
-setplot previous
-let total = trapz(onoise_spectrum^2*weight(frequency, $tcds), frequency)
-set total = "$&total"
-noise v(qcrstquiet) vrefsource $split
+noise v(qcrst) vrefsource $split
 setplot previous
 let w = weight(frequency, $tcds)
-let k1 = {onoise.m.xcrstquiet.xcore.xk1.xpe.msky130_fd_pr__pfet_01v8}^2
-+ + {onoise.m.xcrstquiet.xcore.xk1.xps.msky130_fd_pr__pfet_01v8}^2
-+ + {onoise.m.xcrstquiet.xcore.xk1.xpc.msky130_fd_pr__pfet_01v8}^2
-+ + {onoise.m.xcrstquiet.xcore.xk1.xnc.msky130_fd_pr__nfet_01v8}^2
-+ + {onoise.m.xcrstquiet.xcore.xk1.xni.msky130_fd_pr__nfet_01v8}^2
-+ + {onoise.m.xcrstquiet.xcore.xk1.xne.msky130_fd_pr__nfet_01v8}^2
-+ + {onoise.m.xcrstquiet.xcore.xscrst.xn.msky130_fd_pr__nfet_01v8}^2
+let k1 = {onoise.m.xcrst.xcore.xk1.xpe.msky130_fd_pr__pfet_01v8}^2
++ + {onoise.m.xcrst.xcore.xk1.xps.msky130_fd_pr__pfet_01v8}^2
++ + {onoise.m.xcrst.xcore.xk1.xpc.msky130_fd_pr__pfet_01v8}^2
++ + {onoise.m.xcrst.xcore.xk1.xnc.msky130_fd_pr__nfet_01v8}^2
++ + {onoise.m.xcrst.xcore.xk1.xni.msky130_fd_pr__nfet_01v8}^2
++ + {onoise.m.xcrst.xcore.xk1.xne.msky130_fd_pr__nfet_01v8}^2
++ + {onoise.m.xcrst.xcore.xscrst.xn.msky130_fd_pr__nfet_01v8}^2
 let k1az = trapz(k1*weight(frequency, $tk1), frequency)
 let readback = trapz((onoise_spectrum^2 - k1)*w, frequency)
-let bias = $total - trapz(onoise_spectrum^2*w, frequency)
+let bias = $total_crst - trapz(onoise_spectrum^2*w, frequency)
 set k1az = "$&k1az"
 set readback = "$&readback"
 set bias_crst = "$&bias"
 
-* conversion, K1's output referred to the ramp by its gain
+* conversion, K1's output referred to the ramp by its gain on quiet lines
 ac lin 1 100k 100k
-let gain = mag(v(qconvquiet))/mag(v(ramp))
+let gain = mag(v(qconv))/mag(v(ramp))
 let gain_db = db(gain)
 echo "k1_gain_db = $&gain_db"
 set gain = "$&gain"
 noise v(qconv) vrefsource $band
 setplot previous
-let total = trapz((onoise_spectrum/$gain)^2*weight(frequency, $tk1), frequency)
-set total = "$&total"
-noise v(qconvquiet) vrefsource $band
-setplot previous
 let k1 = trapz((onoise_spectrum/$gain)^2*weight(frequency, $tk1), frequency)
-let bias = $total - k1
+let bias = $total_conv/$gain^2 - k1
 set k1 = "$&k1"
 set bias_conv = "$&bias"
 
@@ -264,15 +274,17 @@ let readback_mv = 1e3*sqrt($readback)
 let k1_mv = 1e3*sqrt($k1)
 let bias_mv = 1e3*sqrt($bias_az + $bias_hold + $bias_crst + $bias_conv)
 let cds_mv = sqrt(az_mv^2 + ref_mv^2 + hold_mv^2 + follower_mv^2 + k1az_mv^2 + readback_mv^2 + k1_mv^2 + bias_mv^2)
-echo "az_mv = $&az_mv"
-echo "ref_mv = $&ref_mv"
-echo "hold_mv = $&hold_mv"
-echo "follower_mv = $&follower_mv"
-echo "k1az_mv = $&k1az_mv"
-echo "readback_mv = $&readback_mv"
-echo "k1_mv = $&k1_mv"
-echo "bias_mv = $&bias_mv"
-echo "cds_mv = $&cds_mv"
+if $failed = 0
+  echo "az_mv = $&az_mv"
+  echo "ref_mv = $&ref_mv"
+  echo "hold_mv = $&hold_mv"
+  echo "follower_mv = $&follower_mv"
+  echo "k1az_mv = $&k1az_mv"
+  echo "readback_mv = $&readback_mv"
+  echo "k1_mv = $&k1_mv"
+  echo "bias_mv = $&bias_mv"
+  echo "cds_mv = $&cds_mv"
+end
 .endc
 
 .end
