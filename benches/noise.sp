@@ -133,7 +133,6 @@ let tk1 = 130*50n
 set tcds = "$&tcds"
 set tk1 = "$&tk1"
 set band = "dec 10 1k 10g"
-set split = "dec 10 1k 10g 1"
 
 * known answers
 set failed = 0
@@ -203,52 +202,29 @@ set total_conv = "$&total"
 alterparam quiet=1
 reset
 
-* AZ opens
-noise v(qaz) vrefsource $split
+* each phase on quiet lines; the element is simulated as drawn, where its devices have
+* no names to split a phase's noise by, so CRST's phase, which holds K1's auto-zero
+* noise and the read-back noise of A, is weighted at K1's longer interval, which can
+* only overstate the read-back part
+noise v(qaz) vrefsource $band
 setplot previous
-let w = weight(frequency, $tcds)
-let quiet = trapz(onoise_spectrum^2*w, frequency)
-let follower = trapz(({onoise.m.xaz.xcore.xpix1.xfollow.msky130_fd_pr__nfet_01v8_lvt}^2
-+ + {onoise.m.xaz.xcore.xpix1.xselect.msky130_fd_pr__pfet_01v8}^2
-+ + {onoise.m.xaz.xcore.xsink.msky130_fd_pr__nfet_01v8}^2)*w, frequency)
-let ref = trapz({onoise.m.xaz.xcore.xsref.xn.msky130_fd_pr__nfet_01v8}^2*w, frequency)
-let az = quiet - follower - ref
+let quiet = trapz(onoise_spectrum^2*weight(frequency, $tcds), frequency)
 let bias = $total_az - quiet
-set follower_az = "$&follower"
-set az = "$&az"
-set ref = "$&ref"
+set az = "$&quiet"
 set bias_az = "$&bias"
 
-* X-side plate of C_S opens
-noise v(qhold) vrefsource $split
+noise v(qhold) vrefsource $band
 setplot previous
-let w = weight(frequency, $tcds)
-let quiet = trapz(onoise_spectrum^2*w, frequency)
-let follower = trapz(({onoise.m.xhold.xcore.xpix1.xfollow.msky130_fd_pr__nfet_01v8_lvt}^2
-+ + {onoise.m.xhold.xcore.xpix1.xselect.msky130_fd_pr__pfet_01v8}^2
-+ + {onoise.m.xhold.xcore.xsink.msky130_fd_pr__nfet_01v8}^2)*w, frequency)
-let hold = quiet - follower
+let quiet = trapz(onoise_spectrum^2*weight(frequency, $tcds), frequency)
 let bias = $total_hold - quiet
-set follower_hold = "$&follower"
-set hold = "$&hold"
+set hold = "$&quiet"
 set bias_hold = "$&bias"
 
-* CRST opens
-noise v(qcrst) vrefsource $split
+noise v(qcrst) vrefsource $band
 setplot previous
-let w = weight(frequency, $tcds)
-let k1 = {onoise.m.xcrst.xcore.xk1.xpe.msky130_fd_pr__pfet_01v8}^2
-+ + {onoise.m.xcrst.xcore.xk1.xps.msky130_fd_pr__pfet_01v8}^2
-+ + {onoise.m.xcrst.xcore.xk1.xpc.msky130_fd_pr__pfet_01v8}^2
-+ + {onoise.m.xcrst.xcore.xk1.xnc.msky130_fd_pr__nfet_01v8}^2
-+ + {onoise.m.xcrst.xcore.xk1.xni.msky130_fd_pr__nfet_01v8}^2
-+ + {onoise.m.xcrst.xcore.xk1.xne.msky130_fd_pr__nfet_01v8}^2
-+ + {onoise.m.xcrst.xcore.xscrst.xn.msky130_fd_pr__nfet_01v8}^2
-let k1az = trapz(k1*weight(frequency, $tk1), frequency)
-let readback = trapz((onoise_spectrum^2 - k1)*w, frequency)
-let bias = $total_crst - trapz(onoise_spectrum^2*w, frequency)
-set k1az = "$&k1az"
-set readback = "$&readback"
+let quiet = trapz(onoise_spectrum^2*weight(frequency, $tk1), frequency)
+let bias = $total_crst - trapz(onoise_spectrum^2*weight(frequency, $tcds), frequency)
+set crst = "$&quiet"
 set bias_crst = "$&bias"
 
 * conversion, K1's output referred to the ramp by its gain on quiet lines
@@ -266,21 +242,15 @@ set bias_conv = "$&bias"
 
 * terms in mV rms, added in power
 let az_mv = 1e3*sqrt($az)
-let ref_mv = 1e3*sqrt($ref)
 let hold_mv = 1e3*sqrt($hold)
-let follower_mv = 1e3*sqrt($follower_az + $follower_hold)
-let k1az_mv = 1e3*sqrt($k1az)
-let readback_mv = 1e3*sqrt($readback)
+let crst_mv = 1e3*sqrt($crst)
 let k1_mv = 1e3*sqrt($k1)
 let bias_mv = 1e3*sqrt($bias_az + $bias_hold + $bias_crst + $bias_conv)
-let cds_mv = sqrt(az_mv^2 + ref_mv^2 + hold_mv^2 + follower_mv^2 + k1az_mv^2 + readback_mv^2 + k1_mv^2 + bias_mv^2)
+let cds_mv = sqrt(az_mv^2 + hold_mv^2 + crst_mv^2 + k1_mv^2 + bias_mv^2)
 if $failed = 0
   echo "az_mv = $&az_mv"
-  echo "ref_mv = $&ref_mv"
   echo "hold_mv = $&hold_mv"
-  echo "follower_mv = $&follower_mv"
-  echo "k1az_mv = $&k1az_mv"
-  echo "readback_mv = $&readback_mv"
+  echo "crst_mv = $&crst_mv"
   echo "k1_mv = $&k1_mv"
   echo "bias_mv = $&bias_mv"
   echo "cds_mv = $&cds_mv"

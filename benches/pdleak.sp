@@ -1,6 +1,8 @@
 pdleak: photodiode node leakage during integration
 
-.option gmin=1e-15
+* 1e-15 leaves the drawn element without an operating point at ss_cold; 1e-14 adds no
+* more than 0.02 pA at the photodiode node
+.option gmin=1e-14
 
 vdd vdd 0 {vdd}
 

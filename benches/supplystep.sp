@@ -78,7 +78,7 @@ end
 save v(zero) v(ramp) v(eoc0) v(eocp) v(eocm) v(eocgp) v(eocgm) v(vssp) v(vssm) v(checkramp) v(checkeoc) v(held)
 let half = 0.5*@vdd[dc]
 let tstop = 200n + 140*50n
-tran 0.5n $&tstop 0 1n
+tran 1n $&tstop 0 10n
 
 * decision levels; the first pass checks the measure on the known ramp
 * EOC of an element on a stepped ground is read against that ground

@@ -104,3 +104,129 @@ that covers it.
      - bufbend, a row of the project's own: the buffer's static bend over the
        ramp in 10 mismatch samples at most 0.1 LSB; bufstep prints the bend at
        every corner
+
+Review of the first cut
+-----------------------
+
+The first cut was read as netlists and benches, a clean clone was run through CI, and
+the amplifier loops' AC data were written out at tt. Each finding has its row and the
+run that shows it fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - compdelay centred its step on the level at which EOC fell during a slow fall, which
+       lies past the static threshold by the ramp rate times the decision time, so the
+       delay read short (24.2 ns at ss_hot, estimated 1 to 2 ns short). The EOC wire load
+       was missing.
+     - high
+     - FIXME12
+     - compdelay at every corner, with its centring error printed
+   * - 13
+     - ss_hot left 0.8 ns for layout, and each femtofarad on k1out costs about 1 to 1.5 ns.
+     - high
+     - FIXME13
+     - compdelay on the schematic at the locked and crossed corners, then on the
+       extracted element at every corner
+   * - 14
+     - The A loops peaked by 21 dB near 200 kHz with a phase swing of about 230 deg, and
+       the printed margins were wrapped readings past it. bias_gen's own loop was never
+       shown and the read-back loop was never built.
+     - high
+     - The pfet load lines are made in each element (pe_bias), so no element loop passes
+       through the generator. The load copy at each opened loop's far end shared the
+       stage's bias lines and fed its amplified signal back through them, which turned
+       the loop's phase into a lead of up to 300 deg; each copy's output is now held at
+       AC ground. Margins are read at the last 0 dB crossing from the phase unwrapped from
+       1 kHz, with the peaking printed beside each, and no loop peaks. The read-back loop
+       has its own row. biasloop shows the constant-gm core's loop gain (below -6.6 dB at
+       every frequency and corner) and a kick on each line, which recovers without
+       swinging back.
+     - stability and biasloop at every corner; noise
+   * - 15
+     - startup, compdelay and stability echoed "error" on a failed known answer and still
+       printed their figure.
+     - medium
+     - FIXME15
+     - each bench's known-answer case on a broken copy of its measure
+   * - 16
+     - .ci/run exited when ngspice or iverilog was missing.
+     - medium
+     - FIXME16
+     - CI on a new machine
+   * - 17
+     - The sign-off took 47 to 50 minutes on 8 cores, main9 alone 2012 to 2177 s, and a
+       clean clone under shared load failed with main9 past its limit after 17,055 s of
+       CPU.
+     - high
+     - FIXME17
+     - CI time in the README
+   * - 18
+     - The decision level followed VDD against VDDA: a 20 mV step on VDD alone mid-ramp
+       moved a code by 4 LSB, because VBP and VCP were made on VDDA.
+     - high
+     - Every pfet load is biased from a replica branch in its own element on the
+       element's VDD (pe_bias); bias_gen sends only VSS-referred lines (VCN, VBN). The
+       supplystep bench gives 4.12 LSB on the circuit before the change and FIXME18 after.
+     - supply_step, a row of the project's own, at every corner
+
+Review of the revised plan
+--------------------------
+
+The changes above (the element's own load bias, lvt loads, K1 at 10 uA, kit-cell drivers)
+were reviewed again by a reviewer who had no part in them and who had only the
+requirements, the locked limits and the plan with its changes. The reviewer worked by
+hand and with single-device runs of the kit's models.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - The lvt cascode's knee held A at 47.5 dB or less at Y = 1.13 V at ss_hot, so A's
+       part of the curvature rose to 0.11 to 0.16 LSB, over its 0.1 LSB budget.
+     - medium
+     - Loads and replica at W = 8 um (K1 16 um): 53.9 dB at Y = 1.13 V at ss_hot with the
+       larger input below, 58.2 dB at 0.49 V.
+     - stability prints A's gain at 0.49, 0.8 and 1.13 V at every corner; codes and frame
+   * - 20
+     - The lvt CRST switch of L = 0.15 um leaked 40 to 92 pA at ff_hot, growing with the
+       voltage across it, which bent the transfer by 0.22 LSB over a 13 us conversion.
+     - medium
+     - CRST at L = 0.3 um and W = 1.26 um: 5.0 to 6.5 pA over the same range, little change
+       with voltage, 78 deg in K1's auto-zero loop at ss_cold.
+     - frame and codes at ff_hot; stability
+   * - 21
+     - A 20 mV step on the element's VSS against the generator's moves the decision by 4.5
+       LSB, since K1's threshold follows its own ground.
+     - medium
+     - None in the element: the single-ended inverter comparator of the published element
+       decides against its own ground. The sensitivity is printed and the datasheet states
+       the ground difference that the array must hold.
+     - supplystep prints ground_shift_lsb at every corner
+   * - 22
+     - The kit-cell drivers add about 190 transistors, which could take main9 past its
+       time-out.
+     - low
+     - FIXME22
+     - main9's CPU time in the README
+   * - 23
+     - VBN drives six gates in every element from a 1 uA diode, so a large array would
+       settle slowly after power-up, and the start-up row watches only the reference.
+     - low
+     - VBN and VCN now pass a filter of about 1 Mohm and 8 pF in bias_gen, which settles
+       in tens of microseconds whatever the array; the datasheet states the settling
+       time before the first frame.
+     - biasloop's line kick
