@@ -445,9 +445,12 @@ def capacitors(d):
         for cy in (y + 6.5, y + 7.5):
             d.box("via3", outer_x - side * RING / 2 - 0.1, cy - 0.1, outer_x - side * RING / 2 + 0.1, cy + 0.1)
 
+    # Every plate that holds a level (X1..X4) is kept away from the nets that move while it
+    # holds (Z, plate, RAMP): a coupling of 0.6 fF to such a net moves that pixel's level by
+    # about 1 mV. C_S1 goes straight up. C_S2, C_S3 and C_S4 leave through the outer gaps,
+    # next only to dummies, the frame and their own plates: B(i) on met2 in the gap, X(i) on
+    # met4 over the frame to a via outside it, where met3 is far enough from every capm.
     exits = {}
-    left_gap = CAP_ORIGIN + MIM
-    right_gap = CAP_ORIGIN + CAP_PITCH + MIM
     top = ARRAY + 0.5
 
     # C_S1 straight up
@@ -457,33 +460,49 @@ def capacitors(d):
     path(d, "X1", ("met4", x + 3.0, y + MIM - 1), ("met4", x + 3.0, top), width=0.4)
     path(d, "B1", ("met3", x + 6.0, y + MIM + PLATE_VIA), ("met2", x + 6.0, y + MIM + PLATE_VIA), ("met2", x + 6.0, top))
 
-    # C_S4 into the left gap, C_S3 round into it from below
-    lanes = {"B4": left_gap + 0.65, "X4": left_gap + 0.9, "B3": left_gap + 1.3, "X3": left_gap + 1.7}
+    # left: B4 in the outer gap, X3 and X4 outside the frame
+    gap = RING + RING_GAP / 2 - MIM_PLATE / 2
+    lanes = {"B4": gap + 0.35, "X3": -1.05, "X4": -0.6}
     x, y = capm_origin(1, 0)
-    path(d, "X4", ("met4", x + MIM - 1, y + 7), ("met4", lanes["X4"], y + 7), ("met4", lanes["X4"], top), width=0.4)
-    path(d, "B4", ("met3", x + MIM + PLATE_VIA, y + 6), ("met2", x + MIM + PLATE_VIA, y + 6),
+    path(d, "X4", ("met4", x + 1, y + 7), ("met4", lanes["X4"], y + 7), ("met2", lanes["X4"], y + 7),
+         ("met2", lanes["X4"], top))
+    path(d, "B4", ("met3", x - PLATE_VIA, y + 6), ("met2", x - PLATE_VIA, y + 6),
          ("met2", lanes["B4"], y + 6), ("met2", lanes["B4"], top))
+    # C_S3 out of its lower edge and along the bottom gap
     x, y = capm_origin(0, 1)
-    cross = y + MIM + CAP_GAP / 2
-    path(d, "X3", ("met4", x + 1.5, y + MIM - 1), ("met4", x + 1.5, cross + 0.35),
-         ("met4", lanes["X3"], cross + 0.35), ("met4", lanes["X3"], top), width=0.4)
-    path(d, "B3", ("met3", x + 2.5, y + MIM + PLATE_VIA), ("met2", x + 2.5, y + MIM + PLATE_VIA),
-         ("met2", x + 2.5, cross - 0.35), ("met2", lanes["B3"], cross - 0.35), ("met2", lanes["B3"], top))
-    for net, lane in lanes.items():
-        exits[net] = ("met4" if net[0] == "X" else "met2", lane)
+    path(d, "X3", ("met4", x + 1.5, y + 1), ("met4", x + 1.5, gap), ("met4", lanes["X3"], gap),
+         ("met2", lanes["X3"], gap), ("met2", lanes["X3"], top))
+    # B3 the other way, under the frame and up the right outer gap, clear of X3
+    lanes["B3"] = ARRAY - gap + 0.5
+    path(d, "B3", ("met3", x + 2.5, y - PLATE_VIA), ("met2", x + 2.5, y - PLATE_VIA), ("met2", x + 2.5, RING / 2),
+         ("met2", lanes["B3"], RING / 2), ("met2", lanes["B3"], top))
 
-    # C and C_S2 into the right gap
-    lanes = {"Z": right_gap + 0.7, "plate": right_gap + 0.9, "B2": right_gap + 1.6, "X2": right_gap + 1.9}
-    x, y = capm_origin(1, 1)
-    path(d, "Z", ("met4", x + MIM - 1, y + 7), ("met4", lanes["Z"], y + 7), ("met4", lanes["Z"], top), width=0.4)
-    path(d, "plate", ("met3", x + MIM + PLATE_VIA, y + 6), ("met2", x + MIM + PLATE_VIA, y + 6),
-         ("met2", lanes["plate"], y + 6), ("met2", lanes["plate"], top))
+    # right: C_S2 out of its right edge, B2 (and B3) in the outer gap, X2 outside the frame
+    lanes.update({"B2": ARRAY - gap, "X2": ARRAY + 0.55})
     x, y = capm_origin(1, 2)
-    path(d, "X2", ("met4", x + 1, y + 7), ("met4", lanes["X2"], y + 7), ("met4", lanes["X2"], top), width=0.4)
-    path(d, "B2", ("met3", x - PLATE_VIA, y + 6), ("met2", x - PLATE_VIA, y + 6),
+    path(d, "X2", ("met4", x + MIM - 1, y + 7), ("met4", lanes["X2"], y + 7), ("met4", lanes["X2"], y + 9.9),
+         ("met2", lanes["X2"], y + 9.9), ("met2", lanes["X2"], top))
+    path(d, "B2", ("met3", x + MIM + PLATE_VIA, y + 6), ("met2", x + MIM + PLATE_VIA, y + 6),
          ("met2", lanes["B2"], y + 6), ("met2", lanes["B2"], top))
-    for net, lane in lanes.items():
-        exits[net] = ("met4" if net in ("Z", "X2") else "met2", lane)
+    for net in ("B2", "X2", "B3", "X3", "B4", "X4"):
+        exits[net] = ("met2", lanes[net])
+    # met2 under each side of the frame between the B lanes inside and the X lanes outside,
+    # so that no pair couples more than its own unit does
+    for shield_x in (RING / 2, ARRAY - RING / 2):
+        path(d, "VSS", ("met2", shield_x, 2.0), ("met2", shield_x, ARRAY - RING / 2), ("met3", shield_x, ARRAY - RING / 2))
+
+    # C up the gap on its right, shielded from C_S1 above it and from C_S2 beside it
+    right_gap = CAP_ORIGIN + CAP_PITCH + MIM
+    lane = right_gap + 1.3
+    x, y = capm_origin(1, 1)
+    path(d, "Z", ("met4", x + MIM - 1, y + 7), ("met4", lane, y + 7), ("met4", lane, top), width=0.4)
+    path(d, "plate", ("met3", x + MIM + PLATE_VIA, y + 6), ("met2", x + MIM + PLATE_VIA, y + 6),
+         ("met2", lane, y + 6), ("met2", lane, top))
+    exits["Z"] = ("met4", lane)
+    exits["plate"] = ("met2", lane)
+    frame = ARRAY - RING / 2
+    for shield_x, start in ((right_gap + 0.55, capm_origin(2, 1)[1] - 0.5), (right_gap + 2.05, y - 0.5)):
+        path(d, "VSS", ("met4", shield_x, start), ("met4", shield_x, frame), ("met3", shield_x, frame), width=0.4)
     return exits
 
 
@@ -1078,12 +1097,16 @@ def trunk(d, net, y, points, layer="met3", reach=()):
             vias.append(x)
 
 
+# supply straps down the left side: VSS inside, next to the plates' lanes
+LEFT_VSS = -1.6
+LEFT_VDD = -2.2
+
 # tracks of the channel between the array and the switch row, from the bottom; the B(i)
 # and X(i) runs share tracks, and each plate's exit rises to a track below every switch
 # drop that it passes. Z runs between a grounded track and VREF, because Y and RAMP
 # move while Z holds K1's auto-zeroed level.
 CHANNEL = {net: ARRAY + 0.75 + 0.7 * k for k, net in enumerate(
-    ["Bfan", "B3", "X3", "Xfan", "RAMP", "plate", "COL", "shield", "Z", "VREF", "Y", "X", "YS"])}
+    ["Bfan", "X3", "B3", "Xfan", "guard", "RAMP", "plate", "COL", "shield", "Z", "VREF", "Y", "X", "YS"])}
 
 
 def channel(d, pins, exits, right):
@@ -1091,19 +1114,27 @@ def channel(d, pins, exits, right):
     for net in ("B1", "B2", "B3", "B4"):
         layer, x = exits[net]
         trunk(d, net, CHANNEL["B3" if net == "B3" else "Bfan"], pins.drops.pop(net) + [(x, ARRAY)])
+    reach = max([exits[net][1] for net in ("X1", "X2", "X3", "X4")]
+                + [x for net in ("X1", "X2", "X3", "X4") for x, _ in pins.drops[net]]) + 0.8
     for net in ("X1", "X2", "X3", "X4"):
         layer, x = exits[net]
         y = CHANNEL["X3" if net == "X3" else "Xfan"]
-        path(d, net, ("met4", x, ARRAY), ("met4", x, y), ("met3", x, y))
-        trunk(d, net, y, pins.drops.pop(net), reach=[x])
+        if layer == "met4":
+            path(d, net, ("met4", x, ARRAY), ("met4", x, y), ("met3", x, y))
+            trunk(d, net, y, pins.drops.pop(net), reach=[x])
+        else:
+            trunk(d, net, y, pins.drops.pop(net) + [(x, ARRAY)])
     layer, x = exits["plate"]
     trunk(d, "plate", CHANNEL["plate"], pins.drops.pop("plate") + [(x, ARRAY)])
     layer, x = exits["Z"]
     path(d, "Z", ("met4", x, ARRAY), ("met4", x, CHANNEL["Z"]), ("met3", x, CHANNEL["Z"]))
     points = pins.drops.pop("Z") + pins.lines.pop("Z")
     trunk(d, "Z", CHANNEL["Z"], points, reach=[x])
-    path(d, "VSS", ("met3", -2.2, CHANNEL["shield"]), ("met3", max(p[0] for p in points) + 0.8, CHANNEL["shield"]))
-    via_stack(d, -2.2, CHANNEL["shield"], "met2", "met3")
+    path(d, "VSS", ("met3", LEFT_VSS, CHANNEL["shield"]), ("met3", max(p[0] for p in points) + 0.8, CHANNEL["shield"]))
+    via_stack(d, LEFT_VSS, CHANNEL["shield"], "met2", "met3")
+    # the plates' tracks below, RAMP and plate above
+    path(d, "VSS", ("met3", LEFT_VSS, CHANNEL["guard"]), ("met3", reach, CHANNEL["guard"]))
+    via_stack(d, LEFT_VSS, CHANNEL["guard"], "met2", "met3")
     for net in ("YS", "Y", "X", "COL"):
         trunk(d, net, CHANNEL[net], pins.drops.pop(net) + pins.lines.pop(net, []))
     trunk(d, "VREF", CHANNEL["VREF"], pins.drops.pop("VREF"), reach=[-2.5])
@@ -1230,7 +1261,7 @@ def power(d, right, top, rails, supplies, amp_y):
     """VSS and VDD straps on met2 down both sides, every row's rails out to them, and the
     array's frame, xccn's tap and the bypass MIMs' bottom plate on met3. rails: [(net, y,
     x on the rail, side)]."""
-    sides = {"VSS": (-2.2, right + 1.4), "VDD": (-1.6, right + 2.0)}
+    sides = {"VSS": (LEFT_VSS, right + 1.4), "VDD": (LEFT_VDD, right + 2.0)}
     for net, xs in sides.items():
         for x in xs:
             path(d, net, ("met2", x, 0.5), ("met2", x, top), width=0.4)
@@ -1269,7 +1300,7 @@ def build():
 
     # driver rows, one block of cells over each switch group, in the order of the array's
     # exits so that plates reach their switches over short runs
-    row_y = ARRAY + 9.0
+    row_y = ARRAY + 9.7
     logic_y = row_y + VDD_RAIL + 2.1
     logic_x = 4.5
     tapcell, fill = (TAP, {}), (FILL, {})
