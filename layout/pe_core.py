@@ -155,6 +155,33 @@ ENDCAP = 0.13
 GATE_CONTACT = 0.235   # diffusion edge to the gate licon
 
 
+def contact_column(d, x, bottom, upper, metal=True):
+    """A source/drain column at x over the diffusion from bottom to upper: licons on li, and
+    with metal, mcons and a met1 strap over the same height."""
+    rows = contacts(bottom, upper, 0.17, 0.17, 0.06)
+    for cy in rows:
+        d.box("licon", x - 0.085, cy - 0.085, x + 0.085, cy + 0.085)
+    d.box("li", x - 0.085, min(rows) - 0.165, x + 0.085, max(rows) + 0.165)
+    if not metal:
+        return
+    for cy in contacts(min(rows) - 0.085, max(rows) + 0.085, 0.17, 0.19, 0):
+        mcon(d, x, cy)
+    d.box("met1", x - 0.13, bottom, x + 0.13, upper)
+
+
+def gate_bar(d, cuts, centre, middle):
+    """A gate contact bar at height centre: licons on the poly at cuts, li over them, and
+    mcons with a met1 bar that reaches at least to the via place at middle."""
+    for cx in cuts:
+        d.box("licon", cx - 0.085, centre - 0.085, cx + 0.085, centre + 0.085)
+    d.box("li", cuts[0] - 0.165, centre - 0.085, cuts[-1] + 0.165, centre + 0.085)
+    pads = contacts(cuts[0] - 0.165, cuts[-1] + 0.165, 0.17, 0.19, 0)
+    for cx in pads:
+        mcon(d, cx, centre)
+    d.box("met1", min(pads[0] - 0.145, middle - 0.16), centre - 0.145,
+          max(pads[-1] + 0.145, middle + 0.16), centre + 0.145)
+
+
 def mosfet(d, x, y, model, w, l, fingers=1, gates=None, sd=SD, bare=(), reach=0):
     """Gates side by side on one diffusion whose lower left corner is (x, y).
     gates gives each gate's contact side, t or b; neighbours with the same letter share
@@ -174,16 +201,8 @@ def mosfet(d, x, y, model, w, l, fingers=1, gates=None, sd=SD, bare=(), reach=0)
         d.box("lvtn", x + sd - 0.18, y - 0.18, x + length - sd + 0.18, y + w + 0.18)
 
     columns = [snap(x + sd / 2 + i * (l + sd)) for i in range(count + 1)]
-    rows = contacts(y, y + w, 0.17, 0.17, 0.06)
     for k, cx in enumerate(columns):
-        for cy in rows:
-            d.box("licon", cx - 0.085, cy - 0.085, cx + 0.085, cy + 0.085)
-        d.box("li", cx - 0.085, min(rows) - 0.165, cx + 0.085, max(rows) + 0.165)
-        if k in bare:
-            continue
-        for cy in contacts(min(rows) - 0.085, max(rows) + 0.085, 0.17, 0.19, 0):
-            mcon(d, cx, cy)
-        d.box("met1", cx - 0.13, y, cx + 0.13, y + w)
+        contact_column(d, cx, y, y + w, k not in bare)
 
     starts = [x + sd + i * (l + sd) for i in range(count)]
     centres = []
@@ -199,15 +218,8 @@ def mosfet(d, x, y, model, w, l, fingers=1, gates=None, sd=SD, bare=(), reach=0)
         left, right = min(left, middle - 0.135), max(right, middle + 0.135)
         d.box("poly", left, centre - 0.165, right, centre + 0.165)
         cuts = contacts(left, right, 0.17, 0.17, 0.05) if not reach else [middle]
-        for cx in cuts:
-            d.box("licon", cx - 0.085, centre - 0.085, cx + 0.085, centre + 0.085)
         d.box("npc", cuts[0] - 0.185, centre - 0.185, cuts[-1] + 0.185, centre + 0.185)
-        d.box("li", cuts[0] - 0.165, centre - 0.085, cuts[-1] + 0.165, centre + 0.085)
-        pads = contacts(cuts[0] - 0.165, cuts[-1] + 0.165, 0.17, 0.19, 0)
-        for cx in pads:
-            mcon(d, cx, centre)
-        d.box("met1", min(pads[0] - 0.145, middle - 0.16), centre - 0.145,
-              max(pads[-1] + 0.145, middle + 0.16), centre + 0.145)
+        gate_bar(d, cuts, centre, middle)
         for start in starts[first:i]:
             d.box("poly", start, y - ENDCAP if up else y + w + ENDCAP, start + l, centre)
         centres.append((middle, centre))
@@ -304,28 +316,13 @@ def chain(d, x, y, names, top=False, wide=None, far=(), bare=()):
         stem = (bottom - ENDCAP) if top != (k in far) else (upper + ENDCAP)
         d.box("poly", gates[k], stem, gates[k] + l, centre)
         cuts = contacts(pad_left, pad_right, 0.17, 0.17, 0.05)
-        for cx in cuts:
-            d.box("licon", cx - 0.085, centre - 0.085, cx + 0.085, centre + 0.085)
-        d.box("li", cuts[0] - 0.165, centre - 0.085, cuts[-1] + 0.165, centre + 0.085)
-        pads = contacts(cuts[0] - 0.165, cuts[-1] + 0.165, 0.17, 0.19, 0)
-        for cx in pads:
-            mcon(d, cx, centre)
-        d.box("met1", min(pads[0] - 0.145, middle - 0.16), centre - 0.145,
-              max(pads[-1] + 0.145, middle + 0.16), centre + 0.145)
+        gate_bar(d, cuts, centre, middle)
         bars.append((middle, centre))
     d.box("npc", gates[0] - 0.1, near - 0.185, gates[-1] + sizes[-1][2] + 0.1, near + 0.185)
 
     for k, cx in enumerate(columns):
         bottom, upper = span(min(widths[max(k - 1, 0)], widths[min(k, count - 1)]))
-        rows = contacts(bottom, upper, 0.17, 0.17, 0.06)
-        for cy in rows:
-            d.box("licon", cx - 0.085, cy - 0.085, cx + 0.085, cy + 0.085)
-        d.box("li", cx - 0.085, min(rows) - 0.165, cx + 0.085, max(rows) + 0.165)
-        if k in bare:
-            continue
-        for cy in contacts(min(rows) - 0.085, max(rows) + 0.085, 0.17, 0.19, 0):
-            mcon(d, cx, cy)
-        d.box("met1", cx - 0.13, bottom, cx + 0.13, upper)
+        contact_column(d, cx, bottom, upper, k not in bare)
 
     bottom, upper = span(max(widths))
     d.box("psdm" if pfet else "nsdm", x - 0.125, bottom - 0.125, end + 0.125, upper + 0.125)
