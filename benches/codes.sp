@@ -6,11 +6,14 @@ olapex code error, nine levels on pixel 1 in 24-code windows, logic in the loop
 .include $ROOT/benches/logic_harness.inc
 .include $ROOT/benches/element.inc
 
-* levels in nA at the centres of codes 20 to 236 in steps of 27 on the typical
-* transfer, each 0.3 code below its code in read-back terms
+* levels in nA for codes 20 to 236 in steps of 27 on the typical transfer of the drawn
+* element (extracted: 75.0 codes a nanoampere, each code 4.14 codes above its CDS output),
+* each 0.32 code below the centre of its code, where the corners' offsets and gains, read
+* from a first run at the centres, were to keep every level off a code edge; the corners' gains
+* differ by up to 2.1 codes over the nine levels, so a level can still fall at an edge
 * each window starts 12 codes above its level's code
-.param level0=0.1951 level1=0.5385 level2=0.8815 level3=1.2239 level4=1.5656
-+ level5=1.9069 level6=2.2482 level7=2.5893 level8=2.9305
+.param level0=0.1326 level1=0.4935 level2=0.8540 level3=1.2143 level4=1.5742
++ level5=1.9338 level6=2.2931 level7=2.6520 level8=3.0107
 
 * a windowed cycle is 135 ticks from 150 ns, and the level steps in its reset
 .param cycle=6.75u step=250n readback=5.225u

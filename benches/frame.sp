@@ -7,7 +7,9 @@ olapex one four-pixel frame, full ramps, logic in the loop
 .include $ROOT/benches/element.inc
 
 * levels in nA, from near dark to near full scale
-* they sit at the centres of codes 15, 90, 165 and 240 on the typical transfer
+* they sit at the centres of codes 15, 90, 165 and 240 on the typical transfer of the
+* schematic; the drawn element, whose gain is 5 % lower, gives codes 19, 91, 162 and 233
+* at tt
 .param level1=0.1313 level2=1.0844 level3=2.0332 level4=2.9810
 vlight1 light1 0 {level1}
 vlight2 light2 0 {level2}
@@ -38,6 +40,8 @@ vlight4 light4 0 {level4}
 + + (eoc_3 < 150n + 2*cycle + rampstart) + (eoc_4 < 150n + 3*cycle + rampstart)'
 
 .save v(xtop.xcore.y) v(EOC) v(RAMP)
-.option klu
+* at reltol 1e-3 the four codes stay at every corner and the CDS outputs move by 0.01 LSB
+* at most against 1e-4, on the extracted element, and the run takes a third less time
+.option klu reltol=1e-3
 
 .end

@@ -7,7 +7,8 @@ olapex nine-level staircase on four pixels, full ramps, logic in the loop
 .include $ROOT/benches/element.inc
 
 * levels in nA at the centres of codes 20 to 236 in steps of 27 on the typical
-* transfer, each 0.3 code below its code in read-back terms, one a frame
+* transfer of the schematic, each 0.3 code below its code in read-back terms, one a
+* frame; the drawn element, whose gain is 5 % lower, gives codes 24 to 230 at tt
 .param level0=0.1951 level1=0.5385 level2=0.8815 level3=1.2239 level4=1.5656
 + level5=1.9069 level6=2.2482 level7=2.5893 level8=2.9305
 
