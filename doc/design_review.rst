@@ -127,12 +127,19 @@ run that shows it fixed.
        delay read short (24.2 ns at ss_hot, estimated 1 to 2 ns short). The EOC wire load
        was missing.
      - high
-     - FIXME12
+     - The static threshold is found by bisection on held levels to 1/256 LSB, the 1 LSB
+       step is placed about it, the centring error is printed and a centring over 0.25 LSB
+       voids the run; EOC carries the 10 fF wire of the element benches. On the same
+       circuit the new bench read 2.8 to 5.2 ns longer than the old one.
      - compdelay at every corner, with its centring error printed
    * - 13
      - ss_hot left 0.8 ns for layout, and each femtofarad on k1out costs about 1 to 1.5 ns.
      - high
-     - FIXME13
+     - K1 runs at 12 to 20 uA with lvt loads of W = 8 um and L = 0.5 um, and its input at
+       L = 0.3 um; on the schematic compdelay gave 16.0 ns at ss_hot and 11.8 to 13.9 ns at
+       the other locked and the crossed corners. k1out is drawn on li alone, with 1.64 fF
+       of wiring, and the extracted element gives 14.3 to 18.7 ns at the locked corners in
+       the sign-off at commit 2e7c96c, and 13.6 to 16.7 ns at the crossed corners.
      - compdelay on the schematic at the locked and crossed corners, then on the
        extracted element at every corner
    * - 14
@@ -154,19 +161,30 @@ run that shows it fixed.
      - startup, compdelay and stability echoed "error" on a failed known answer and still
        printed their figure.
      - medium
-     - FIXME15
+     - A failed check leaves its figure unprinted and ends ngspice with an error, so the
+       row has no figure and fails. Each check has a known-answer case, a patch that
+       scales a copy of its measure, and `make known-answers` shows every such run
+       voided.
      - each bench's known-answer case on a broken copy of its measure
    * - 16
      - .ci/run exited when ngspice or iverilog was missing.
      - medium
-     - FIXME16
-     - CI on a new machine
+     - .ci/run installs with apt-get each package that it uses and finds missing (make,
+       rsync, ngspice, iverilog, coreutils, pytest), and the klayout module with pip where
+       $PYTHON_EXE lacks it.
+     - .ci/run on a clean clone; on this machine every tool was present, so no install
+       step has run yet
    * - 17
      - The sign-off took 47 to 50 minutes on 8 cores, main9 alone 2012 to 2177 s, and a
        clean clone under shared load failed with main9 past its limit after 17,055 s of
        CPU.
      - high
-     - FIXME17
+     - fpn runs each sample once at a 10 ns largest step (6584 s of CPU to 559 s), the
+       logic's clock is a one-breakpoint timing mark, main9 and supply run at reltol 1e-3
+       and frame too, each checked against its codes. The sign-off at commit 2e7c96c took
+       7773 s of CPU over both configurations and 36 minutes on 8 cores, main9 1645 s.
+       That is still over the aims of 20 minutes for main9, 2 hours of CPU and 30 minutes
+       on 8 cores; the attempts on main9 are in the notes.
      - CI time in the README
    * - 18
      - The decision level followed VDD against VDDA: a 20 mV step on VDD alone mid-ramp
@@ -174,7 +192,8 @@ run that shows it fixed.
      - high
      - Every pfet load is biased from a replica branch in its own element on the
        element's VDD (pe_bias); bias_gen sends only VSS-referred lines (VCN, VBN). The
-       supplystep bench gives 4.12 LSB on the circuit before the change and FIXME18 after.
+       supplystep bench gives 4.12 LSB on the circuit before the change, and 0.088 to 0.107 LSB
+       after it on the extracted element at the four corners (sign-off at commit 2e7c96c).
      - supply_step, a row of the project's own, at every corner
 
 Review of the revised plan
@@ -220,7 +239,9 @@ hand and with single-device runs of the kit's models.
      - The kit-cell drivers add about 190 transistors, which could take main9 past its
        time-out.
      - low
-     - FIXME22
+     - None in the element. On the extracted element, drivers included, main9 took 1645 s
+       of CPU in the sign-off at commit 2e7c96c, inside its 60-minute time-out and over
+       its 20-minute aim (row 17).
      - main9's CPU time in the README
    * - 23
      - VBN drives six gates in every element from a 1 uA diode, so a large array would

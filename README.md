@@ -18,12 +18,12 @@ Filtering with Massively Parallel CDS and A/D-Conversion" (section III-A).
  |  1 uA sink                               C_S1..4 around A            |
  |                    Y or RAMP --[RD/CONV]-- C --[RD|CONV]-- Z         |
  |                    Z --> K1 --> K2 --> latch-off --> EOC             |
+ |  pe_bias: the loads' VBP and VCP from a replica on the element's VDD |
  +-------^--------------------------------^-------------------|---------+
-         | RAMP (4 pF line)               | VBP VCP VCN VCP1 VCN1 VBN
-   ramp_buffer                         bias_gen                |
-         ^ staircase through 1 kohm                            | EOC
-         |                                                     v
-         +-------------- ramp code <------------------- conv_ctrl
+         | RAMP (4 pF line)               | VCN VBN                |
+   ramp_buffer                         bias_gen                    | EOC
+         ^ staircase through 1 kohm                                 v
+         +-------------- ramp code <------------------------ conv_ctrl
                                       phases through sky130_fd_sc_hd__buf_2
 ```
 
@@ -31,83 +31,181 @@ Filtering with Massively Parallel CDS and A/D-Conversion" (section III-A).
 
 | Block | Source | Contents |
 |---|---|---|
-| pe_core | cells/pe_core.spice, cells/pixel.spice, cells/dcinv.spice, cells/switch.spice | four pixels, column sink, CDS amplifier A with C and C_S1..4, comparator K1 and K2 with latch-off and EOC gate, switch drivers |
+| pe_core | cells/pe_core.spice, cells/pe_bias.spice, cells/pixel.spice, cells/dcinv.spice, cells/switch.spice; drawn by layout/pe_core.py | four pixels, column sink, CDS amplifier A with C and C_S1..4, comparator K1 and K2 with latch-off and EOC gate, switch drivers from sky130_fd_sc_hd cells, and the load bias replica on the element's own supply |
 | ramp_buffer | cells/ramp_buffer.spice | folded-cascode OTA in unity gain with a native nfet input pair |
-| bias_gen | cells/bias_gen.spice | self-biased constant-gm reference with start-up, and every bias line |
-| olapex | top/olapex.spice | the three blocks wired with estimated wire loads |
+| bias_gen | cells/bias_gen.spice | self-biased constant-gm reference with start-up; sends the VSS-referred lines VCN and VBN through filters of about 1 Mohm and 8 pF, and the buffer's current |
+| olapex | top/olapex.spice | the three blocks wired with estimated loads on the ramp and bias lines |
 | conv_ctrl | rtl/conv_ctrl.sv | sequencer, down-counter, EOC synchroniser, four 8-bit code registers |
+
+pe_core is drawn: layout/pe_core.py, a klayout.db script, draws the devices from the kit's
+layers and rules, with the CDS capacitors as a 3 x 3 array of matched 200 fF MIM units
+(C in the centre, C_S1..4 around it, dummies in the corners) and k1out on li alone. In
+signoff/olapex.toml pe_core has its layout, so every bench that simulates pe_core runs the
+netlist extracted from it; ramp_buffer, bias_gen and the kit buffers of the logic's phases
+are simulated from their schematics.
+
+![pe_core layout](doc/pe_core_layout.png)
 
 ## Results
 
-Every figure below is from the schematic: all three blocks as transistors with junction
-areas and estimated wire loads, the conversion logic cosimulated where a row runs it. They
-come from one `signoff run signoff/olapex.toml` at commit 9ade40c, except the PD leakage,
-which is from `signoff sim signoff/olapex.toml pdleak` at each corner on the same netlists.
-Corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -20 C), ss_hot (1.7 V, 85 C) and ff_hot
-(1.9 V, 85 C).
+Every figure below comes from one `.ci/run` on a clean clone of commit 2e7c96c, with
+nothing beside it but the shared documents and an empty HOME, which ran `signoff run` on
+signoff/olapex.toml and signoff/pe_core.toml. pe_core is the netlist extracted from its
+layout (Magic, through signoff) wherever a row simulates it, as the Netlist column says;
+the stability benches build A, K1 and K2 from their schematics, and ramp_buffer,
+bias_gen and the kit buffers of the logic's phases are always their schematics. Corners
+are tt (1.8 V, 27 C), ss_cold (1.7 V, -20 C), ss_hot (1.7 V, 85 C) and ff_hot
+(1.9 V, 85 C). The margin is the worst corner's distance from the limit.
 
-| Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
+| Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Margin | Netlist | Bench |
+|---|---|---|---|---|---|---|---|---|
+| code error after end-point fit, nine levels, 24-code windows (LSB) | 1.5 (0.75 stretch) | 0.79 | 0.79 | 0.81 | 0.81 | 0.69 (stretch missed by 0.06) | extracted | codes |
+| nine levels on four pixels, full ramps: conversions | 36 | 36 |  |  |  | 0 | extracted | main9 |
+| nine levels on four pixels: worst code error (LSB) | 1.5 | 0.62 |  |  |  | 0.88 | extracted | main9 |
+| one frame, four levels: conversions | 4 | 4 | 4 | 4 | 4 | 0 | extracted | frame |
+| one frame: worst code error (LSB) | 1.5 | 0.43 | 0.49 | 0.43 | 0.82 | 0.68 | extracted | frame |
+| fixed-pattern spread at mid-scale, 30 mismatch samples (LSB sigma) | 0.8 | 0.126 |  |  |  | 0.67 | extracted | fpn |
+| comparator decision delay, 1 LSB step (ns) | 25 | 15.4 | 16.1 | 18.7 | 14.3 | 6.3 | extracted | compdelay |
+| the same on its own, signoff/pe_core.toml (ns) | 25 | 15.3 | 15.7 | 18.6 | 14.3 | 6.4 | extracted | compdelay |
+| element supply current, four-pixel frame, dark (uA) | 24 | 17.5 |  |  |  | 6.5 | extracted | supply |
+| supply step: decision shift for 20 mV on VDD alone (LSB) | 0.25 (own) | 0.094 | 0.088 | 0.099 | 0.107 | 0.143 | extracted | supplystep |
+| the same for 20 mV on VSS alone (LSB, printed, no limit) |  | 6.0 | 4.4 | 6.6 | 4.6 |  | extracted | supplystep |
+| noise at the CDS output, .noise by phase (mV rms) | 0.6 (stretch) | 0.505 | 0.433 | 0.516 | 0.590 | 0.010 | extracted | noise |
+| PD-node leakage (pA) | 1 (own) | 0.0038 | 0.0032 | 0.28 | 0.28 | 0.72 | extracted | pdleak |
+| ramp buffer settling to 0.1 LSB into 4 pF (ns) | 35 | 6.0 | 6.3 | 6.8 | 5.6 | 28.2 | schematic | bufstep |
+| ramp buffer static bend over the ramp, 10 mismatch samples (LSB) | 0.1 (own) | 0.013 |  |  |  | 0.087 | schematic | bufbend |
+| ramp buffer quiescent current with its bias (uA) | 600 | 363 |  |  |  | 237 | schematic | bufiq |
+| CDS loop phase margin (deg) | 60 | 104.6 | 80.8 | 91.8 | 105.4 | 20.8 | schematic | stability |
+| auto-zero loop phase margin, worst stage (deg) | 60 | 88.2 | 78.3 | 81.5 | 92.4 | 18.3 | schematic | stability |
+| read-back loop phase margin (deg) | 60 (own) | 103.2 | 100.5 | 107.3 | 101.0 | 40.5 | schematic | stability |
+| ramp buffer phase margin, 4 pF (deg) | 60 | 75.8 | 73.5 | 76.7 | 77.6 | 13.5 | schematic | stability |
+| K1 gain in conversion (dB) | 35 to 46 (target) | 37.5 | 41.6 | 38.3 | 35.6 | 0.6 | schematic | stability |
+| A's gain at Y = 0.49 V and 1.13 V (dB) | (printed) | 60.1, 59.2 | 61.4, 58.9 | 58.2, 53.9 | 55.6, 58.6 |  | schematic | stability |
+| bias core loop gain, peak (dB) | -3 (own) | -7.2 | -7.4 | -7.3 | -6.8 | 3.8 | schematic | biasloop |
+| bias line kick: ring (%) | 5 (own) | 0 | 0 | 0 | 0 | 5 | schematic | biasloop |
+| bias generator start-up, 1 us and 1 ms ramps (us) | 10 | 0 | 0.009 | 0 | 0 | 10.0 | schematic | startup |
+
+The supply current is 17.5 uA where the first cut drew 5.4 uA: K1 runs at 12 to 20 uA
+for its decision time on the drawn element, and each element now makes its own load bias
+in pe_bias (a replica branch of 5 uA). The noise figure is the `.noise` estimate of the
+CDS output, by phase, at its sampling instants. A start-up time of 0 means that the
+reference current was within 2% of its final value before the supply reached 90%. The
+code table of the codes and main9 benches prints each level's CDS output in codes beside
+its code.
+
+Rows not met stand in signoff/pending with their figures: the code error's stretch limit
+(three recorded attempts, note "Code error over its stretch limit on the drawn
+element"), and the rows of the parts not built yet (the real-number model's agreement,
+the logic's bench and reset test, and its OpenROAD flow).
+
+### Run time
+
+| Configuration | Wall time on 8 cores | CPU (user + system) |
+|---|---|---|
+| signoff/olapex.toml (SIGNOFF OPEN) | 1973 s | 7104 s |
+| signoff/pe_core.toml (SIGNOFF PASS) | 181 s | 669 s |
+| the whole of .ci/run | 2158 s | |
+
+CPU by bench in the same run (the time from each ngspice run's deck to its log, one
+thread a run): main9 1645 s, codes 1229 s (4 corners), frame 1018 s, supplystep 933 s,
+fpn 610 s (30 samples), compdelay 580 s, noise 578 s, supply 183 s, and 282 s for the
+other seven benches together.
+
+Against the aims, the sign-off is over on three counts: main9 takes 1645 s of CPU
+against 20 minutes; the two configurations take 7773 s (2.16 hours) of CPU against 2
+hours; and CI took 36 minutes on 8 cores against 30, since signoff starts main9 about
+five minutes in and the rest finishes inside its run. On a 2-core machine the same CPU
+would need about 65 minutes, inside CI's 120. An earlier run at commit d167a45, with
+other simulations sharing the machine and frame still at reltol 1e-4, took 10,345 s of
+CPU and 2923 s of wall time for signoff/olapex.toml alone. The attempts on main9 are in
+the note "main9 over its CPU aim on the drawn element"; the codes, frame, fpn,
+compdelay, supplystep and noise benches share most of the rest.
+
+### Crossed corners
+
+Each block's short benches ran once at the crossings that the specification's ranges
+allow beyond the locked corners, outside CI, with `signoff sim` on the configuration
+that `make crossed` writes (corners/crossed.head.toml ahead of signoff/olapex.toml):
+slow and cold at 1.9 V, fast and hot at 1.7 V, and the passives (res and cap) at the
+opposite extreme from the transistors. pe_core is the extracted element throughout. The
+runs are at commit c1467d0, except the delay and two of the frames (ss_cold_hv,
+ff_hot_lv), which ran at commit b742b2d on the same GDS, shape for shape, and the same
+benches. Nothing failed a row. The CDS loop's margin at ss_cold_rclow (68.7 deg) and the
+frame at ff_hot_rchigh (0.91 LSB) come closest to their limits.
+
+| Figure | Limit | ss_cold_hv | ff_hot_lv | ss_cold_rclow | ss_hot_rclow | ff_hot_rchigh |
 |---|---|---|---|---|---|---|
-| code error after end-point fit, nine levels, 24-code windows | 1.5 LSB (0.75 stretch) | 0.24 | 0.24 | 0.24 | 0.24 | codes |
-| nine levels on four pixels, full ramps: conversions | 36 | 36 | | | | main9 |
-| nine levels on four pixels: worst code error | 1.5 LSB | 0.24 | | | | main9 |
-| one frame, four levels: conversions | 4 | 4 | 4 | 4 | 4 | frame |
-| one frame: worst code error | 1.5 LSB | 0.25 | 0.25 | 0.25 | 0.25 | frame |
-| fixed-pattern spread at mid-scale, 30 mismatch samples | 0.8 LSB sigma | 0.14 | | | | fpn |
-| comparator decision delay, 1 LSB step | 25 ns | 17.9 | 21.4 | 24.2 | 15.3 | compdelay |
-| ramp buffer settling to 0.1 LSB into 4 pF | 35 ns | 6.0 | 6.3 | 6.8 | 5.6 | bufstep |
-| ramp buffer static bend over the ramp | (own row, 10 samples) 0.1 LSB | 0.014 | | | | bufbend |
-| element supply current, four-pixel frame, dark | 24 uA | 5.42 | | | | supply |
-| ramp buffer quiescent current with its bias | 600 uA | 363 | | | | bufiq |
-| noise at the CDS output (estimate from .noise) | 0.6 mV rms (stretch) | 0.716 | 0.611 | 0.723 | 0.808 | noise |
-| CDS loop phase margin | 60 deg | 115 | 92 | 97 | 110 | stability |
-| auto-zero loop phase margin, worst stage | 60 deg | 111 | 102 | 131 | 106 | stability |
-| ramp buffer phase margin, 4 pF | 60 deg | 76 | 74 | 77 | 78 | stability |
-| K1 gain in conversion | 35 to 46 dB (design target) | 38.1 | 40.7 | 38.9 | 37.0 | stability |
-| bias generator start-up, 1 us and 1 ms ramps | 10 us | 0.0 | 0.02 | 0.0 | 0.0 | startup |
-| PD-node leakage | (own row) 1 pA | 0.001 | 0.0003 | 0.27 | 0.28 | pdleak |
+| process, supply, temperature, res and cap | | ss, 1.9 V, -20 C, high | ff, 1.7 V, 85 C, low | ss, 1.7 V, -20 C, low | ss, 1.7 V, 85 C, low | ff, 1.9 V, 85 C, high |
+| comparator decision delay (ns) | 25 | 15.4 | 14.7 | 13.6 | 15.8 | 16.7 |
+| one frame: worst code error (LSB) | 1.5 | 0.57 | 0.24 | 0.24 | 0.49 | 0.91 |
+| supply step shift (LSB) | 0.25 (own) | 0.068 | 0.125 | 0.124 | 0.139 | 0.070 |
+| PD-node leakage (pA) | 1 (own) | 0.0032 | 0.28 | 0.0032 | 0.28 | 0.28 |
+| CDS loop phase margin (deg) | 60 | 92.3 | 109.9 | 68.7 | 79.7 | 105.4 |
+| auto-zero loop phase margin, worst stage (deg) | 60 | 89.0 | 86.4 | 74.0 | 76.8 | 97.0 |
+| read-back loop phase margin (deg) | 60 (own) | 105.2 | 101.6 | 89.7 | 100.5 | 103.4 |
+| ramp buffer phase margin (deg) | 60 | 73.5 | 77.5 | 73.4 | 76.5 | 77.4 |
+| K1 gain in conversion (dB) | 35 to 46 (target) | 38.0 | 36.7 | 42.6 | 38.7 | 35.7 |
+| bias core loop gain, peak (dB) | -3 (own) | -7.5 | -6.8 | -6.8 | -6.7 | -7.4 |
+| bias line kick, ring (%) | 5 (own) | 0 | 0 | 0 | 0 | 0 |
+| start-up (us) | 10 | 0 | 0 | 0 | 0 | 0 |
+| ramp buffer settling (ns) | 35 | 5.97 | 5.86 | 5.19 | 5.50 | 6.94 |
+| ramp buffer bend (LSB) | 0.1 (own, tt) | 0.004 | 0.043 | 0.017 | 0.052 | 0.030 |
+| ramp buffer quiescent current (uA) | 600 (tt) | 294 | 471 | 404 | 511 | 339 |
 
-In that run the nine-level bench (main9) took 2177 s of CPU on one thread, and the
-whole sign-off took 50 minutes on 7 cores. An earlier main9 run of the same circuit took
-1812 s, so the bench's 60 minute bound has room. A start-up time of 0 means that the
-reference current was within 2% of its final value before the supply reached 90%. The noise figure misses
-its stretch limit and is listed in signoff/pending with the rows that have no bench yet
-(the model agreement, the logic's bench and reset rows, and its OpenROAD flow). The element
-converts with levels placed at the centres of their codes on the typical transfer. The code
-table of the codes and main9 benches prints each level's CDS output in codes beside its
-code.
+On the schematic (pe_core's layout key left out, commit c1467d0), compdelay gave 12.8,
+13.7, 16.0 and 11.8 ns at tt, ss_cold, ss_hot and ff_hot, and 11.8 to 13.9 ns at the five
+crossed corners.
 
 ## Commands
 
-Convert the nine-level staircase on all four pixels at typical and print the code table
-(about 30 minutes of CPU):
-
-    make main9
-
-Run the project's tests (the code-error report and the logic's self-checking testbench):
+Run the project's tests (the code-error report's tests and the logic's self-checking
+testbench); this is the test command that CI calls:
 
     make test
 
+Convert the nine-level staircase on all four pixels at typical on the extracted element
+and print the code table (about 28 minutes of CPU):
+
+    make main9
+
 Draw pe_core into build/layout/pe_core.gds with the klayout.db script layout/pe_core.py,
-and render doc/pe_core_layout.png from it (the PNG is generated, and committed):
+and render doc/pe_core_layout.png from it (the PNG is generated by layout/render.py, and
+committed):
 
     make layout
     make layout-png
 
-signoff/pe_core.toml signs the drawn element off on its own: DRC, LVS, and the comparator
-delay on the extracted netlist. Its planted layout fault (tests/faults/pixel_well_untied.patch)
-draws the followers' isolated p-well without its tap to COL, and LVS must fail on it.
+Break each bench's measure in a copy of the project and check that its row is left
+without a value (one patch a bench in tests/cases/known_answers/, about 40 minutes of CPU):
 
-CI (`.ci/run`) builds the cosimulated logic, runs the tests and then `signoff run
-signoff/olapex.toml`, whole.
+    make known-answers
+
+Run each block's short benches at the crossed corners of corners/crossed.head.toml,
+outside CI (about an hour of CPU; output in build/crossed/):
+
+    make crossed
+
+CI (`.ci/run`) installs what it uses, builds the cosimulated logic, runs `make test`,
+draws the layout and runs `signoff run` on every configuration in signoff/, printing the
+wall and CPU time of each, and then signoff/pending.
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the design machines. Only
 a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
-failed item stands in signoff/pending, which CI prints with its reasons. The configuration
-signoff/olapex.toml includes the locked limits in signoff/olapex.limits.toml and adds the
-cells and benches.
+failed item stands in signoff/pending, which CI prints with its reasons.
 
-Tools used: ngspice 45 with XSPICE d_cosim, Icarus Verilog 13, Python 3 with pytest, GNU
-make, and the SKY130 PDK (sky130_fd_pr models, sky130_fd_sc_hd cells).
+- signoff/olapex.toml includes the locked limits in signoff/olapex.limits.toml and adds
+  the cells, the benches and the project's own rows (readback_phase_margin,
+  bias_core_loop, bias_line_ring, supply_step, pd_leakage, buf_bend). Its planted circuit
+  fault, tests/faults/crst_minimum_switch.patch, draws K1's auto-zero switch at the
+  kit's minimum size, and the auto-zero phase margin must fail on it.
+- signoff/pe_core.toml includes signoff/pe_core.limits.toml and signs the drawn element
+  off on its own: DRC (KLayout and Magic), LVS, extraction and the comparator delay on
+  the extracted netlist; its area is reported. Its planted layout fault,
+  tests/faults/pixel_well_untied.patch, draws the followers' isolated p-well without
+  its tap to COL, and LVS must fail on it.
+
+Tools used: ngspice 45 with XSPICE d_cosim, Icarus Verilog 13, KLayout's Python module,
+Magic and Netgen (through signoff), Python 3 with pytest, GNU make, and the SKY130 PDK
+(sky130_fd_pr models, sky130_fd_sc_hd cells).
