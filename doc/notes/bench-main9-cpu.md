@@ -41,3 +41,19 @@ main9 therefore stays over its aim, and the sign-off's wall time is main9's, sin
 other benches finish inside it on 8 cores. Its time-out of 60 minutes holds with
 room. What is left would change the bench's content (fewer devices in the phase path,
 ideal phase sources, or shorter ramps) and is not done.
+
+## The other long benches
+
+With main9 at 1645 s, the two configurations took 7773 s of CPU in the sign-off at
+commit 2e7c96c against the 2-hour aim. frame now runs at reltol 1e-3 (its codes stayed at
+every corner). The same change was tried on the next three, each against the figures of
+that sign-off at every corner it runs, and none was kept:
+
+| Bench | At reltol 1e-4 | At reltol 1e-3 |
+|---|---|---|
+| codes | codes as in the sign-off | the first level's code falls by one at tt (0.1914 LSB where 0.7892) |
+| supplystep, shift for 20 mV on VDD (LSB) | 0.094, 0.088, 0.099, 0.107 | 0.001, 0.167, 0.002, 0.154 |
+| fpn, sigma of 30 samples (LSB) | 0.1258 | 0.1374 |
+
+supplystep reads a shift of a tenth of an LSB as the difference of two decision levels,
+and at 1e-3 the integration error of each is of that order.
