@@ -51,7 +51,7 @@ that sign-off at every corner it runs, and none was kept:
 
 | Bench | At reltol 1e-4 | At reltol 1e-3 |
 |---|---|---|
-| codes | codes as in the sign-off | the first level's code falls by one at tt (0.1914 LSB where 0.7892) |
+| codes | codes as in the sign-off | the first level's code rises by one at tt (0.1914 LSB where 0.7892) |
 | supplystep, shift for 20 mV on VDD (LSB) | 0.094, 0.088, 0.099, 0.107 | 0.001, 0.167, 0.002, 0.154 |
 | fpn, sigma of 30 samples (LSB) | 0.1258 | 0.1374 |
 
