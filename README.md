@@ -176,7 +176,7 @@ committed):
     make layout-png
 
 Break each bench's measure in a copy of the project and check that its row is left
-without a value (one patch a bench in tests/cases/known_answers/, about 40 minutes of CPU):
+without a value (one patch a bench in tests/cases/known_answers/, 35 minutes of CPU):
 
     make known-answers
 
