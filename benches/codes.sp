@@ -7,10 +7,10 @@ olapex code error, nine levels on pixel 1 in 24-code windows, logic in the loop
 .include $ROOT/benches/element.inc
 
 * levels in nA for codes 20 to 236 in steps of 27 on the typical transfer of the drawn
-* element (extracted: 75.0 codes a nanoampere, each code 4.14 codes above its CDS output),
-* each 0.32 code below the centre of its code, where the corners' offsets and gains, read
-* from a first run at the centres, were to keep every level off a code edge; the corners' gains
-* differ by up to 2.1 codes over the nine levels, so a level can still fall at an edge
+* element (extracted, 75.0 codes a nanoampere), placed with each code taken as 4.14 codes
+* above its CDS output and then 0.32 code lower, where the corners' offsets and gains, read
+* from a first run, were to keep every level off a code edge; the corners' gains differ by
+* up to 2.1 codes over the nine levels, so a level can still fall at an edge
 * each window starts 12 codes above its level's code
 .param level0=0.1326 level1=0.4935 level2=0.8540 level3=1.2143 level4=1.5742
 + level5=1.9338 level6=2.2931 level7=2.6520 level8=3.0107
