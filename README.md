@@ -106,6 +106,13 @@ the logic's bench and reset test, and its OpenROAD flow).
 | signoff/pe_core.toml (SIGNOFF PASS) | 181 s | 669 s |
 | the whole of .ci/run | 2158 s | |
 
+The last full run, on a clean clone of commit c38981e (whose changes since 2e7c96c are
+documents, deck comments and the known-answer script), gave the same figures and took
+2478 s of wall time and 7294 s of CPU for signoff/olapex.toml, 215 s and 816 s for
+signoff/pe_core.toml, and 2698 s for the whole of .ci/run, so 8110 s of CPU in all. The
+wall time moves by several minutes from run to run with the point at which signoff
+starts main9.
+
 CPU by bench in the same run (the time from each ngspice run's deck to its log, one
 thread a run): main9 1645 s, codes 1229 s (4 corners), frame 1018 s, supplystep 933 s,
 fpn 610 s (30 samples), compdelay 580 s, noise 578 s, supply 183 s, and 282 s for the
