@@ -1,0 +1,80 @@
+`timescale 1ns / 1ps
+
+// comparator K1, K2 with latch-off: a threshold above the stored level and a delay that
+// falls with the overdrive, delay = delay_ns + slope_ns * ln(0.5 LSB / overdrive)
+module comparator_model (
+    input  logic    COMP,
+    input  real     stored_v,
+    input  real     offset_v,
+    input  real     delay_ns,
+    input  real     slope_ns,
+    input  real     lsb_v,
+    input  real     from_v,
+    input  real     to_v,
+    input  realtime start,
+    input  real     tau_ns,
+    output logic    EOC
+);
+
+    localparam realtime NEVER = 1e30;
+
+    realtime armed_at, decide_at = NEVER;
+    event    rescheduled;
+
+    function automatic real threshold();
+        return stored_v + offset_v;
+    endfunction
+
+    // the settled ramp reaches the threshold, then the comparator takes its delay
+    function automatic realtime decision();
+        real     overdrive, delay;
+        realtime crossing;
+        overdrive = threshold() - to_v;
+        if (overdrive <= 0.0)
+            return NEVER;
+        if (from_v <= threshold())
+            crossing = start;
+        else
+            crossing = start + tau_ns * $ln((from_v - to_v) / overdrive);
+        if (crossing < armed_at)
+            crossing = armed_at;
+        delay = delay_ns + slope_ns * $ln(0.5 * lsb_v / overdrive);
+        return crossing + (delay > 0.0 ? delay : 0.0);
+    endfunction
+
+    always @(posedge COMP) begin
+        armed_at  = $realtime;
+        decide_at = decision();
+        -> rescheduled;
+    end
+
+    // each ramp step may bring the decision forward, never back
+    always @(start)
+        if (COMP && EOC && decision() < decide_at) begin
+            decide_at = decision();
+            -> rescheduled;
+        end
+
+    always @(negedge COMP) begin
+        decide_at = NEVER;
+        EOC       = 1'b1;
+        -> rescheduled;
+    end
+
+    initial begin
+        EOC = 1'b1;
+        forever begin
+            if (decide_at < NEVER) begin
+                fork : waiting
+                    #(decide_at - $realtime) EOC = 1'b0;
+                    @(rescheduled);
+                join_any
+                disable waiting;
+                if (!EOC)
+                    decide_at = NEVER;
+            end else
+                @(rescheduled);
+        end
+    end
+
+endmodule
