@@ -8,7 +8,7 @@ KLAYOUT  ?= klayout
 RTL   := rtl/conv_ctrl.sv
 COSIM := build/cosim
 
-.PHONY: cosim test test-logic test-scripts main9 known-answers layout layout-png crossed clean
+.PHONY: cosim test test-logic test-scripts main9 known-answers layout layout-png crossed clean model-params
 
 cosim: $(COSIM)/main9.vvp $(COSIM)/frame.vvp $(COSIM)/supply.vvp $(COSIM)/codes.vvp
 
@@ -59,3 +59,12 @@ crossed: cosim layout
 
 clean:
 	rm -rf build
+
+# the model's parameter files, from the model bench at each corner (about 10 minutes of one core each)
+CORNERS := tt ss_cold ss_hot ff_hot
+model-params: cosim layout
+	@mkdir -p model/params
+	for corner in $(CORNERS); do \
+	  signoff sim signoff/olapex.toml model --corner $$corner --out build/model-params/$$corner || exit 1; \
+	  cp build/model-params/$$corner/spec/model/$$corner/model.par model/params/$$corner.par; \
+	done

@@ -16,8 +16,10 @@ vdac dac 0 pwl(0 0.49
 + 4000n 0.97 4002n 1.13 4500n 1.13 4502n 1.1275 4750n 1.1275 4752n 1.13 5000n 1.13)
 rdac dac in 1k
 
-* known answer for the settling measure
-* a 10 ns RC comes within 0.1 of a 2 ns ramp step 24.04 ns after the step starts
+* known answer for the settling measures
+* a 10 ns RC comes within 0.1 of a 2 ns ramp step 24.04 ns after the step starts; from
+* a quarter of the step to a fortieth it takes 10 ln 10 ns, so its time constant reads
+* 10 ns, and its quarter point lies 1.02 ns past 10 ln 4 ns, the dead time
 rcheck dac check 2.5k
 ccheck check 0 4p
 
@@ -51,23 +53,39 @@ end
 let bend=bend/2.5e-3
 set static=( $&offset_lo_mv $&offset_mid_mv $&offset_hi_mv $&bend )
 
-* the first pass checks the settling measure on the RC
+* the first pass checks the settling measures on the RC
+* the time constant, fitted to the tail of each step, and its dead time are the real-number
+* model's; the worst step is kept
 tran 0.1n 5000n 0 0.1n
 set probes=( check out )
 let settle_ns=0
+let tau_ns=0
+let dead_ns=0
 foreach start 500n 750n 1500n 1750n 2500n 2750n 3500n 3750n 4500n 4750n
   foreach pass 1 2
     meas tran final avg v($probes[$pass]) from={$start+200n} to={$start+248n}
     let distance=abs(v($probes[$pass])-final)
     meas tran settled when distance=0.25m fall=last from=$start to={$start+248n}
+    meas tran quarter when distance=0.625m fall=last from=$start to={$start+248n}
+    meas tran fortieth when distance=62.5u fall=last from=$start to={$start+248n}
     meas tran drift max distance from={$start+200n} to={$start+248n}
     let delay=(settled-$start)*1e9
+    let tau=(fortieth-quarter)*1e9/ln(10)
+    let dead=(quarter-$start)*1e9-tau*ln(4)
     if $pass = 1
       if abs(delay-24.04) > 0.2
         echo "error: settling measure reads $&delay ns on a 10 ns RC, 24.04 ns expected"
         set failed = 1
       end
+      if abs(tau-10) > 0.1 or abs(dead-1.02) > 0.1
+        echo "error: fit reads $&tau ns and $&dead ns dead on a 10 ns RC, 10 and 1.02 expected"
+        set failed = 1
+      end
     else
+      if tau > tau_ns
+        let tau_ns=tau
+        let dead_ns=dead
+      end
       if drift > 0.1m
         echo "error: the output still moves 200 ns after the step at $start"
         set failed = 1
@@ -84,7 +102,7 @@ let offset_mid_mv=$static[2]
 let offset_hi_mv=$static[3]
 let bend_lsb=$static[4]
 if $failed = 0
-  print settle_ns offset_lo_mv offset_mid_mv offset_hi_mv bend_lsb
+  print settle_ns tau_ns dead_ns offset_lo_mv offset_mid_mv offset_hi_mv bend_lsb
 end
 .endc
 .end

@@ -185,12 +185,33 @@ if abs(centring_lsb) > 0.25
   echo "error: the deciding step is centred $&centring_lsb LSB from the threshold"
   set failed = 1
 end
+set figures = ( $&delay_ns $&centring_lsb $&lag_lsb $&level_v $&offset_mv )
+
+* the same step placed to end 0.1 LSB past the threshold, for the real-number model's delay
+* against overdrive; the known step is measured again in this run
+let lead = threshold - stored + 0.4*lsb
+alterparam lead=$&lead
+reset
+tran 10n $&tstair
+foreach pass 1 2
+  meas tran tsmallstep when v($ramps[$pass])=$centres[$pass] fall=1 from=$&tfirst
+  meas tran tsmalldecide when v($eocs[$pass])=$&half fall=1
+  let small_ns = (tsmalldecide - tsmallstep)*1e9
+  if $pass = 1
+    if abs(small_ns - 11) > 0.05
+      echo "error: delay measure reads $&small_ns ns on a known step, 11.0 ns expected"
+      set failed = 1
+    end
+  end
+end
+
 if $failed = 0
-  echo "delay_ns = $&delay_ns"
-  echo "centring_lsb = $&centring_lsb"
-  echo "lag_lsb = $&lag_lsb"
-  echo "level_v = $&level_v"
-  echo "offset_mv = $&offset_mv"
+  echo "delay_ns = $figures[1]"
+  echo "centring_lsb = $figures[2]"
+  echo "lag_lsb = $figures[3]"
+  echo "level_v = $figures[4]"
+  echo "offset_mv = $figures[5]"
+  echo "delay_small_ns = $&small_ns"
 end
 .endc
 
