@@ -8,7 +8,9 @@ KLAYOUT  ?= klayout
 RTL   := rtl/conv_ctrl.sv
 COSIM := build/cosim
 
-.PHONY: cosim test test-logic test-scripts main9 known-answers layout layout-png crossed clean
+MODEL_PARAMS ?= model/params/tt.par
+
+.PHONY: cosim test test-logic test-scripts logic-bench main9 known-answers layout layout-png crossed clean
 
 cosim: $(COSIM)/main9.vvp $(COSIM)/frame.vvp $(COSIM)/supply.vvp $(COSIM)/codes.vvp
 
@@ -28,6 +30,10 @@ build/logic/conv_ctrl_tb.vvp: $(RTL) tests/logic/conv_ctrl_tb.sv
 
 test-logic: build/logic/conv_ctrl_tb.vvp
 	$(VVP) -n $<
+
+# the logic around the model and its reset test, as sign-off runs them
+logic-bench:
+	scripts/logic_bench.sh build/logic $(MODEL_PARAMS)
 
 test: test-scripts test-logic
 
