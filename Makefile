@@ -9,8 +9,15 @@ RTL   := rtl/conv_ctrl.sv
 COSIM := build/cosim
 
 MODEL_PARAMS ?= model/params/tt.par
+MODEL_BUILD  := build/model
+MODEL_SV     := $(wildcard model/*.sv) benches/model/transfer.svh
 
-.PHONY: cosim test test-logic test-scripts logic-bench main9 known-answers layout layout-png crossed clean
+# the fixed-pattern spread at mid-scale from the fpn bench (30 mismatch samples at tt, commit 2e7c96c)
+FPN_SIGMA_LSB ?= 0.126
+SPREAD_SEED   ?= 1
+ELEMENTS      ?= 1000
+
+.PHONY: cosim test test-logic test-scripts logic-bench model-linearity model-spread main9 known-answers layout layout-png crossed clean
 
 cosim: $(COSIM)/main9.vvp $(COSIM)/frame.vvp $(COSIM)/supply.vvp $(COSIM)/codes.vvp
 
@@ -34,6 +41,21 @@ test-logic: build/logic/conv_ctrl_tb.vvp
 # the logic around the model and its reset test, as sign-off runs them
 logic-bench:
 	scripts/logic_bench.sh build/logic $(MODEL_PARAMS)
+
+$(MODEL_BUILD)/%.vvp: benches/model/%.sv $(MODEL_SV) $(RTL)
+	@mkdir -p $(@D)
+	$(IVERILOG) $(IVFLAGS) -I benches/model -s model_$* -o $@ $(filter %.sv,$^)
+
+# every code transition of a full ramp on the model, with DNL and end-point INL
+model-linearity: $(MODEL_BUILD)/linearity.vvp
+	$(VVP) -n $< +model=$(MODEL_PARAMS) +out=$(MODEL_BUILD)/transitions.txt
+	$(PYTHON) scripts/model_records.py linearity $(MODEL_BUILD)/transitions.txt $(MODEL_BUILD)/linearity.csv
+
+# the codes bench's nine levels on elements with their own decision-level shift
+model-spread: $(MODEL_BUILD)/spread.vvp
+	$(VVP) -n $< +model=$(MODEL_PARAMS) +levels=benches/model/codes_levels.txt +out=$(MODEL_BUILD)/spread.txt \
+		+elements=$(ELEMENTS) +sigma=$(FPN_SIGMA_LSB) +seed=$(SPREAD_SEED)
+	$(PYTHON) scripts/model_records.py spread $(MODEL_BUILD)/spread.txt $(MODEL_BUILD)/spread.csv
 
 test: test-scripts test-logic
 

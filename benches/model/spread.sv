@@ -1,0 +1,119 @@
+`timescale 1ns / 1ps
+
+// elements with their own decision-level shift, each converting the nine levels of the codes
+// bench on pixel 1, one 24-code window a level
+module model_spread;
+
+    localparam real PERIOD = 50.0;
+    localparam int  LEVELS = 9;
+
+    logic            clk = 1'b0, rst_n = 1'b0;
+    logic            eoc;
+    logic [3:0]      RSTN, SELN, WR;
+    logic            ACQ, AZ, REF, ENA, RD, CRST, CONV, ENK, COMP;
+    logic [7:0]      ramp_code;
+    logic [7:0]      window_start = 8'd255;
+    logic [3:0][7:0] code;
+    logic [3:0]      overflow, code_strobe, code_valid;
+
+    logic [3:0]      RSTN_d, SELN_d, WR_d;
+    logic            ACQ_d, AZ_d, REF_d, ENA_d, RD_d, CRST_d, CONV_d, ENK_d, COMP_d;
+    logic [7:0]      ramp_code_d;
+
+    real             light_na [4] = '{0.0, 0.0, 0.0, 0.0};
+    real             shift_v = 0.0;
+
+    conv_ctrl control (
+        .clk, .rst_n, .eoc,
+        .pixel_enable (4'b0001),
+        .window_mode  (1'b1),
+        .window_start,
+        .window_ticks (8'd24),
+        .RSTN, .SELN, .ACQ, .AZ, .REF, .WR, .ENA, .RD, .CRST, .CONV, .ENK, .COMP,
+        .ramp_code, .code, .overflow, .code_strobe, .code_valid
+    );
+
+    assign #2 {RSTN_d, SELN_d, WR_d, ACQ_d, AZ_d, REF_d, ENA_d, RD_d, CRST_d, CONV_d, ENK_d, COMP_d, ramp_code_d} =
+        {RSTN, SELN, WR, ACQ, AZ, REF, ENA, RD, CRST, CONV, ENK, COMP, ramp_code};
+
+    olapex_model #(.PARAMS("")) element (
+        .RSTN(RSTN_d), .SELN(SELN_d), .ACQ(ACQ_d), .AZ(AZ_d), .REF(REF_d), .WR(WR_d), .ENA(ENA_d),
+        .RD(RD_d), .CRST(CRST_d), .CONV(CONV_d), .ENK(ENK_d), .COMP(COMP_d), .ramp_code(ramp_code_d),
+        .light_na, .mismatch_v(shift_v), .EOC(eoc)
+    );
+
+    initial begin
+        #0.7;
+        forever #(PERIOD / 2) clk = ~clk;
+    end
+
+    initial #141 rst_n = 1'b1;
+
+    // one conversion a cycle
+    // the next level is set as soon as a code is latched, which is after the hold of its own
+    // cycle and before the next cycle's pixel leaves reset
+    event latched;
+    int   result, result_overflow;
+
+    always @(negedge clk)
+        if (code_strobe[0]) begin
+            result = int'(code[0]);
+            result_overflow = int'(overflow[0]);
+            -> latched;
+        end
+
+    task automatic convert(input real light, input int start);
+        int limit = 800;
+        light_na[0] = light;
+        window_start = 8'(start);
+        fork : waiting
+            @(latched);
+            begin
+                repeat (limit) @(posedge clk);
+                $fatal(1, "model_spread: no code latched in %0d cycles", limit);
+            end
+        join_any
+        disable waiting;
+    endtask
+
+    real levels_na [LEVELS];
+    int  starts [LEVELS];
+
+    initial begin
+        string path, level_path;
+        int    file, count, elements, seed;
+        real   sigma_lsb, shift_lsb;
+        if (!$value$plusargs("levels=%s", level_path) || !$value$plusargs("out=%s", path)
+            || !$value$plusargs("elements=%d", elements) || !$value$plusargs("sigma=%f", sigma_lsb)
+            || !$value$plusargs("seed=%d", seed))
+            $fatal(1, "model_spread: +levels=FILE +out=FILE +elements=N +sigma=LSB +seed=N are needed");
+
+        file = $fopen(level_path, "r");
+        if (file == 0)
+            $fatal(1, "model_spread: cannot read %s", level_path);
+        for (int k = 0; k < LEVELS; k++) begin
+            count = $fscanf(file, "%f %d", levels_na[k], starts[k]);
+            if (count != 2)
+                $fatal(1, "model_spread: %s line %0d is not 'level_na start_code'", level_path, k + 1);
+        end
+        $fclose(file);
+
+        file = $fopen(path, "w");
+        if (file == 0)
+            $fatal(1, "model_spread: cannot write %s", path);
+        $fdisplay(file, "# element, shift (LSB), level, photocurrent (nA), code, overflow");
+
+        // the shift is set after the last element's decision, before the next cycle's
+        for (int e = 0; e < elements; e++) begin
+            shift_lsb = sigma_lsb * $dist_normal(seed, 0, 1000000) / 1.0e6;
+            shift_v = shift_lsb * element.dac_lsb_v;
+            for (int k = 0; k < LEVELS; k++) begin
+                convert(levels_na[k], starts[k]);
+                $fdisplay(file, "%0d %.6f %0d %.4f %0d %0d", e, shift_lsb, k, levels_na[k], result, result_overflow);
+            end
+        end
+        $fclose(file);
+        $finish;
+    end
+
+endmodule
