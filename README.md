@@ -95,8 +95,49 @@ its code.
 
 Rows not met stand in signoff/pending with their figures: the code error's stretch limit
 (three recorded attempts, note "Code error over its stretch limit on the drawn
-element"), and the rows of the parts not built yet (the real-number model's agreement,
-the logic's bench and reset test, and its OpenROAD flow).
+element"), the rows of the parts not built yet (the real-number model's agreement and
+the logic's OpenROAD flow), and the logic bench's two rows and its planted fault, which
+wait for the model's typical parameters.
+
+### Logic bench
+
+The logic bench (benches/logic/logic_bench.sv) runs conv_ctrl against the element's
+real-number model at typical, with the logic's outputs reaching the model 2 ns after each
+clock edge. Each level is placed from the model's own parameters at the centre of its code,
+and the expected code is worked out from the same parameters and the ramp: the comparator
+decides on the first code below the stored level. A code one step lower is also accepted
+where the model's decision delay puts EOC's fall within 3 ns of the next clock edge, since
+the synchroniser may then take it a tick later. Codes below the dark level are reached by
+shifting the element's decision level through its mismatch input.
+
+| Case | Conversions | Checked |
+|---|---|---|
+| every code | 256 full ramps, the four pixels in turn | each code at the centre of its step |
+| end codes | codes 0, 1, 254 and 255 near both edges, a level above full scale, levels half a code and three codes below code 0 | code, and overflow with code 0 where the ramp is never crossed |
+| overflow | pixels 1 and 2 alone, an overflow and a code on each | the overflow flag set, and cleared by the pixel's next code |
+| windows | nine windows (start 0 to 255, 1 to 255 codes), five levels each | top, middle and last code, a level above (the start code) and below (overflow) |
+| pixel sets | each of the 15 non-empty sets of enabled pixels, two rounds | round-robin order, each pixel's own code, disabled pixels never strobed, every pixel outside its cycle in reset and deselected |
+| EOC near an edge | a stand-in EOC falling 300, 100 and 20 ps either side of a clock edge and on it, at five codes | the code shown when EOC fell, and the strobe on the third edge after the fall |
+
+Every strobe is also checked for its valid flag and for the other pixels' codes being held.
+The reset test (benches/logic/reset_test.sv) holds rst_n low with the clock and every input
+unknown, then random, releases it at a random point and counts outputs that are X or Z,
+in 12 trials of 3000 clock edges each.
+
+### Model records
+
+The real-number model carries the records that are too long for CI. `make model-linearity`
+converts full ramps on pixel 1, sweeps the photocurrent in quarter-code steps and bisects
+each of the 256 code transitions to 0.001 LSB. DNL covers codes 1 to 254 and INL is taken
+from the line through the first and last transitions. Transitions below the dark level are
+reached with negative photocurrents, which the model takes as a pixel level above reset on
+the first segment of its CDS table. `make model-spread` gives each element a decision-level
+shift drawn from a normal distribution with a fixed seed (SPREAD_SEED) and a sigma of
+FPN_SIGMA_LSB, 0.126 LSB by default, the fixed-pattern spread of the run at commit
+2e7c96c. Each element converts the codes bench's nine levels in its 24-code windows, and
+its codes are fitted at their end points. No record has been made yet, because the model's
+typical parameters (model/params/tt.par) are not generated. The targets were developed on
+a hand-made parameter file, whose figures are not recorded.
 
 ### Run time
 
@@ -182,6 +223,18 @@ committed):
     make layout
     make layout-png
 
+Run the logic's testbench around the real-number model and its reset test, as sign-off
+runs them (the model's parameters from MODEL_PARAMS, model/params/tt.par by default):
+
+    make logic-bench
+
+Record the model's full-ramp linearity (build/model/linearity.csv) and the spread of the
+nine-level conversion over 1000 elements (build/model/spread.csv), each in about a minute
+of CPU:
+
+    make model-linearity
+    make model-spread
+
 Break each bench's measure in a copy of the project and check that its row is left
 without a value (one patch a bench in tests/cases/known_answers/, 35 minutes of CPU):
 
@@ -207,6 +260,10 @@ failed item stands in signoff/pending, which CI prints with its reasons.
   bias_core_loop, bias_line_ring, supply_step, pd_leakage, buf_bend). Its planted circuit
   fault, tests/faults/crst_minimum_switch.patch, draws K1's auto-zero switch at the
   kit's minimum size, and the auto-zero phase margin must fail on it.
+- The command bench logic (scripts/logic_bench.sh) builds the logic with the element's
+  real-number model and prints both logic rows. Its planted logic fault,
+  tests/faults/ramp_stops_short.patch, stops the ramp code one step before the window's
+  last code, and the logic bench must fail on it.
 - signoff/pe_core.toml includes signoff/pe_core.limits.toml and signs the drawn element
   off on its own: DRC (KLayout and Magic), LVS, extraction and the comparator delay on
   the extracted netlist; its area is reported. Its planted layout fault,
