@@ -37,11 +37,11 @@ function automatic real light_for(input real place, input real shift_v);
     return cds_drop(y) * element.c_pd_ff / (1e-3 * integration_ns);
 endfunction
 
-// the inverse needs a rising table
+// the inverse needs a table that rises up to a few codes above the ramp's top
 task automatic check_transfer();
     if (element.points < 2 || element.c_pd_ff <= 0.0 || element.lsb_v <= 0.0)
         $fatal(1, "transfer: model parameters not read");
     for (int k = 1; k < element.points; k++)
-        if (element.y_v[k] <= element.y_v[k - 1])
+        if (element.y_v[k] <= element.y_v[k - 1] && element.y_v[k - 1] < ramp_v(264.0))
             $fatal(1, "transfer: the CDS table does not rise at point %0d", k);
 endtask
