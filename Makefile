@@ -8,7 +8,7 @@ KLAYOUT  ?= klayout
 RTL   := rtl/conv_ctrl.sv
 COSIM := build/cosim
 
-.PHONY: cosim test test-logic test-scripts main9 known-answers layout layout-png crossed clean
+.PHONY: cosim test test-logic test-scripts main9 known-answers layout layout-png plots crossed clean
 
 cosim: $(COSIM)/main9.vvp $(COSIM)/frame.vvp $(COSIM)/supply.vvp $(COSIM)/codes.vvp
 
@@ -52,6 +52,20 @@ build/layout/pe_core.gds: layout/pe_core.py
 
 layout-png: build/layout/pe_core.gds
 	GDS=$< PNG=doc/pe_core_layout.png $(KLAYOUT) -zz -r layout/render.py
+
+# datasheet curves into doc/ from a sign-off output; SUPPLY_RUNS lists supply runs at other corners
+PLOTS_VENV  := build/plots-venv
+VENV_PYTHON ?= python3
+SIGNOFF_OUT ?= build/signoff/olapex/spec
+SUPPLY_RUNS ?=
+
+$(PLOTS_VENV)/installed:
+	$(VENV_PYTHON) -m venv $(PLOTS_VENV)
+	$(PLOTS_VENV)/bin/pip install -q --disable-pip-version-check matplotlib==3.11.2
+	touch $@
+
+plots: $(PLOTS_VENV)/installed
+	$(PLOTS_VENV)/bin/python scripts/plots.py $(SIGNOFF_OUT) $(foreach run,$(SUPPLY_RUNS),--supply $(run))
 
 # short benches of each block at the crossed corners, outside CI (about an hour of CPU)
 crossed: cosim layout
