@@ -225,13 +225,19 @@ def plot_code_error(tables, bound, stretch, path):
     save(pyplot, fig, path)
 
 
-def plot_corners(figures, bound, bound_text, ylabel, title, path):
+def plot_corners(figures, bound, bound_text, ylabel, title, path, outside=()):
     pyplot, fig = figure()
     axes = fig.add_subplot()
     corners = [corner for corner in CORNERS if corner in figures]
     bars = axes.bar(corners, [figures[corner] for corner in corners], width=0.5,
                     color=[COLOURS[corner] for corner in corners])
     axes.bar_label(bars, fmt="%.1f", padding=2)
+    for bar, corner in zip(bars, corners):
+        if corner in outside:
+            bar.set_hatch("//")
+            bar.set_edgecolor("white")
+    if outside:
+        axes.text(0.99, 0.98, "hatched: runs outside sign-off", transform=axes.transAxes, ha="right", va="top")
     axes.axhline(bound, color="grey", linestyle="--", linewidth=0.8)
     axes.annotate(bound_text, (0.01, bound), xycoords=("axes fraction", "data"), xytext=(0, 2),
                   textcoords="offset points", color="grey")
@@ -284,9 +290,9 @@ def main(argv):
         tables = {corner: read_code_table(spec / "codes" / corner / "post.log") for corner in CORNERS}
         values = read_values(values_file(spec))
         delay = corner_figures(values, "comp_delay")
-        supply = merge_corners(corner_figures(values, "supply_current"),
-                               *(corner_figures(read_values(values_file(folder)), "supply_current")
-                                 for folder in options.supply))
+        signed = corner_figures(values, "supply_current")
+        extra = [corner_figures(read_values(values_file(folder)), "supply_current") for folder in options.supply]
+        supply = merge_corners(signed, *extra)
         for name, figures in (("comp_delay", delay), ("supply_current", supply)):
             if not figures:
                 raise PlotError(f"no {name} value in {spec} or the extra runs")
@@ -302,7 +308,8 @@ def main(argv):
     plot_corners(delay, limit("comp_delay"), "limit", "decision delay (ns)",
                  "comparator decision delay, 1 LSB step", out / "comp_delay.png")
     plot_corners(supply, limit("supply_current"), "limit at tt", "supply current (uA)",
-                 "element supply current, four-pixel cycle, dark", out / "supply_current.png")
+                 "element supply current, four-pixel cycle, dark", out / "supply_current.png",
+                 outside=set(supply) - set(signed))
 
     for table, name, draw in ((linearity, "linearity", plot_linearity), (spread, "spread", plot_spread)):
         if table is None:

@@ -7,7 +7,9 @@ one of four 200 fF MIM state capacitors. The CDS capacitor is then reused as the
 store of a two-inverter comparator, and a global falling ramp, stepped at 20 MHz, with a
 down-counter in the conversion logic completes a single-slope converter. The element
 follows the four-photodiode element of "A 176 x 120 Pixel CMOS Vision Chip for Gaussian
-Filtering with Massively Parallel CDS and A/D-Conversion" (section III-A).
+Filtering with Massively Parallel CDS and A/D-Conversion" (section III-A). The
+datasheet, [doc/datasheet.md](doc/datasheet.md), gives its timing, ports, range, results
+and changes from the published element.
 
 ```
   photodiodes PD1..4                         VREF 0.5 V
@@ -181,6 +183,13 @@ committed):
 
     make layout
     make layout-png
+
+Draw the datasheet's curves into doc/ with scripts/plots.py from a sign-off output
+folder (default build/signoff/olapex/spec) and, for the supply current at other corners,
+from `signoff sim ... --out` folders. The target installs matplotlib in a venv under
+build/plots-venv. The PNGs are generated, and committed:
+
+    make plots SIGNOFF_OUT=build/signoff/olapex/spec SUPPLY_RUNS="FOLDER ..."
 
 Break each bench's measure in a copy of the project and check that its row is left
 without a value (one patch a bench in tests/cases/known_answers/, 35 minutes of CPU):
