@@ -61,7 +61,7 @@ SUPPLY_RUNS ?=
 
 $(PLOTS_VENV)/installed:
 	$(VENV_PYTHON) -m venv $(PLOTS_VENV)
-	$(PLOTS_VENV)/bin/pip install -q --disable-pip-version-check matplotlib==3.11.2
+	$(PLOTS_VENV)/bin/pip install -q --disable-pip-version-check matplotlib==3.11.2 pillow==13.0.0
 	touch $@
 
 plots: $(PLOTS_VENV)/installed

@@ -52,6 +52,18 @@ def test_model_linearity_columns():
     assert table["inl_lsb"] == [0.0, 0.25, -0.25, 0.0]
 
 
+def test_spread_sigma():
+    # codes one apart give 1, two apart sqrt(2)
+    assert plots.sample_sigma([128.0, 129.0, 130.0]) == pytest.approx(1.0)
+    assert plots.sample_sigma([130.0, 128.0]) == pytest.approx(math.sqrt(2.0))
+    assert plots.sample_sigma([5.0, 5.0, 5.0]) == 0.0
+
+
+def test_spread_of_one_element_fails():
+    with pytest.raises(plots.PlotError):
+        plots.sample_sigma([128.0])
+
+
 def test_limits_from_the_specification():
     assert plots.limit("comp_delay") == 25
     assert plots.limit("code_error_stretch") == 0.75
