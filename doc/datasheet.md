@@ -284,14 +284,16 @@ frames. The extracted element at tt draws 11.4 uA in acquisition, 25.1 uA in rea
 20.2 uA in conversion before the crossing and 5.1 uA after the latch-off. These come
 from a copy of the CI run's tt supply deck with averages of the supply current added
 over ticks 20 to 90, 97 to 105, 110 to 340 and 358 to 365 of pixel 2's cycle, whose
-dark level crosses at code 10. K1 draws until its crossing, which for a dark pixel comes near the end of the ramp, so
-dark pixels give the highest average and brighter ones draw less.
+dark level crosses at code 10. K1 draws until its crossing, which for a dark pixel comes
+near the end of the ramp, so dark pixels give the highest average and brighter ones
+draw less.
 
 ### Ground of the element
 
 K1 decides against its own VSS, while the ramp is referred to the buffer's ground. A
-20 mV step on the element's VSS alone, about ten ticks before the decision, moves the
-decision by 4.4 to 6.6 LSB (supplystep testbench, CI run), or 0.22 to 0.33 LSB per mV.
+20 mV step on the element's VSS alone, 240 to 383 ns before the decision (the
+testbench's lead_ns), moves the decision by 4.4 to 6.6 LSB (supplystep testbench, CI
+run), or 0.22 to 0.33 LSB per mV.
 The array's ground network must therefore hold the difference between an element's VSS
 and the ramp buffer's ground steady after K1's auto-zero, to about 0.75 mV over a
 conversion for a shift under 0.25 LSB. A difference that is constant from auto-zero to
