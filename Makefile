@@ -17,7 +17,7 @@ FPN_SIGMA_LSB ?= 0.126
 SPREAD_SEED   ?= 1
 ELEMENTS      ?= 1000
 
-.PHONY: cosim test test-logic test-scripts logic-bench model-linearity model-spread model-params main9 known-answers layout layout-png crossed clean
+.PHONY: cosim test test-logic test-scripts logic-bench model-linearity model-spread model-params plots main9 known-answers layout layout-png crossed clean
 
 cosim: $(COSIM)/main9.vvp $(COSIM)/frame.vvp $(COSIM)/supply.vvp $(COSIM)/codes.vvp
 
@@ -80,6 +80,20 @@ build/layout/pe_core.gds: layout/pe_core.py
 
 layout-png: build/layout/pe_core.gds
 	GDS=$< PNG=doc/pe_core_layout.png $(KLAYOUT) -zz -r layout/render.py
+
+# datasheet curves into doc/ from a sign-off output; SUPPLY_RUNS lists supply runs at other corners
+PLOTS_VENV  := build/plots-venv
+VENV_PYTHON ?= python3
+SIGNOFF_OUT ?= build/signoff/olapex/spec
+SUPPLY_RUNS ?=
+
+$(PLOTS_VENV)/installed:
+	$(VENV_PYTHON) -m venv $(PLOTS_VENV)
+	$(PLOTS_VENV)/bin/pip install -q --disable-pip-version-check matplotlib==3.11.2 pillow==13.0.0
+	touch $@
+
+plots: $(PLOTS_VENV)/installed
+	$(PLOTS_VENV)/bin/python scripts/plots.py $(SIGNOFF_OUT) $(foreach run,$(SUPPLY_RUNS),--supply $(run))
 
 # short benches of each block at the crossed corners, outside CI (about an hour of CPU)
 crossed: cosim layout
