@@ -248,6 +248,8 @@ hand and with single-device runs of the kit's models.
        settle slowly after power-up, and the start-up row watches only the reference.
      - low
      - VBN and VCN now pass a filter of about 1 Mohm and 8 pF in bias_gen, which settles
-       in tens of microseconds whatever the array; the datasheet states the settling
-       time before the first frame.
+       in tens of microseconds with the benches' line loads; each element's gates add
+       about 2.1 % (VCN) and 1.2 % (VBN) to the filter capacitance, so a 1000-element
+       array lengthens it about 22 and 13 times, and the datasheet states the settling
+       before the first frame.
      - biasloop's line kick
