@@ -31,7 +31,7 @@ module olapex_model #(
     real drop_v [POINTS], y_v [POINTS];
     int  points = 0;
     real comp_offset_v, comp_delay_ns, comp_slope_ns;
-    real dac_zero_v, dac_lsb_v, buf_gain, buf_offset_v, buf_dead_ns, buf_tau_ns;
+    real dac_zero_v, dac_lsb_v, buf_gain, buf_offset_v, buf_bow_v, buf_dead_ns, buf_tau_ns;
     real lsb_v;
 
     real     stored_v, from_v, to_v;
@@ -75,14 +75,15 @@ module olapex_model #(
             else if (name == "dac_lsb_mv")     dac_lsb_v = 1e-3 * value;
             else if (name == "buf_gain")       buf_gain = value;
             else if (name == "buf_offset_mv")  buf_offset_v = 1e-3 * value;
+            else if (name == "buf_bow_mv")     buf_bow_v = 1e-3 * value;
             else if (name == "buf_dead_ns")    buf_dead_ns = value;
             else if (name == "buf_tau_ns")     buf_tau_ns = value;
             else
                 $fatal(1, "olapex_model: %s: unknown parameter %s", path, name);
         end
         $fclose(file);
-        if (seen != 11 || points < 2)
-            $fatal(1, "olapex_model: %s holds %0d of 11 parameters and %0d table points", path, seen, points);
+        if (seen != 12 || points < 2)
+            $fatal(1, "olapex_model: %s holds %0d of 12 parameters and %0d table points", path, seen, points);
         for (int k = 1; k < points; k++)
             if (drop_v[k] <= drop_v[k - 1])
                 $fatal(1, "olapex_model: %s: cds_point drops must rise", path);
@@ -97,7 +98,7 @@ module olapex_model #(
     cds_model #(.POINTS(POINTS)) cds (.SELN, .WR, .REF, .RD, .drop_v, .y_v, .points, .stored_v);
 
     ramp_buffer_model buffer (
-        .code(ramp_code), .dac_zero_v, .dac_lsb_v, .gain(buf_gain), .offset_v(buf_offset_v),
+        .code(ramp_code), .dac_zero_v, .dac_lsb_v, .gain(buf_gain), .offset_v(buf_offset_v), .bow_v(buf_bow_v),
         .dead_ns(buf_dead_ns), .tau_ns(buf_tau_ns), .from_v, .to_v, .start
     );
 

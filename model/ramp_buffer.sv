@@ -8,6 +8,7 @@ module ramp_buffer_model (
     input  real        dac_lsb_v,
     input  real        gain,
     input  real        offset_v,
+    input  real        bow_v,
     input  real        dead_ns,
     input  real        tau_ns,
     output real        from_v,
@@ -15,8 +16,15 @@ module ramp_buffer_model (
     output realtime    start
 );
 
+    // the line through the ends of the ramp's span, bowed by bow_v at its middle
+    function automatic real level_of(input real code);
+        real x;
+        x = code / 256.0;
+        return gain * (dac_zero_v + dac_lsb_v * code) + offset_v + 4.0 * bow_v * x * (1.0 - x);
+    endfunction
+
     function automatic real settled(input logic [7:0] value);
-        return gain * (dac_zero_v + dac_lsb_v * value) + offset_v;
+        return level_of(real'(value));
     endfunction
 
     // the level now, for a step that may not have settled

@@ -108,6 +108,8 @@ def parameters(nine_log, comparator, buffer):
     v_reset = pixel["pdref_0"] + currents[0] * (REF_OPENS - 10) * TICK / c_pd
     gain = 1 + (buffer["offset_hi_mv"] - buffer["offset_lo_mv"]) * 1e-3 / (BUFSTEP_HIGH - BUFSTEP_LOW)
     offset = buffer["offset_lo_mv"] * 1e-3 - (gain - 1) * BUFSTEP_LOW
+    # bufstep's ends and middle are codes 0, 128 and 256 of the model's span
+    bow = buffer["offset_mid_mv"] - 0.5 * (buffer["offset_lo_mv"] + buffer["offset_hi_mv"])
     slope = (comparator["delay_small_ns"] - comparator["delay_ns"]) / math.log(5)
     lines = [
         f"c_pd_ff {c_pd * 1e15:.6f}",
@@ -119,6 +121,7 @@ def parameters(nine_log, comparator, buffer):
         f"dac_lsb_mv {DAC_LSB * 1e3}",
         f"buf_gain {gain:.6f}",
         f"buf_offset_mv {offset * 1e3:.6f}",
+        f"buf_bow_mv {bow:.6f}",
         f"buf_dead_ns {buffer['dead_ns']:.4f}",
         f"buf_tau_ns {buffer['tau_ns']:.4f}",
     ]
@@ -155,7 +158,7 @@ def main():
         comparator = read_figures(run_deck(folder / "comparator", compose(root / "benches/compdelay.sp", root, header, netlist)),
                                   ["offset_mv", "delay_ns", "delay_small_ns"])
         buffer = read_figures(run_deck(folder / "buffer", compose(root / "benches/bufstep.sp", root, header, netlist)),
-                              ["offset_lo_mv", "offset_hi_mv", "tau_ns", "dead_ns"])
+                              ["offset_lo_mv", "offset_mid_mv", "offset_hi_mv", "tau_ns", "dead_ns"])
 
         lines, currents = parameters(nine, comparator, buffer)
         params = folder / "model.par"

@@ -27,7 +27,7 @@ def nine_log(c_pd=25e-15, reset=1.75):
 
 
 COMPARATOR = {"offset_mv": 10.0, "delay_ns": 15.0, "delay_small_ns": 25.0}
-BUFFER = {"offset_lo_mv": 0.3, "offset_hi_mv": -0.34, "tau_ns": 1.3, "dead_ns": 2.8}
+BUFFER = {"offset_lo_mv": 0.3, "offset_mid_mv": -0.12, "offset_hi_mv": -0.34, "tau_ns": 1.3, "dead_ns": 2.8}
 
 
 def values(lines):
@@ -54,6 +54,8 @@ def test_parameters_known_answer():
     # out = gain in + offset through (0.49, 0.4903) and (1.13, 1.12966)
     assert table["buf_gain"] == pytest.approx(0.999)
     assert table["buf_offset_mv"] == pytest.approx(0.79, abs=1e-5)
+    # the middle lies 0.1 mV below the line through the ends, which passes -0.02 mV there
+    assert table["buf_bow_mv"] == pytest.approx(-0.1, abs=1e-6)
     points = table["cds_point"]
     assert len(points) == 9
     assert all(y - x == pytest.approx(0.5, abs=2e-6) for x, y in points)
@@ -95,20 +97,20 @@ def test_compose_adds_corner_and_drops_own_cells(tmp_path):
     assert lines[-2:] == [".meas tran a find v(x) at=1n", ".end"]
 
 
-# the model on known parameters: no offset, no delay and a settled ramp put each level's
-# code at its stored level's code less the logic's rounding down
+# the model on known parameters: with no offset, no delay and a settled ramp, each level's
+# code is the highest ramp code below its stored level
 
-def test_model_ideal_codes(tmp_path):
+def ideal_codes(tmp_path, bow_mv):
     params = tmp_path / "ideal.par"
     lines = ["c_pd_ff 25", "v_reset 1.75", "comp_offset_mv 0", "comp_delay_ns 0", "comp_slope_ns 0",
-             "dac_zero_v 0.49", "dac_lsb_mv 2.5", "buf_gain 1", "buf_offset_mv 0", "buf_dead_ns 0",
-             "buf_tau_ns 0.01", "cds_point 0 0.49", "cds_point 1 1.49"]
+             "dac_zero_v 0.49", "dac_lsb_mv 2.5", "buf_gain 1", "buf_offset_mv 0", f"buf_bow_mv {bow_mv}",
+             "buf_dead_ns 0", "buf_tau_ns 0.01", "cds_point 0 0.49", "cds_point 1 1.49"]
     params.write_text("\n".join(lines) + "\n")
     # 25 fF, 4.05 us: a stored level of code c + 0.5 needs (c + 0.5) 2.5 mV of drop
-    codes = [20, 47, 128, 200]
+    places = [20, 47, 128, 200]
     levels = tmp_path / "levels.txt"
-    rows = [(code + 0.5) * 2.5e-3 * 25e-15 / INTEGRATION * 1e9 for code in codes]
-    starts = [code + 12 for code in codes]
+    rows = [(place + 0.5) * 2.5e-3 * 25e-15 / INTEGRATION * 1e9 for place in places]
+    starts = [place + 12 for place in places]
     rows += [rows[-1]] * 5
     starts += [starts[-1]] * 5
     levels.write_text("".join(f"{row:.6f} {start}\n" for row, start in zip(rows, starts)))
@@ -118,7 +120,25 @@ def test_model_ideal_codes(tmp_path):
     subprocess.run(["vvp", "-n", str(vvp), f"+model={params}", f"+levels={levels}", "+codes=codes.txt"],
                    cwd=tmp_path, check=True, capture_output=True)
     got = [int(line.split()[2]) for line in (tmp_path / "codes.txt").read_text().splitlines()]
-    assert got[:4] == codes
+
+    def ramp(code):
+        x = code / 256
+        return 0.49 + 2.5e-3 * code + 4e-3 * bow_mv * x * (1 - x)
+
+    expected = [max(code for code in range(256) if ramp(code) < 0.49 + (place + 0.5) * 2.5e-3) for place in places]
+    return got[:4], expected
+
+
+def test_model_ideal_codes(tmp_path):
+    got, expected = ideal_codes(tmp_path, 0)
+    assert got == expected == [20, 47, 128, 200]
+
+
+def test_model_buffer_bow(tmp_path):
+    # one LSB of bow at mid-scale lifts the ramp there, so the middle levels convert lower
+    got, expected = ideal_codes(tmp_path, 2.5)
+    assert got == expected
+    assert expected == [20, 46, 127, 199]
 
 
 # missing or garbled input

@@ -21,7 +21,7 @@ function automatic real cds_drop(input real y);
 endfunction
 
 function automatic real ramp_v(input real code);
-    return element.buf_gain * (element.dac_zero_v + element.dac_lsb_v * code) + element.buf_offset_v;
+    return element.buffer.level_of(code);
 endfunction
 
 // decision level in codes: the comparator decides on the first code below it
