@@ -8,7 +8,7 @@ KLAYOUT  ?= klayout
 RTL   := rtl/conv_ctrl.sv
 COSIM := build/cosim
 
-.PHONY: cosim test test-logic test-scripts main9 known-answers layout layout-png crossed clean
+.PHONY: cosim test test-logic test-scripts main9 known-answers layout layout-png crossed flow clean
 
 cosim: $(COSIM)/main9.vvp $(COSIM)/frame.vvp $(COSIM)/supply.vvp $(COSIM)/codes.vvp
 
@@ -56,6 +56,10 @@ layout-png: build/layout/pe_core.gds
 # short benches of each block at the crossed corners, outside CI (about an hour of CPU)
 crossed: cosim layout
 	scripts/crossed.sh
+
+# conversion logic through the stock OpenROAD flow, timed at its slow and fast corners
+flow:
+	flow/run.sh build/flow
 
 clean:
 	rm -rf build

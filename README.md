@@ -192,6 +192,12 @@ outside CI (about an hour of CPU; output in build/crossed/):
 
     make crossed
 
+Take the conversion logic through the kit's stock OpenROAD flow (sky130hd) into
+build/flow, time the routed design at the slow and fast corners, and print its route
+violations and worst setup and hold slack (about 5 minutes of CPU on 2 threads):
+
+    make flow
+
 CI (`.ci/run`) installs what it uses, builds the cosimulated logic, runs `make test`,
 draws the layout and runs `signoff run` on every configuration in signoff/, printing the
 wall and CPU time of each, and then signoff/pending.
@@ -214,5 +220,6 @@ failed item stands in signoff/pending, which CI prints with its reasons.
   its tap to COL, and LVS must fail on it.
 
 Tools used: ngspice 45 with XSPICE d_cosim, Icarus Verilog 13, KLayout's Python module,
-Magic and Netgen (through signoff), Python 3 with pytest, GNU make, and the SKY130 PDK
-(sky130_fd_pr models, sky130_fd_sc_hd cells).
+Magic and Netgen (through signoff), the OpenROAD flow scripts with Yosys and OpenROAD for
+the logic, Python 3 with pytest, GNU make, and the SKY130 PDK (sky130_fd_pr models,
+sky130_fd_sc_hd cells).
