@@ -17,7 +17,7 @@ FPN_SIGMA_LSB ?= 0.126
 SPREAD_SEED   ?= 1
 ELEMENTS      ?= 1000
 
-.PHONY: cosim test test-logic test-scripts logic-bench model-linearity model-spread model-params plots main9 known-answers layout layout-png crossed clean
+.PHONY: cosim test test-logic test-scripts logic-bench model-linearity model-spread model-params plots flow main9 known-answers layout layout-png crossed clean
 
 cosim: $(COSIM)/main9.vvp $(COSIM)/frame.vvp $(COSIM)/supply.vvp $(COSIM)/codes.vvp
 
@@ -98,6 +98,10 @@ plots: $(PLOTS_VENV)/installed
 # short benches of each block at the crossed corners, outside CI (about an hour of CPU)
 crossed: cosim layout
 	scripts/crossed.sh
+
+# conversion logic through the stock OpenROAD flow, timed at its slow and fast corners
+flow:
+	flow/run.sh build/flow
 
 clean:
 	rm -rf build
