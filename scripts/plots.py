@@ -17,7 +17,7 @@ MARKERS = {"tt": "o", "ss_cold": "s", "ss_hot": "^", "ff_hot": "D"}
 CODE_HEADER = ["frame", "pixel", "iph_nA", "cds_codes", "code", "error_lsb"]
 VALUE_COLUMNS = ("row", "where", "value", "unit")
 LINEARITY_COLUMNS = ("code", "dnl_lsb", "inl_lsb")
-SPREAD_COLUMNS = ("element", "mid_code", "max_err_lsb")
+SPREAD_COLUMNS = ("element", "code_4", "max_err_lsb")
 
 WIDTH_IN, HEIGHT_IN, DPI = 6.0, 4.0, 100
 
@@ -150,8 +150,11 @@ def merge_corners(*parts):
 
 # model records; a missing file means the model's runs have not been made
 
-def read_columns(path, columns):
-    """{column: [values]} of a CSV file with at least the given columns, or None when the file is missing."""
+def read_columns(path, columns, skip_blank=False):
+    """{column: [values]} of a CSV file with at least the given columns, or None when the file is missing.
+
+    With skip_blank, a row with an empty field is left out (DNL and INL have none at the end codes).
+    """
     path = Path(path)
     if not path.is_file():
         return None
@@ -163,6 +166,10 @@ def read_columns(path, columns):
         for line, record in enumerate(reader, 2):
             if None in record or any(record[column] is None for column in columns):
                 raise PlotError(f"{path} line {line}: wrong number of fields")
+            if skip_blank and any(record[column] == "" for column in columns):
+                continue
+            if skip_blank and any(record[column] == "" for column in columns):
+                continue
             for column in columns:
                 table[column].append(number(record[column], f"{path} line {line}"))
     if not table[columns[0]]:
@@ -278,10 +285,12 @@ def plot_linearity(table, path):
 def plot_spread(table, path):
     pyplot, fig = figure()
     left, right = fig.subplots(1, 2)
-    middle = table["mid_code"]
-    mean = sum(middle) / len(middle)
-    left.hist([value - mean for value in middle], bins=30, color=COLOURS["tt"])
-    left.set_xlabel("mid-scale code less the mean (LSB)")
+    # level 4 of the nine is the mid-scale one
+    middle = table["code_4"]
+    codes = sorted(set(middle))
+    left.bar(codes, [middle.count(code) for code in codes], width=0.6, color=COLOURS["tt"])
+    left.set_xticks(codes)
+    left.set_xlabel("mid-scale code")
     left.set_ylabel("elements")
     left.set_title(f"{len(middle)} elements, sigma {sample_sigma(middle):.3f} LSB")
     right.hist(table["max_err_lsb"], bins=30, color=COLOURS["ss_hot"])
@@ -311,10 +320,10 @@ def main(argv):
         for name, figures in (("comp_delay", delay), ("supply_current", supply)):
             if not figures:
                 raise PlotError(f"no {name} value in {spec} or the extra runs")
-        linearity = read_columns(Path(options.model) / "linearity.csv", LINEARITY_COLUMNS)
+        linearity = read_columns(Path(options.model) / "linearity.csv", LINEARITY_COLUMNS, skip_blank=True)
         spread = read_columns(Path(options.model) / "spread.csv", SPREAD_COLUMNS)
         if spread is not None:
-            sample_sigma(spread["mid_code"])
+            sample_sigma(spread["code_4"])
     except PlotError as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

@@ -111,3 +111,12 @@ def test_run_without_a_bench_folder_fails(tmp_path, capsys):
     assert plots.main(["plots.py", str(spec), "--out", str(tmp_path / "doc")]) == 1
     assert "post.log is missing" in capsys.readouterr().err
     assert not (tmp_path / "doc").exists()
+
+
+def test_blank_end_codes_are_left_out_of_linearity(tmp_path):
+    table = tmp_path / "linearity.csv"
+    table.write_text("code,transition_na,dnl_lsb,inl_lsb\n0,-0.1,,\n1,0.0,0.25,0.0\n2,0.1,-0.5,0.25\n")
+    read = plots.read_columns(table, plots.LINEARITY_COLUMNS, skip_blank=True)
+    assert read == {"code": [1, 2], "dnl_lsb": [0.25, -0.5], "inl_lsb": [0.0, 0.25]}
+    with pytest.raises(plots.PlotError):
+        plots.read_columns(table, plots.LINEARITY_COLUMNS)
