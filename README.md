@@ -137,9 +137,23 @@ the first segment of its CDS table. `make model-spread` gives each element a dec
 shift drawn from a normal distribution with a fixed seed (SPREAD_SEED) and a sigma of
 FPN_SIGMA_LSB, 0.126 LSB by default, the fixed-pattern spread of the run at commit
 2e7c96c. Each element converts the codes bench's nine levels in its 24-code windows, and
-its codes are fitted at their end points. No record has been made yet, because the model's
-typical parameters (model/params/tt.par) are not generated. The targets were developed on
-a hand-made parameter file, whose figures are not recorded.
+its codes are fitted at their end points.
+
+The records below were made at commit 6e2e993 with `make model-linearity` and `make
+model-spread` on model/params/tt.par, which `make model-params` generated from the model
+bench at commit 10ce190.
+
+| Record | Figure |
+|---|---|
+| linearity, 3086 conversions | no missing code; worst DNL -0.011 LSB (code 254); worst end-point INL 0.230 LSB (code 128); dark level at code 10 |
+| spread, 1000 elements, drawn shift 0.1247 LSB sigma | mid-scale code 127 or 128, 0.431 LSB sigma; code error after the end-point fit 0.432 LSB on average, 0.920 LSB at worst, none over 1.5 LSB |
+
+The INL is the bow of the CDS table, which the model interpolates linearly between the
+nine levels of the codes bench. The mid-scale code's spread is that of a level which a
+quarter of the elements put on the other side of one code edge, so it says more about
+where that level lies than about the elements. The code error of the typical element
+(0.79 LSB) comes from its first level, which lies within 0.02 LSB of a code edge: on
+elements shifted up by that much the same nine levels give 0.19 LSB.
 
 ### Run time
 

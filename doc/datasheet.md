@@ -376,6 +376,32 @@ each clock edge, as in the cosimulation. The levels come from +levels=FILE, nine
 of "level_na start_code", and each level steps while pixel 1 is in reset. The codes go
 to +codes=FILE, one line "conversion 1 code overflow time_ns" for each conversion.
 
+### Linearity and spread
+
+The model carries the records that are too long for the transistors. `make
+model-linearity` converts full ramps on pixel 1 and bisects each of the 256 code
+transitions to 0.001 LSB; `make model-spread` converts the codes testbench's nine levels
+on 1000 elements, each with its own decision-level shift drawn with a fixed seed from
+the fixed-pattern spread of 0.126 LSB sigma (fpn testbench, CI run at commit 2e7c96c).
+Both ran at commit 6e2e993 on model/params/tt.par.
+
+| Record | Figure |
+|---|---|
+| missing codes | none |
+| DNL, codes 1 to 254 | worst -0.011 LSB (code 254) |
+| INL, end-point | worst 0.230 LSB (code 128), the bow of the CDS table |
+| mid-scale code over 1000 elements | 127 or 128, 0.431 LSB sigma |
+| code error after the end-point fit over 1000 elements | 0.432 LSB on average, 0.920 LSB at worst, none over 1.5 LSB |
+
+![model linearity](model_linearity.png)
+
+![model spread](model_spread.png)
+
+The typical element's code error of 0.79 LSB comes from its first level, which lies
+within 0.02 LSB of a code edge. An element whose decision level is that much higher
+converts the same nine levels with 0.19 LSB of error, which is why the spread's errors
+gather near 0.2 and 0.8 LSB.
+
 ## Conversion logic testbench and reset test
 
 tests/logic/conv_ctrl_tb.sv checks conv_ctrl in Icarus under `make test`, with a
