@@ -168,8 +168,9 @@ def main():
         # the same nine levels on the model
         starts = window_starts(root / "benches/cosim/codes.svh")
         (folder / "levels.txt").write_text("".join(f"{current * 1e9:.6f} {start}\n" for current, start in zip(currents, starts)))
-        build = subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", "nine_level", "-o",
-                                str(folder / "nine_level.vvp")] + [str(root / source) for source in MODEL_SOURCES],
+        build = subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-I", str(root / "benches/model"),
+                                "-s", "nine_level", "-o", str(folder / "nine_level.vvp")]
+                               + [str(root / source) for source in MODEL_SOURCES],
                                capture_output=True, text=True)
         if build.returncode != 0:
             raise BenchError(f"iverilog: {build.stderr.strip()}")

@@ -115,7 +115,7 @@ def ideal_codes(tmp_path, bow_mv):
     starts += [starts[-1]] * 5
     levels.write_text("".join(f"{row:.6f} {start}\n" for row, start in zip(rows, starts)))
     vvp = tmp_path / "nine.vvp"
-    subprocess.run(["iverilog", "-g2012", "-Wno-timescale", "-s", "nine_level", "-o", str(vvp)]
+    subprocess.run(["iverilog", "-g2012", "-Wno-timescale", "-I", str(ROOT / "benches/model"), "-s", "nine_level", "-o", str(vvp)]
                    + [str(ROOT / source) for source in model_bench.MODEL_SOURCES], check=True)
     subprocess.run(["vvp", "-n", str(vvp), f"+model={params}", f"+levels={levels}", "+codes=codes.txt"],
                    cwd=tmp_path, check=True, capture_output=True)

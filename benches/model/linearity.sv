@@ -4,53 +4,17 @@
 // photocurrents below zero stand for levels below dark, which the model extends along its table
 module model_linearity;
 
-    localparam real PERIOD = 50.0;
-
     // sweep step and the width at which a transition's bisection stops, in codes
     localparam real SWEEP_LSB = 0.25;
     localparam real RESOLUTION_LSB = 0.001;
 
     localparam int  SWEEP = int'(259 / SWEEP_LSB) + 1;
 
-    logic            clk = 1'b0, rst_n = 1'b0;
-    logic            eoc;
-    logic [3:0]      RSTN, SELN, WR;
-    logic            ACQ, AZ, REF, ENA, RD, CRST, CONV, ENK, COMP;
-    logic [7:0]      ramp_code;
-    logic [3:0][7:0] code;
-    logic [3:0]      overflow, code_strobe, code_valid;
+    `include "harness.svh"
 
-    logic [3:0]      RSTN_d, SELN_d, WR_d;
-    logic            ACQ_d, AZ_d, REF_d, ENA_d, RD_d, CRST_d, CONV_d, ENK_d, COMP_d;
-    logic [7:0]      ramp_code_d;
-
-    real             light_na [4] = '{0.0, 0.0, 0.0, 0.0};
-
-    conv_ctrl control (
-        .clk, .rst_n, .eoc,
-        .pixel_enable (4'b0001),
-        .window_mode  (1'b0),
-        .window_start (8'd255),
-        .window_ticks (8'd255),
-        .RSTN, .SELN, .ACQ, .AZ, .REF, .WR, .ENA, .RD, .CRST, .CONV, .ENK, .COMP,
-        .ramp_code, .code, .overflow, .code_strobe, .code_valid
-    );
-
-    assign #2 {RSTN_d, SELN_d, WR_d, ACQ_d, AZ_d, REF_d, ENA_d, RD_d, CRST_d, CONV_d, ENK_d, COMP_d, ramp_code_d} =
-        {RSTN, SELN, WR, ACQ, AZ, REF, ENA, RD, CRST, CONV, ENK, COMP, ramp_code};
-
-    olapex_model #(.PARAMS("")) element (
-        .RSTN(RSTN_d), .SELN(SELN_d), .ACQ(ACQ_d), .AZ(AZ_d), .REF(REF_d), .WR(WR_d), .ENA(ENA_d),
-        .RD(RD_d), .CRST(CRST_d), .CONV(CONV_d), .ENK(ENK_d), .COMP(COMP_d), .ramp_code(ramp_code_d),
-        .light_na, .mismatch_v(0.0), .EOC(eoc)
-    );
+    assign eoc = eoc_model;
 
     `include "transfer.svh"
-
-    initial begin
-        #0.7;
-        forever #(PERIOD / 2) clk = ~clk;
-    end
 
     initial #141 rst_n = 1'b1;
 

@@ -1,54 +1,19 @@
 `timescale 1ns / 1ps
 
 // the nine-level conversion on the model: pixel 1 alone, one window a level
-// the logic answers 2 ns after each clock edge, as its cosimulation does
 module nine_level;
 
     localparam int LEVELS = 9;
 
-    logic            clk = 1'b0, rst_n = 1'b0;
-    logic            eoc;
-    logic [3:0]      RSTN, SELN, WR;
-    logic            ACQ, AZ, REF, ENA, RD, CRST, CONV, ENK, COMP;
-    logic [7:0]      ramp_code;
-    logic [3:0][7:0] code;
-    logic [3:0]      overflow, code_strobe, code_valid;
+    `include "harness.svh"
 
-    logic [3:0]      RSTN_d, SELN_d, WR_d;
-    logic            ACQ_d, AZ_d, REF_d, ENA_d, RD_d, CRST_d, CONV_d, ENK_d, COMP_d;
-    logic [7:0]      ramp_code_d;
+    assign eoc = eoc_model;
 
-    real             light_na [4];
     real             levels_na [LEVELS];
     int              starts [LEVELS];
     int              conversions = 0;
     string           params, level_file, code_file;
     int              file;
-
-    conv_ctrl control (
-        .clk, .rst_n, .eoc,
-        .pixel_enable (4'b0001),
-        .window_mode  (1'b1),
-        .window_start (8'(starts[conversions < LEVELS ? conversions : LEVELS - 1])),
-        .window_ticks (8'd24),
-        .RSTN, .SELN, .ACQ, .AZ, .REF, .WR, .ENA, .RD, .CRST, .CONV, .ENK, .COMP,
-        .ramp_code, .code, .overflow, .code_strobe, .code_valid
-    );
-
-    assign #2 {RSTN_d, SELN_d, WR_d, ACQ_d, AZ_d, REF_d, ENA_d, RD_d, CRST_d, CONV_d, ENK_d, COMP_d, ramp_code_d} =
-        {RSTN, SELN, WR, ACQ, AZ, REF, ENA, RD, CRST, CONV, ENK, COMP, ramp_code};
-
-    olapex_model #(.PARAMS("")) element (
-        .RSTN(RSTN_d), .SELN(SELN_d), .ACQ(ACQ_d), .AZ(AZ_d), .REF(REF_d), .WR(WR_d), .ENA(ENA_d),
-        .RD(RD_d), .CRST(CRST_d), .CONV(CONV_d), .ENK(ENK_d), .COMP(COMP_d), .ramp_code(ramp_code_d),
-        .light_na, .mismatch_v(0.0), .EOC(eoc)
-    );
-
-    // clock edges 0.7 ns into each tick, reset released at 141 ns
-    initial begin
-        #0.7;
-        forever #25 clk = ~clk;
-    end
 
     initial #141 rst_n = 1'b1;
 
@@ -68,9 +33,10 @@ module nine_level;
         file = $fopen(code_file, "w");
         if (file == 0)
             $fatal(1, "nine_level: cannot write %s", code_file);
-        light_na[0] = levels_na[0];
-        for (int p = 1; p < 4; p++)
-            light_na[p] = 0.0;
+        light_na[0]  = levels_na[0];
+        window_mode  = 1'b1;
+        window_ticks = 8'd24;
+        window_start = 8'(starts[0]);
     end
 
     // the level steps while its pixel is in reset, 250 ns into each cycle
@@ -84,6 +50,8 @@ module nine_level;
         if (code_strobe[0]) begin
             $fdisplay(file, "%0d 1 %0d %0d %.3f", conversions, code[0], overflow[0], $realtime);
             conversions++;
+            if (conversions < LEVELS)
+                window_start = 8'(starts[conversions]);
             if (conversions == LEVELS) begin
                 $fclose(file);
                 $finish;
