@@ -222,8 +222,9 @@ crossed corners.
 
 ## Commands
 
-Run the project's tests (the code-error report's tests and the logic's self-checking
-testbench); this is the test command that CI calls:
+Run the project's tests (the tests of the reports that the project's scripts make: code
+error, model bench, model records, flow reports and plots, the model on known
+parameters, and the logic's directed testbench); this is the test command that CI calls:
 
     make test
 
@@ -238,6 +239,11 @@ committed):
 
     make layout
     make layout-png
+
+Generate the model's parameter files model/params/CORNER.par, one model bench a corner on
+the extracted element (about 10 minutes of CPU a corner; the files are committed):
+
+    make model-params
 
 Run the logic's testbench around the real-number model and its reset test, as sign-off
 runs them (the model's parameters from MODEL_PARAMS, model/params/tt.par by default):
@@ -289,10 +295,19 @@ failed item stands in signoff/pending, which CI prints with its reasons.
   bias_core_loop, bias_line_ring, supply_step, pd_leakage, buf_bend). Its planted circuit
   fault, tests/faults/crst_minimum_switch.patch, draws K1's auto-zero switch at the
   kit's minimum size, and the auto-zero phase margin must fail on it.
+- The command bench model (scripts/model_bench.py) runs, at each corner, the block runs
+  that give the real-number model its parameters, the transistor nine-level conversion
+  and the model's, and prints model.agree_lsb. The project's row model_buffer_tau bounds
+  the buffer time constant that the model takes; its planted circuit fault,
+  tests/faults/buffer_tail_quarter.patch, draws the buffer's tail at a quarter of its
+  width, and that row must fail on it.
 - The command bench logic (scripts/logic_bench.sh) builds the logic with the element's
   real-number model and prints both logic rows. Its planted logic fault,
   tests/faults/ramp_stops_short.patch, stops the ramp code one step before the window's
   last code, and the logic bench must fail on it.
+- The command bench flow (flow/run.sh) takes conv_ctrl through the stock OpenROAD flow
+  on sky130hd and prints its route violations and its worst setup and hold slack at the
+  slow (ss_n40C_1v60) and fast (ff_n40C_1v95) Liberty corners with a 5% derate.
 - signoff/pe_core.toml includes signoff/pe_core.limits.toml and signs the drawn element
   off on its own: DRC (KLayout and Magic), LVS, extraction and the comparator delay on
   the extracted netlist; its area is reported. Its planted layout fault,
