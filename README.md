@@ -37,7 +37,8 @@ and changes from the published element.
 | ramp_buffer | cells/ramp_buffer.spice | folded-cascode OTA in unity gain with a native nfet input pair |
 | bias_gen | cells/bias_gen.spice | self-biased constant-gm reference with start-up; sends the VSS-referred lines VCN and VBN through filters of about 1 Mohm and 8 pF, and the buffer's current |
 | olapex | top/olapex.spice | the three blocks wired with estimated loads on the ramp and bias lines |
-| conv_ctrl | rtl/conv_ctrl.sv | sequencer, down-counter, EOC synchroniser, four 8-bit code registers |
+| conv_ctrl | rtl/conv_ctrl.sv; taken through the OpenROAD flow by flow/run.sh | sequencer, down-counter, EOC synchroniser, four 8-bit code registers |
+| olapex_model | model/*.sv, parameters in model/params/CORNER.par | real-number SystemVerilog model of the element and its ramp buffer: pixels, CDS transfer table, comparator offset and overdrive-dependent delay, buffer settling |
 
 pe_core is drawn: layout/pe_core.py, a klayout.db script, draws the devices from the kit's
 layers and rules, with the CDS capacitors as a 3 x 3 array of matched 200 fF MIM units
