@@ -51,9 +51,11 @@ are simulated from their schematics.
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone of commit 2e7c96c, with
+Every figure below comes from one `.ci/run` on a clean clone of commit 41115e5, with
 nothing beside it but the shared documents and an empty HOME, which ran `signoff run` on
-signoff/olapex.toml and signoff/pe_core.toml. pe_core is the netlist extracted from its
+signoff/olapex.toml and signoff/pe_core.toml; both ended in SIGNOFF PASS, and the four
+planted faults were caught. The rows that the earlier runs at commits 2e7c96c and
+c38981e also made gave the same figures. pe_core is the netlist extracted from its
 layout (Magic, through signoff) wherever a row simulates it, as the Netlist column says;
 the stability benches build A, K1 and K2 from their schematics, and ramp_buffer,
 bias_gen and the kit buffers of the logic's phases are always their schematics. Corners
@@ -87,6 +89,13 @@ are tt (1.8 V, 27 C), ss_cold (1.7 V, -20 C), ss_hot (1.7 V, 85 C) and ff_hot
 | bias core loop gain, peak (dB) | -3 (own) | -7.2 | -7.4 | -7.3 | -6.8 | 3.8 | schematic | biasloop |
 | bias line kick: ring (%) | 5 (own) | 0 | 0 | 0 | 0 | 5 | schematic | biasloop |
 | bias generator start-up, 1 us and 1 ms ramps (us) | 10 | 0 | 0.009 | 0 | 0 | 10.0 | schematic | startup |
+| ramp buffer settling time constant, the model's (ns) | 6 (own) | 1.33 | 1.24 | 1.69 | 1.29 | 4.3 | schematic | bufstep |
+| model against transistors, nine-level code error difference (LSB) | 0.3 | 0 | 0 | 0 | 0.085 | 0.215 | model, extracted | model |
+| logic testbench around the model: failures | 0 | 0 |  |  |  | 0 | logic | logic |
+| reset test: outputs unknown after reset | 0 | 0 |  |  |  | 0 | logic | logic |
+| conv_ctrl routed by the stock OpenROAD flow: violations | 0 | 0 |  |  |  | 0 | logic | flow |
+| worst setup slack, slow and fast Liberty, 5% derate (ns) | 0 (at least) | 35.81 |  |  |  | 35.81 | logic | flow |
+| worst hold slack, slow and fast Liberty, 5% derate (ns) | 0 (at least) | 0.179 |  |  |  | 0.179 | logic | flow |
 
 The supply current is 17.5 uA where the first cut drew 5.4 uA: K1 runs at 12 to 20 uA
 for its decision time on the drawn element, and each element now makes its own load bias
@@ -96,11 +105,19 @@ reference current was within 2% of its final value before the supply reached 90%
 code table of the codes and main9 benches prints each level's CDS output in codes beside
 its code.
 
-Rows not met stand in signoff/pending with their figures: the code error's stretch limit
-(three recorded attempts, note "Code error over its stretch limit on the drawn
-element"), the rows of the parts not built yet (the real-number model's agreement and
-the logic's OpenROAD flow), and the logic bench's two rows and its planted fault, which
-wait for the model's typical parameters.
+The model bench compares the real-number model with the transistors on the codes
+bench's nine levels at each corner, with the model's parameters from block runs made
+inside the same bench (the transistor nine-level run for the CDS table, compdelay for
+the comparator, bufstep for the ramp buffer). At tt, ss_cold and ss_hot the model gives
+the transistors' nine codes; at ff_hot it puts level 2 one code lower, a level that in
+the model lies 0.004 mV from its code edge (note "Model converted nothing on its first
+run"). The logic and flow rows run once, as their benches print no corner of the
+element: the logic testbench uses the model's typical parameters, and the flow times
+conv_ctrl at ss_n40C_1v60 and ff_n40C_1v95.
+
+The one row not met stands in signoff/pending with its figure: the code error's stretch
+limit (three recorded attempts, note "Code error over its stretch limit on the drawn
+element"). A stretch row gates nothing.
 
 ### Logic bench
 
@@ -160,30 +177,30 @@ elements shifted up by that much the same nine levels give 0.19 LSB.
 
 | Configuration | Wall time on 8 cores | CPU (user + system) |
 |---|---|---|
-| signoff/olapex.toml (SIGNOFF OPEN) | 1973 s | 7104 s |
-| signoff/pe_core.toml (SIGNOFF PASS) | 181 s | 669 s |
-| the whole of .ci/run | 2158 s | |
+| signoff/olapex.toml (SIGNOFF PASS) | 3073 s | 12,204 s |
+| signoff/pe_core.toml (SIGNOFF PASS) | 218 s | 796 s |
+| the whole of .ci/run | 3300 s | 13,011 s |
 
-The last full run, on a clean clone of commit c38981e (whose changes since 2e7c96c are
-documents, deck comments and the known-answer script), gave the same figures and took
-2478 s of wall time and 7294 s of CPU for signoff/olapex.toml, 215 s and 816 s for
-signoff/pe_core.toml, and 2698 s for the whole of .ci/run, so 8110 s of CPU in all. The
-wall time moves by several minutes from run to run with the point at which signoff
-starts main9.
+These are the times of the CI run at commit 41115e5, with nothing else running on the
+machine. Time by bench in the same run, from each run's deck to its last output, one
+thread a run, so about its CPU: model 2888 s (4 corners), main9 2575 s, codes 1740 s,
+frame 1371 s, supplystep 1081 s, compdelay 945 s, fpn 863 s (30 samples), noise 851 s,
+flow 319 s, supply 280 s, and 385 s for the other eight benches together. The model
+bench repeats the codes bench's transistor conversion and compdelay's runs at each
+corner, because a bench takes no result from another. Its own figures are cheap: the
+model itself runs in under a second.
 
-CPU by bench in the same run (the time from each ngspice run's deck to its log, one
-thread a run): main9 1645 s, codes 1229 s (4 corners), frame 1018 s, supplystep 933 s,
-fpn 610 s (30 samples), compdelay 580 s, noise 578 s, supply 183 s, and 282 s for the
-other seven benches together.
+The same benches ran about 40% longer here than in the run at commit c38981e (main9
+1645 s, codes 1229 s then), because this run kept all 8 cores busy until main9 was left
+alone; that run took 8110 s of CPU in all and 2698 s of wall time.
 
-Against the aims, the sign-off is over on three counts: main9 takes 1645 s of CPU
-against 20 minutes; the two configurations take 7773 s (2.16 hours) of CPU against 2
-hours; and CI took 36 minutes on 8 cores against 30, since signoff starts main9 about
-five minutes in and the rest finishes inside its run. On a 2-core machine the same CPU
-would need about 65 minutes, inside CI's 120. An earlier run at commit d167a45, with
-other simulations sharing the machine and frame still at reltol 1e-4, took 10,345 s of
-CPU and 2923 s of wall time for signoff/olapex.toml alone. The attempts on main9 are in
-the note "main9 over its CPU aim on the drawn element"; the codes, frame, fpn,
+Against the aims, the sign-off is over on three counts: main9 takes 2575 s of CPU
+against 20 minutes; the two configurations take 13,000 s (3.6 hours) of CPU against 2
+hours; and CI took 55 minutes on 8 cores against 30, since signoff starts main9 about
+eight minutes in and main9 alone then runs for 43 minutes. On a 2-core machine the same
+work needs about 90 to 110 minutes (from 10,400 s of CPU at the earlier run's pace to
+13,000 s at this one's), close to CI's cut at 120 minutes. The attempts on main9 are in
+the note "main9 over its CPU aim on the drawn element"; the model, codes, frame, fpn,
 compdelay, supplystep and noise benches share most of the rest.
 
 ### Crossed corners
