@@ -56,7 +56,8 @@ that covers it.
      - The model takes A's transfer at the nine photocurrents as a table and the
        comparator threshold to 0.02 LSB, and its bench places its levels near
        code centres.
-     - model bench (not built yet, listed as pending)
+     - model at every corner (the codes bench's levels, and compdelay's threshold
+       to 1/256 LSB); 0, 0, 0 and 0.085 LSB in the CI run at commit 41115e5
    * - 6
      - Full scale lay above the ramp's top code, so a level near full scale
        clipped and the end-point fit missed the middle levels by 2 to 5 LSB.
@@ -77,7 +78,8 @@ that covers it.
      - low
      - Store the counter plus its latency, saturated to 0..255, run three ticks
        past the last code, EOC at least 5 ns before a clock edge.
-     - logic test cases at codes 0, 1, 254 and 255; main9
+     - logic test cases at codes 0, 1, 254 and 255 (the directed testbench and the
+       logic bench around the model); main9
    * - 9
      - The nine-level bench on four pixels runs 10 to 30 minutes of CPU, against
        a 30 minute bench time-out.
