@@ -1,7 +1,6 @@
 #!/usr/bin/env bash
-# Builds and runs the logic's testbench around the model and its reset test.
 # usage: scripts/logic_bench.sh BUILD_FOLDER MODEL_PARAMS
-# Prints failures and reset_unknowns only when both runs end normally.
+# both figures are printed only when both runs end normally
 set -uo pipefail
 
 build=${1:?usage: logic_bench.sh BUILD_FOLDER MODEL_PARAMS}
