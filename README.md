@@ -154,7 +154,9 @@ reached with negative photocurrents, which the model takes as a pixel level abov
 the first segment of its CDS table. `make model-spread` gives each element a decision-level
 shift drawn from a normal distribution with a fixed seed (SPREAD_SEED) and a sigma of
 FPN_SIGMA_LSB, 0.126 LSB by default, the fixed-pattern spread of the run at commit
-2e7c96c. Each element converts the codes bench's nine levels in its 24-code windows, and
+2e7c96c. That spread is of the level at which each mismatch sample decides, after CDS
+and auto-zero, so it holds the comparator's residual offset with the CDS stage's, and
+the model draws the two as one shift. Each element converts the codes bench's nine levels in its 24-code windows, and
 its codes are fitted at their end points.
 
 The records below were made at commit 6e2e993 with `make model-linearity` and `make

@@ -400,7 +400,9 @@ The model carries the records that are too long for the transistors. `make
 model-linearity` converts full ramps on pixel 1 and bisects each of the 256 code
 transitions to 0.001 LSB; `make model-spread` converts the codes testbench's nine levels
 on 1000 elements, each with its own decision-level shift drawn with a fixed seed from
-the fixed-pattern spread of 0.126 LSB sigma (fpn testbench, CI run at commit 2e7c96c).
+the fixed-pattern spread of 0.126 LSB sigma (fpn testbench, CI run at commit 2e7c96c),
+which is the spread of the decision level after CDS and auto-zero and so holds the
+comparator's residual offset with the CDS stage's.
 Both ran at commit 6e2e993 on model/params/tt.par.
 
 | Record | Figure |
