@@ -50,9 +50,13 @@ module comparator_model (
 
     // each ramp step may bring the decision forward, never back
     always @(start)
-        if (COMP && EOC && decision() < decide_at) begin
-            decide_at = decision();
-            -> rescheduled;
+        if (COMP && EOC) begin
+            realtime candidate;
+            candidate = decision();
+            if (candidate < decide_at) begin
+                decide_at = candidate;
+                -> rescheduled;
+            end
         end
 
     always @(negedge COMP) begin

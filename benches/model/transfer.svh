@@ -3,13 +3,8 @@
 
 real integration_ns;
 
-// piecewise-linear CDS table, extended along its end segments as the model does
 function automatic real cds_output(input real drop);
-    int k = 0;
-    while (k < element.points - 2 && drop > element.drop_v[k + 1])
-        k++;
-    return element.y_v[k] + (element.y_v[k + 1] - element.y_v[k]) * (drop - element.drop_v[k])
-           / (element.drop_v[k + 1] - element.drop_v[k]);
+    return element.cds.transfer(drop);
 endfunction
 
 function automatic real cds_drop(input real y);
