@@ -16,3 +16,8 @@ gave 76: with the buffer's bow included (buf_bow_mv), the model's ramp at code 7
 runs resolve. The agreement there is 0.085 LSB against the limit of 0.3 (model bench,
 `signoff sim signoff/olapex.toml model --corner ff_hot` at commit 10ce190); before the
 bow was added it was the same 0.085 LSB with the level 0.03 LSB from the edge.
+
+The model bench's first transistor run stopped at once with "unknown subckt
+sky130_fd_sc_hd__buf_2": signoff hands a command bench only the cells it lists, and the
+logic harness's phase buffers are kit cells. The bench now includes the kit's
+sky130_fd_sc_hd SPICE library in each deck it composes.
