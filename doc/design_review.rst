@@ -57,7 +57,8 @@ that covers it.
        comparator threshold to 0.02 LSB, and its bench places its levels near
        code centres.
      - model at every corner (the codes bench's levels, and compdelay's threshold
-       to 1/256 LSB); 0, 0, 0 and 0.085 LSB in the CI run at commit 41115e5
+       to 1/256 LSB); 0, 0, 0 and 0.085 LSB in the CI runs at commits 41115e5
+       and 3d2d618
    * - 6
      - Full scale lay above the ramp's top code, so a level near full scale
        clipped and the end-point fit missed the middle levels by 2 to 5 LSB.

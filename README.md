@@ -51,11 +51,12 @@ are simulated from their schematics.
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone of commit 41115e5, with
+Every figure below comes from one `.ci/run` on a clean clone of commit 3d2d618, with
 nothing beside it but the shared documents and an empty HOME, which ran `signoff run` on
 signoff/olapex.toml and signoff/pe_core.toml; both ended in SIGNOFF PASS, and the four
-planted faults were caught. The rows that the earlier runs at commits 2e7c96c and
-c38981e also made gave the same figures. pe_core is the netlist extracted from its
+planted faults were caught. The run at commit 41115e5 gave every figure the same, and
+the rows that the earlier runs at commits 2e7c96c and c38981e also made gave the same
+figures. pe_core is the netlist extracted from its
 layout (Magic, through signoff) wherever a row simulates it, as the Netlist column says;
 the stability benches build A, K1 and K2 from their schematics, and ramp_buffer,
 bias_gen and the kit buffers of the logic's phases are always their schematics. Corners
@@ -179,31 +180,32 @@ elements shifted up by that much the same nine levels give 0.19 LSB.
 
 | Configuration | Wall time on 8 cores | CPU (user + system) |
 |---|---|---|
-| signoff/olapex.toml (SIGNOFF PASS) | 3073 s | 12,204 s |
-| signoff/pe_core.toml (SIGNOFF PASS) | 218 s | 796 s |
-| the whole of .ci/run | 3300 s | 13,011 s |
+| signoff/olapex.toml (SIGNOFF PASS) | 2373 s | 9325 s |
+| signoff/pe_core.toml (SIGNOFF PASS) | 198 s | 777 s |
+| the whole of .ci/run | 2579 s | 10,110 s |
 
-These are the times of the CI run at commit 41115e5, with nothing else running on the
-machine. Time by bench in the same run, from each run's deck to its last output, one
-thread a run, so about its CPU: model 2888 s (4 corners), main9 2575 s, codes 1740 s,
-frame 1371 s, supplystep 1081 s, compdelay 945 s, fpn 863 s (30 samples), noise 851 s,
-flow 319 s, supply 280 s, and 385 s for the other eight benches together. The model
-bench repeats the codes bench's transistor conversion and compdelay's runs at each
-corner, because a bench takes no result from another. Its own figures are cheap: the
-model itself runs in under a second.
+These are the times of the last full run, the CI run at commit 3d2d618, with nothing
+else running on the machine. Time by bench in the same run, from each run's deck to its
+last output, one thread a run, so about its CPU: main9 2031 s, model 1907 s (4
+corners), codes 1164 s, frame 923 s, supplystep 754 s, compdelay 645 s, fpn 534 s (30
+samples), noise 530 s, flow 247 s, supply 164 s, and 308 s for the other eight benches
+together. The model bench repeats the codes bench's transistor conversion and
+compdelay's runs at each corner, because a bench takes no result from another. The model
+itself runs in under a second.
 
-The same benches ran about 40% longer here than in the run at commit c38981e (main9
-1645 s, codes 1229 s then), because this run kept all 8 cores busy until main9 was left
-alone; that run took 8110 s of CPU in all and 2698 s of wall time.
+The run before it, at commit 41115e5 on the same benches, took 3300 s of wall time and
+13,011 s of CPU (olapex 3073 s and 12,204 s, pe_core 218 s and 796 s), with main9 at
+2575 s and the model bench at 2888 s: the same runs took about 30% longer on the same
+machine, so these times move by that much from run to run.
 
-Against the aims, the sign-off is over on three counts: main9 takes 2575 s of CPU
-against 20 minutes; the two configurations take 13,000 s (3.6 hours) of CPU against 2
-hours; and CI took 55 minutes on 8 cores against 30, since signoff starts main9 about
-eight minutes in and main9 alone then runs for 43 minutes. On a 2-core machine the same
-work needs about 90 to 110 minutes (from 10,400 s of CPU at the earlier run's pace to
-13,000 s at this one's), close to CI's cut at 120 minutes. The attempts on main9 are in
-the note "main9 over its CPU aim on the drawn element"; the model, codes, frame, fpn,
-compdelay, supplystep and noise benches share most of the rest.
+Against the aims, the sign-off is over on three counts: main9 takes 2031 s of CPU
+against 20 minutes; the two configurations take 10,100 s (2.8 hours) of CPU against 2
+hours; and CI took 43 minutes on 8 cores against 30, since signoff starts main9 about
+five minutes in and main9 then runs for 34 minutes. On a 2-core machine the same work
+needs about 85 minutes at this run's pace and 110 at the slower one's, inside CI's cut
+at 120 minutes but close to it. The attempts on main9 are in the note "main9 over its
+CPU aim on the drawn element"; the model, codes, frame, fpn, compdelay, supplystep and
+noise benches share most of the rest.
 
 ### Crossed corners
 
