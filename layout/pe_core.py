@@ -1103,7 +1103,7 @@ LEFT_VDD = -2.2
 # drop that it passes. Z runs between a grounded track and VREF, because Y and RAMP
 # move while Z holds K1's auto-zeroed level.
 CHANNEL = {net: ARRAY + 0.75 + 0.7 * k for k, net in enumerate(
-    ["Bfan", "X3", "B3", "Xfan", "guard", "RAMP", "plate", "COL", "shield", "Z", "VREF", "Y", "X", "YS"])}
+    ["Bfan", "X3", "B3", "Xfan", "guard", "RAMP", "plate", "COL", "shield", "Z", "VREF", "X", "screen", "Y", "YS"])}
 
 
 def channel(d, pins, exits, right):
@@ -1132,8 +1132,24 @@ def channel(d, pins, exits, right):
     # the plates' tracks below, RAMP and plate above
     path(d, "VSS", ("met3", LEFT_VSS, CHANNEL["guard"]), ("met3", reach, CHANNEL["guard"]))
     via_stack(d, LEFT_VSS, CHANNEL["guard"], "met2", "met3")
+    # grounded met2 between A's input lines and its output line, from above the bias drops
+    # that already sit between them up to the screen
+    (out, start), = pins.lines["Y"]
+    for x_in, _ in pins.lines["X"]:
+        x = snap((x_in + out) / 2)
+        near = [py for points in pins.drops.values() for px, py in points if abs(px - x) < 0.45]
+        assert all(py < CHANNEL["Bfan"] for py in near), ("drop across the screen line", x)
+        path(d, "VSS", ("met2", x, max(near + [start]) + 0.5), ("met2", x, CHANNEL["screen"]),
+             ("met3", x, CHANNEL["screen"]))
+
+    spans = {}
     for net in ("YS", "Y", "X", "COL"):
-        trunk(d, net, CHANNEL[net], pins.drops.pop(net) + pins.lines.pop(net, []))
+        points = pins.drops.pop(net) + pins.lines.pop(net, [])
+        trunk(d, net, CHANNEL[net], points)
+        spans[net] = max(x for x, _ in points)
+    # X between VREF and a grounded track, because a run beside Y or YS would sit across C_S
+    path(d, "VSS", ("met3", LEFT_VSS, CHANNEL["screen"]), ("met3", spans["X"] + 0.8, CHANNEL["screen"]))
+    via_stack(d, LEFT_VSS, CHANNEL["screen"], "met2", "met3")
     trunk(d, "VREF", CHANNEL["VREF"], pins.drops.pop("VREF"), reach=[-2.5])
     d.label("met3", "VREF", -2.3, CHANNEL["VREF"])
     trunk(d, "RAMP", CHANNEL["RAMP"], pins.drops.pop("RAMP"), reach=[right])
@@ -1297,7 +1313,7 @@ def build():
 
     # driver rows, one block of cells over each switch group, in the order of the array's
     # exits so that plates reach their switches over short runs
-    row_y = ARRAY + 9.7
+    row_y = ARRAY + 10.4
     logic_y = row_y + VDD_RAIL + 2.1
     logic_x = 4.5
     tapcell, fill = (TAP, {}), (FILL, {})
