@@ -7,17 +7,20 @@ vsup vdda 0 {vdd}
 xbuffer vdda 0 in out ibuf ramp_buffer
 cload out 0 4p
 
-vdac dac 0 0.81
+.include $ROOT/benches/ramp.inc
+vcode code 0 128
+bdac dac 0 v = {ramp_zero} + {ramp_lsb}*v(code)
 rdac dac in 1k
 
 .control
-dc vdac 0.49 1.1275 0.0025
+dc vcode 0 255 1
 let error=v(out)-v(in)
 let last=length(error)-1
 set failed = 0
 
-* the first pass checks the bend measure on a tilted parabola that bends by 0.1016 at mid-range
-let parabola=0.2+0.5*(v(in)-0.49)+(v(in)-0.49)*(1.1275-v(in))
+* the first pass checks the bend measure on a tilted parabola over codes 0 to 255, which
+* bends by 0.1016 at mid-range
+let parabola=0.2+0.5*(v(in)-v(in)[0])+(v(in)-v(in)[0])*(v(in)[last]-v(in))
 foreach pass 1 2
   if $pass = 1
     let sample=parabola

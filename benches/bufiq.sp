@@ -6,7 +6,9 @@ vbias vbiassup 0 {vdd}
 xbias vbiassup 0 vcn vbn ibuf bias_gen
 xbuffer vbufsup 0 in out ibuf ramp_buffer
 cload out 0 4p
-vdac dac 0 0.81
+.include $ROOT/benches/ramp.inc
+vcode code 0 128
+bdac dac 0 v = {ramp_zero} + {ramp_lsb}*v(code)
 rdac dac in 1k
 
 cvcn vcn 0 0.5p
@@ -14,7 +16,7 @@ cvbn vbn 0 0.5p
 
 .control
 * worst over the ramp range
-dc vdac 0.49 1.13 0.32
+dc vcode 0 256 128
 let iq_ua=vecmax(-i(vbuf))*1e6
 let bias_ua=vecmax(-i(vbias))*1e6
 print iq_ua bias_ua

@@ -5,15 +5,17 @@ vsup vdda 0 {vdd}
 xbuffer vdda 0 in out ibuf ramp_buffer
 cload out 0 4p
 
-* dac model, 2 ns edges through 1 kohm
-* at 0.49, 0.65, 0.81, 0.97 and 1.13 V the code falls one LSB at 500 ns and returns at 750 ns;
+* dac model in codes, 2 ns edges through 1 kohm
+* at codes 0, 64, 128, 192 and 256 the code falls one LSB at 500 ns and returns at 750 ns;
 * settling is timed from the start of each edge
-vdac dac 0 pwl(0 0.49
-+ 500n 0.49 502n 0.4875 750n 0.4875 752n 0.49
-+ 1000n 0.49 1002n 0.65 1500n 0.65 1502n 0.6475 1750n 0.6475 1752n 0.65
-+ 2000n 0.65 2002n 0.81 2500n 0.81 2502n 0.8075 2750n 0.8075 2752n 0.81
-+ 3000n 0.81 3002n 0.97 3500n 0.97 3502n 0.9675 3750n 0.9675 3752n 0.97
-+ 4000n 0.97 4002n 1.13 4500n 1.13 4502n 1.1275 4750n 1.1275 4752n 1.13 5000n 1.13)
+.include $ROOT/benches/ramp.inc
+vcode code 0 pwl(0 0
++ 500n 0 502n -1 750n -1 752n 0
++ 1000n 0 1002n 64 1500n 64 1502n 63 1750n 63 1752n 64
++ 2000n 64 2002n 128 2500n 128 2502n 127 2750n 127 2752n 128
++ 3000n 128 3002n 192 3500n 192 3502n 191 3750n 191 3752n 192
++ 4000n 192 4002n 256 4500n 256 4502n 255 4750n 255 4752n 256 5000n 256)
+bdac dac 0 v = {ramp_zero} + {ramp_lsb}*v(code)
 rdac dac in 1k
 
 * known answer for the settling measures
@@ -24,17 +26,18 @@ rcheck dac check 2.5k
 ccheck check 0 4p
 
 .control
-dc vdac 0.49 1.13 0.01
+dc vcode 0 256 4
 set failed = 0
 let error=v(out)-v(in)
 let last=length(error)-1
 let offset_lo_mv=error[0]*1e3
 let offset_hi_mv=error[last]*1e3
-meas dc mid_error find error at=0.81
+meas dc mid_error find error at=128
 let offset_mid_mv=mid_error*1e3
 
-* the first pass checks the bend measure on a tilted parabola that bends by 0.1024 at 0.81 V
-let parabola=0.2+0.5*(v(in)-0.49)+(v(in)-0.49)*(1.13-v(in))
+* the first pass checks the bend measure on a tilted parabola over the 0.64 V span, which
+* bends by 0.1024 at its middle
+let parabola=0.2+0.5*(v(in)-v(in)[0])+(v(in)-v(in)[0])*(v(in)[last]-v(in))
 foreach pass 1 2
   if $pass = 1
     let sample=parabola

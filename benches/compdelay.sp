@@ -4,7 +4,8 @@ compdelay: comparator decision delay for a 1 LSB ramp step centred on the stored
 .include $ROOT/cells/bias_gen.spice
 
 .param iph=1.8n
-.param top=1.1275 lead=25m rate=1m stair=0
+.include $ROOT/benches/ramp.inc
+.param top={ramp_zero + 255*ramp_lsb} lead=25m rate=1m stair=0
 
 vdd vdd 0 {vdd}
 

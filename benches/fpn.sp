@@ -6,7 +6,8 @@ fpn: decision level at the element's ramp input for one mismatch sample
 .param mc_mm_switch=1
 
 .param iph=1.8n
-.param top=1.1275 lead=7.5m slope=0.125m
+.include $ROOT/benches/ramp.inc
+.param top={ramp_zero + 255*ramp_lsb} lead=7.5m slope=0.125m
 
 vdd vdd 0 {vdd}
 

@@ -4,7 +4,9 @@ gphoto PD VSS LEVEL 0 {scale}
 cjunction PD VSS 20f
 .ends photodiode
 
-.subckt ramp_dac B7 B6 B5 B4 B3 B2 B1 B0 OUT zero=0.49 lsb=2.5m
+.include $ROOT/benches/ramp.inc
+
+.subckt ramp_dac B7 B6 B5 B4 B3 B2 B1 B0 OUT zero={ramp_zero} lsb={ramp_lsb}
 abits [B7 B6 B5 B4 B3 B2 B1 B0] [v7 v6 v5 v4 v3 v2 v1 v0] ramp_dac_bit
 .model ramp_dac_bit dac_bridge out_low=0 out_high=1 out_undef=0 t_rise=1n t_fall=1n
 bstair stair 0 v = {zero} + {lsb} * (128*v(v7) + 64*v(v6) + 32*v(v5) + 16*v(v4)

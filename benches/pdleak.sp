@@ -9,6 +9,7 @@ vdd vdd 0 {vdd}
 * bias generator, its buffer reference loaded by a copy of the buffer's diode
 vdda vdda 0 {vdd}
 .include $ROOT/benches/bias_lines.inc
+.include $ROOT/benches/ramp.inc
 xbufref ibuf ibuf vdda vdda sky130_fd_pr__pfet_01v8 W=16 L=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
 * integration on pixel 1: reset released, pixel selected, A closed on C_S
@@ -50,7 +51,7 @@ cpd3 pd3 0 20f
 cpd4 pd4 0 20f
 vrefsrc vrefs 0 0.5
 rref vrefs vref 1k
-vrampsrc ramps 0 1.1275
+vrampsrc ramps 0 {ramp_zero + 255*ramp_lsb}
 rramp ramps ramp 200
 xload eoc 0 0 vdd vdd eocload sky130_fd_sc_hd__buf_2
 

@@ -7,16 +7,35 @@ import re
 import sys
 from pathlib import Path
 
-RAMP_ZERO = 0.49
-LSB = 0.0025
+RAMP = Path(__file__).resolve().parents[1] / "benches" / "ramp.inc"
 
 GROUPING = {"codes": "pixel", "main9": "pixel", "frame": "frame"}
 
 LEVEL = re.compile(r"^\s*(iph|vs)_(\d+)_(\d+)\s*=\s*(\S+)\s*$")
+SPAN = re.compile(r"^\.param\s+ramp_zero=(\S+)\s+ramp_lsb=(\S+)\s*$", re.MULTILINE)
+SUFFIX = {"m": 1e-3, "u": 1e-6}
 
 
 class ReportError(Exception):
     pass
+
+
+def read_span(text):
+    """(code 0 in volts, volts a code) from the ramp's '.param ramp_zero=X ramp_lsb=Y' line."""
+    lines = SPAN.findall(text)
+    if len(lines) != 1:
+        raise ReportError(f"the ramp span is given {len(lines)} times, not once")
+    values = []
+    for word in lines[0]:
+        scale = SUFFIX.get(word[-1:], 1.0)
+        try:
+            values.append(float(word[:-1] if scale != 1.0 else word) * scale)
+        except ValueError:
+            raise ReportError(f"ramp span value {word} is not a number") from None
+    zero, lsb = values
+    if not (math.isfinite(zero) and math.isfinite(lsb) and lsb > 0):
+        raise ReportError(f"ramp span {zero} V and {lsb} V a code is not a span")
+    return zero, lsb
 
 
 def read_levels(text):
@@ -89,6 +108,7 @@ def report(bench, folder):
         lost = sorted(set(levels) - set(converted))
         raise ReportError(f"{len(lost)} of {len(levels)} conversions latched no code, first frame {lost[0][0]} pixel {lost[0][1]}")
 
+    zero, lsb = read_span(RAMP.read_text())
     groups = {}
     for (frame, pixel) in sorted(levels):
         groups.setdefault(pixel if GROUPING[bench] == "pixel" else frame, []).append((frame, pixel))
@@ -97,7 +117,7 @@ def report(bench, folder):
     for members in groups.values():
         errors = endpoint_errors([(levels[key]["iph"], converted[key]) for key in members])
         for key, error in zip(members, errors):
-            analog = (levels[key]["vs"] - RAMP_ZERO) / LSB if "vs" in levels[key] else math.nan
+            analog = (levels[key]["vs"] - zero) / lsb if "vs" in levels[key] else math.nan
             print(f"{key[0]:5d} {key[1]:5d} {levels[key]['iph'] * 1e9:7.4f} {analog:11.2f} {converted[key]:5d} {error:10.3f}")
             worst = max(worst, abs(error))
     print(f"max_err_lsb = {worst:.4f}")

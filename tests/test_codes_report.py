@@ -69,10 +69,25 @@ def test_analog_output_printed_in_codes(tmp_path):
     folder = case(tmp_path, "nine_levels")
     done = subprocess.run([sys.executable, SCRIPT, "codes"], env={"SIGNOFF_DIR": str(folder)}, capture_output=True, text=True)
     first = [line.split() for line in done.stdout.splitlines() if re.match(r"\s+1\s+1\s", line)][0]
-    assert float(first[3]) == pytest.approx((0.5400 - 0.49) / 0.0025)
+    zero, lsb = codes_report.read_span(codes_report.RAMP.read_text())
+    assert float(first[3]) == pytest.approx((0.5400 - zero) / lsb)
+
+
+def test_ramp_span_known_answer():
+    text = "* span\n.param ramp_zero=0.4985 ramp_lsb=2.5m\n"
+    assert codes_report.read_span(text) == pytest.approx((0.4985, 0.0025))
+    assert codes_report.read_span(".param ramp_zero=498.5m ramp_lsb=0.0025\n") == pytest.approx((0.4985, 0.0025))
 
 
 # inputs that must fail
+
+@pytest.mark.parametrize("text", ["* no span\n", ".param ramp_zero=0.49 ramp_lsb=2.5x\n",
+                                  ".param ramp_zero=0.49 ramp_lsb=0\n",
+                                  ".param ramp_zero=0.49 ramp_lsb=2.5m\n.param ramp_zero=0.5 ramp_lsb=2.5m\n"])
+def test_missing_or_garbled_ramp_span_fails(text):
+    with pytest.raises(codes_report.ReportError):
+        codes_report.read_span(text)
+
 
 def test_missing_code_file_fails(tmp_path):
     folder = case(tmp_path, "nine_levels")
