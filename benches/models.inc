@@ -4,7 +4,7 @@ gphoto PD VSS LEVEL 0 {scale}
 cjunction PD VSS 20f
 .ends photodiode
 
-.include $ROOT/benches/ramp.inc
+.include ramp.inc
 
 .subckt ramp_dac B7 B6 B5 B4 B3 B2 B1 B0 OUT zero={ramp_zero} lsb={ramp_lsb}
 abits [B7 B6 B5 B4 B3 B2 B1 B0] [v7 v6 v5 v4 v3 v2 v1 v0] ramp_dac_bit
