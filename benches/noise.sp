@@ -1,8 +1,5 @@
 noise: follower, CDS and comparator noise at the CDS output, an estimate from .noise of each sampled phase
 
-* stray capacitance of the X island (about 16 fF) and of the Z island (about 7 fF) against 200 fF
-.param kx=0.08 kz=0.035
-
 * bias lines with the array's line loads
 * with quiet=1 each line passes a noiseless low-pass far below the band, which keeps the
 * operating point and removes the generator's noise, so that its share can be told apart
@@ -32,22 +29,38 @@ cpd4 PD4 0 20f
 xeoc EOC 0 0 VDD VDD eocload sky130_fd_sc_hd__buf_2
 .ends loads
 
+* charge that an island takes through its switch, over 200 fF
+* the noiseless 1 Tohm only gives Q an operating point, with a pole near 1 Hz
+.subckt charge ISLAND SWITCH Q
+vsense ISLAND SWITCH 0
+fsense 0 Q vsense 1
+cint Q 0 200f
+rint Q 0 1e12 noisy=0
+.ends charge
+
 * each phase is one element held at the gate levels it has just before its sampling switch
 * opens. Pixel 1 is converted, and pixels 2 to 4 are in reset and deselected
 
 * the large inductors set the operating point of a node that floats in that phase, as the
 * previous phase left it, and are open at every frequency that is integrated
 
+* each sampling switch of the element is held off through its phase input, and a bench
+* copy closes the island through a charge sense, so that every capacitance on the island
+* is counted at the operating point. The copies have no junction areas, because the
+* switch held off keeps its own diffusions on both nodes
+
 * AZ opens (tick 12), A in unity gain, C_S on VREF, C on COL
 .subckt azphase VDD VREF RAMP PDMID Q quiet=0
 xlines VDD 0 vcn vbn lines quiet={quiet}
 xlevels VDD hi lo levels
 xcore VDD 0 pd1 pd2 pd3 pd4 hi lo lo lo lo hi hi hi
-+ hi hi hi hi lo lo lo hi lo lo lo lo lo VREF RAMP vcn vbn eoc pe_core
++ hi lo hi hi lo lo lo hi lo lo lo lo lo VREF RAMP vcn vbn eoc pe_core
 xloads pd1 pd2 pd3 pd4 eoc VDD loads
 lpd pd1 VDD 1e9
-* charge held on the X island, referred to Y through C_S
-bq Q 0 v = v(xcore.z) - v(xcore.plate) + v(xcore.x1) - v(xcore.b1) + kx*v(xcore.x)
+
+* island X, X1 and Z, closed by AZ, referred to Y through C_S
+xcharge xcore.x sensed Q charge
+xaz sensed hi xcore.y 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 .ends azphase
 
 * X-side plate of C_S opens (tick 94), A closed by C_S, pixel at mid-scale
@@ -55,24 +68,33 @@ bq Q 0 v = v(xcore.z) - v(xcore.plate) + v(xcore.x1) - v(xcore.b1) + kx*v(xcore.
 xlines VDD 0 vcn vbn lines quiet={quiet}
 xlevels VDD hi lo levels
 xcore VDD 0 pd1 pd2 pd3 pd4 hi lo lo lo lo hi hi hi
-+ hi lo lo hi lo lo lo hi lo lo lo lo lo VREF RAMP vcn vbn eoc pe_core
++ hi lo lo lo lo lo lo hi lo lo lo lo lo VREF RAMP vcn vbn eoc pe_core
 xloads pd1 pd2 pd3 pd4 eoc VDD loads
 lpd pd1 PDMID 1e9
 lx xcore.x xcore.y 1e9
-bq Q 0 v = v(xcore.x1) - v(xcore.b1)
+
+* island X1, closed by WR1's X side, referred to Y through C_S
+xcharge xcore.x1 sensed Q charge
+xhold sensed hi xcore.x 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+
+* WR1's Y side, which opens just after
+xholdn xcore.b1 hi xcore.ys 0 sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15
+xholdp xcore.b1 lo xcore.ys VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35
 .ends holdphase
 
 * CRST opens (tick 105), A reading back onto C, K1 auto-zeroed on Z
 .subckt crstphase VDD VREF RAMP PDMID Q quiet=0
 xlines VDD 0 vcn vbn lines quiet={quiet}
 xlevels VDD hi lo levels
-xcore VDD 0 pd1 pd2 pd3 pd4 hi lo lo lo hi hi hi hi
-+ lo lo lo hi lo lo lo hi hi hi lo hi lo VREF RAMP vcn vbn eoc pe_core
+xcore VDD 0 pd1 pd2 pd3 pd4 hi lo lo lo lo hi hi hi
++ lo lo lo hi lo lo lo hi hi lo lo hi lo VREF RAMP vcn vbn eoc pe_core
 xloads pd1 pd2 pd3 pd4 eoc VDD loads
 lpd pd1 PDMID 1e9
 lx xcore.x xcore.y 1e9
-* charge held on the Z island, referred to the ramp through C
-bq Q 0 v = v(xcore.plate) - (1 + kz)*v(xcore.z)
+
+* island Z, closed by CRST, referred to the ramp through C
+xcharge xcore.z sensed Q charge
+xcrst sensed hi xcore.k1out 0 sky130_fd_pr__nfet_01v8_lvt W=1.26 L=0.3
 .ends crstphase
 
 * conversion (tick 108 on), ramp on C and K1 at its trip point
@@ -111,6 +133,13 @@ xhold vdd vref ramp pdmid qhold holdphase quiet={quiet}
 xcrst vdd vref ramp pdmid qcrst crstphase quiet={quiet}
 xconv vdd vref ramp pdmid qconv convphase quiet={quiet}
 
+* guesses near the trip points of A and K1, without which every operating point takes
+* gmin stepping and about four times as long
+.nodeset v(xaz.xcore.x)=0.65 v(xaz.xcore.y)=0.65
+.nodeset v(xhold.xcore.x)=0.65 v(xhold.xcore.y)=0.65
+.nodeset v(xcrst.xcore.x)=0.65 v(xcrst.xcore.y)=0.65 v(xcrst.xcore.z)=0.7 v(xcrst.xcore.k1out)=0.7
+.nodeset v(xconv.xcore.z)=0.7 v(xconv.xcore.k1out)=0.7
+
 * known answers across 200 fF
 rcheck kr 0 100k
 ccheck kr 0 200f
@@ -120,6 +149,12 @@ xpoly kp 0 0 sky130_fd_pr__res_high_po W=0.35 L=20
 cpoly kp 0 200f
 xswitch kn vdd 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 cswitch kn 0 200f
+
+* known answer for the charge sense
+* 100 kohm charging 50 fF through it leaves sqrt(kT x 50 fF) on the capacitor
+rsense kc 0 100k
+xsense ki kc kq charge
+csense ki 0 50f
 
 .control
 define trapz(y, x) mean(0.5*(y[1,length(y)-1]+y[0,length(y)-2])*(x[1,length(x)-1]-x[0,length(x)-2]))*(length(y)-1)
@@ -180,74 +215,66 @@ if ratio < 0.8 or ratio > 1.1
   set failed = 1
 end
 
-* every phase with its generator's noise on the lines
-noise v(qaz) vrefsource $band
+* the sensed charge over 200 fF against sqrt(kT x 50 fF)
+noise v(kq) vrefsource $band
 setplot previous
-let total = trapz(onoise_spectrum^2*weight(frequency, $tcds), frequency)
-set total_az = "$&total"
-noise v(qhold) vrefsource $band
-setplot previous
-let total = trapz(onoise_spectrum^2*weight(frequency, $tcds), frequency)
-set total_hold = "$&total"
-noise v(qcrst) vrefsource $band
-setplot previous
-let total = trapz(onoise_spectrum^2*weight(frequency, $tcds), frequency)
-set total_crst = "$&total"
-noise v(qconv) vrefsource $band
-setplot previous
-let total = trapz(onoise_spectrum^2*weight(frequency, $tk1), frequency)
-set total_conv = "$&total"
+let ratio = 200f*sqrt(trapz(onoise_spectrum^2, frequency)/($ktc*200f*50f))
+echo "kt_charge_ratio = $&ratio"
+if abs(ratio - 1) > 0.02
+  echo "error: the charge sense reads $&ratio of sqrt(kT C) on 50 fF"
+  set failed = 1
+end
 
-* every phase on quiet lines
-alterparam quiet=1
-reset
+* every phase with its generator's noise on the lines, then on quiet lines
+set phases = ( az hold crst conv )
+foreach quiet 0 1
+  if $quiet = 1
+    alterparam quiet=1
+    reset
+  end
+  foreach phase $phases
+    noise v(q$phase) vrefsource $band
+    setplot previous
+    let short = trapz(onoise_spectrum^2*weight(frequency, $tcds), frequency)
+    let long = trapz(onoise_spectrum^2*weight(frequency, $tk1), frequency)
+    set short_$phase$quiet = "$&short"
+    set long_$phase$quiet = "$&long"
+  end
+end
+
+* K1 in conversion on quiet lines: its own gain from Z at 1 kHz, read as the stability
+* bench reads it, and its gain from the ramp at 100 kHz, which refers its output noise to
+* the ramp
+ac dec 10 1k 100k
+let top = length(frequency) - 1
+let k1_gain_db = db(v(xconv.xcore.k1out)[0]/v(xconv.xcore.z)[0])
+let gain = mag(v(qconv)[top]/v(ramp)[top])
+let k1_ramp_gain_db = db(gain)
+set gain = "$&gain"
 
 * each phase on quiet lines; the element is simulated as drawn, where its devices have
 * no names to split a phase's noise by, so CRST's phase, which holds K1's auto-zero
 * noise and the read-back noise of A, is weighted at K1's longer interval, which can
 * only overstate the read-back part
-noise v(qaz) vrefsource $band
-setplot previous
-let quiet = trapz(onoise_spectrum^2*weight(frequency, $tcds), frequency)
-let bias = $total_az - quiet
-set az = "$&quiet"
-set bias_az = "$&bias"
-
-noise v(qhold) vrefsource $band
-setplot previous
-let quiet = trapz(onoise_spectrum^2*weight(frequency, $tcds), frequency)
-let bias = $total_hold - quiet
-set hold = "$&quiet"
-set bias_hold = "$&bias"
-
-noise v(qcrst) vrefsource $band
-setplot previous
-let quiet = trapz(onoise_spectrum^2*weight(frequency, $tk1), frequency)
-let bias = $total_crst - trapz(onoise_spectrum^2*weight(frequency, $tcds), frequency)
-set crst = "$&quiet"
-set bias_crst = "$&bias"
-
-* conversion, K1's output referred to the ramp by its gain on quiet lines
-ac lin 1 100k 100k
-let gain = mag(v(qconv))/mag(v(ramp))
-let gain_db = db(gain)
-echo "k1_gain_db = $&gain_db"
-set gain = "$&gain"
-noise v(qconv) vrefsource $band
-setplot previous
-let k1 = trapz((onoise_spectrum/$gain)^2*weight(frequency, $tk1), frequency)
-let bias = $total_conv/$gain^2 - k1
-set k1 = "$&k1"
-set bias_conv = "$&bias"
+let az = $short_az1
+let hold = $short_hold1
+let crst = $long_crst1
+let k1 = $long_conv1/$gain^2
+let bias_az = $short_az0 - $short_az1
+let bias_hold = $short_hold0 - $short_hold1
+let bias_crst = $short_crst0 - $short_crst1
+let bias_conv = ($long_conv0 - $long_conv1)/$gain^2
 
 * terms in mV rms, added in power
-let az_mv = 1e3*sqrt($az)
-let hold_mv = 1e3*sqrt($hold)
-let crst_mv = 1e3*sqrt($crst)
-let k1_mv = 1e3*sqrt($k1)
-let bias_mv = 1e3*sqrt($bias_az + $bias_hold + $bias_crst + $bias_conv)
+let az_mv = 1e3*sqrt(az)
+let hold_mv = 1e3*sqrt(hold)
+let crst_mv = 1e3*sqrt(crst)
+let k1_mv = 1e3*sqrt(k1)
+let bias_mv = 1e3*sqrt(bias_az + bias_hold + bias_crst + bias_conv)
 let cds_mv = sqrt(az_mv^2 + hold_mv^2 + crst_mv^2 + k1_mv^2 + bias_mv^2)
 if $failed = 0
+  echo "k1_gain_db = $&k1_gain_db"
+  echo "k1_ramp_gain_db = $&k1_ramp_gain_db"
   echo "az_mv = $&az_mv"
   echo "hold_mv = $&hold_mv"
   echo "crst_mv = $&crst_mv"
