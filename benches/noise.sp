@@ -133,8 +133,11 @@ xhold vdd vref ramp pdmid qhold holdphase quiet={quiet}
 xcrst vdd vref ramp pdmid qcrst crstphase quiet={quiet}
 xconv vdd vref ramp pdmid qconv convphase quiet={quiet}
 
-* guesses near the trip points of A and K1, without which every operating point takes
-* gmin stepping and about four times as long
+* guesses near the trip points of A and K1, and a gmin ten times the default for the
+* floating inner nodes of the disabled stages at ss_cold; without them every operating
+* point takes gmin stepping and three to four times as long. Neither moved a figure by
+* more than 0.1% at tt or ss_cold
+.option gmin=1e-11
 .nodeset v(xaz.xcore.x)=0.65 v(xaz.xcore.y)=0.65
 .nodeset v(xhold.xcore.x)=0.65 v(xhold.xcore.y)=0.65
 .nodeset v(xcrst.xcore.x)=0.65 v(xcrst.xcore.y)=0.65 v(xcrst.xcore.z)=0.7 v(xcrst.xcore.k1out)=0.7
@@ -156,8 +159,20 @@ rsense kc 0 100k
 xsense ki kc kq charge
 csense ki 0 50f
 
+* a bench copy of the capacitor unit, charged through the sense, gives the unit's own
+* capacitance at this corner, which refers every island's charge; an ideal 150 fF beside
+* it is the known answer
+vunit unitin 0 dc 0 ac 1
+xunitsense unitcap unitin unitq charge
+xunit unitcap 0 sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85
+xcapsense kcap unitin kcapq charge
+ccap kcap 0 150f
+
 .control
 define trapz(y, x) mean(0.5*(y[1,length(y)-1]+y[0,length(y)-2])*(x[1,length(x)-1]-x[0,length(x)-2]))*(length(y)-1)
+
+* capacitance charged through a sense by 1 V at the last point of an ac run
+define capacitance(q) 200f*mag(q[length(q)-1])
 
 * noise that stays correlated between a sample and the one that cancels it drops out, so
 * each density is weighted by a first-order high-pass at 1/(2 pi T), with T of 82 ticks
@@ -244,25 +259,34 @@ end
 
 * K1 in conversion on quiet lines: its own gain from Z at 1 kHz, read as the stability
 * bench reads it, and its gain from the ramp at 100 kHz, which refers its output noise to
-* the ramp
+* the ramp; the capacitor unit in the same run
 ac dec 10 1k 100k
 let top = length(frequency) - 1
 let k1_gain_db = db(v(xconv.xcore.k1out)[0]/v(xconv.xcore.z)[0])
 let gain = mag(v(qconv)[top]/v(ramp)[top])
 let k1_ramp_gain_db = db(gain)
 set gain = "$&gain"
+let ratio = capacitance(v(kcapq))/150f
+echo "capacitance_ratio = $&ratio"
+if abs(ratio - 1) > 0.01
+  echo "error: 150 fF reads $&ratio of its value through the charge sense"
+  set failed = 1
+end
+let unit = capacitance(v(unitq))/200f
+let unit_ff = 1e15*capacitance(v(unitq))
+set unit = "$&unit"
 
 * each phase on quiet lines; the element is simulated as drawn, where its devices have
 * no names to split a phase's noise by, so CRST's phase, which holds K1's auto-zero
 * noise and the read-back noise of A, is weighted at K1's longer interval, which can
 * only overstate the read-back part
-let az = $short_az1
-let hold = $short_hold1
-let crst = $long_crst1
+let az = $short_az1/$unit^2
+let hold = $short_hold1/$unit^2
+let crst = $long_crst1/$unit^2
 let k1 = $long_conv1/$gain^2
-let bias_az = $short_az0 - $short_az1
-let bias_hold = $short_hold0 - $short_hold1
-let bias_crst = $short_crst0 - $short_crst1
+let bias_az = ($short_az0 - $short_az1)/$unit^2
+let bias_hold = ($short_hold0 - $short_hold1)/$unit^2
+let bias_crst = ($short_crst0 - $short_crst1)/$unit^2
 let bias_conv = ($long_conv0 - $long_conv1)/$gain^2
 
 * terms in mV rms, added in power
@@ -273,6 +297,7 @@ let k1_mv = 1e3*sqrt(k1)
 let bias_mv = 1e3*sqrt(bias_az + bias_hold + bias_crst + bias_conv)
 let cds_mv = sqrt(az_mv^2 + hold_mv^2 + crst_mv^2 + k1_mv^2 + bias_mv^2)
 if $failed = 0
+  echo "unit_ff = $&unit_ff"
   echo "k1_gain_db = $&k1_gain_db"
   echo "k1_ramp_gain_db = $&k1_ramp_gain_db"
   echo "az_mv = $&az_mv"
