@@ -133,11 +133,11 @@ xhold vdd vref ramp pdmid qhold holdphase quiet={quiet}
 xcrst vdd vref ramp pdmid qcrst crstphase quiet={quiet}
 xconv vdd vref ramp pdmid qconv convphase quiet={quiet}
 
-* guesses near the trip points of A and K1, and a gmin ten times the default for the
+* guesses near the trip points of A and K1, and a gmin five times the default for the
 * floating inner nodes of the disabled stages at ss_cold; without them every operating
 * point takes gmin stepping and three to four times as long. Neither moved a figure by
-* more than 0.1% at tt or ss_cold
-.option gmin=1e-11
+* more than 0.1%, and ngspice falls back to gmin stepping wherever they are not enough
+.option gmin=5e-12
 .nodeset v(xaz.xcore.x)=0.65 v(xaz.xcore.y)=0.65
 .nodeset v(xhold.xcore.x)=0.65 v(xhold.xcore.y)=0.65
 .nodeset v(xcrst.xcore.x)=0.65 v(xcrst.xcore.y)=0.65 v(xcrst.xcore.z)=0.7 v(xcrst.xcore.k1out)=0.7
