@@ -23,11 +23,12 @@ PLVT = "sky130_fd_pr__pfet_01v8_lvt"
 # every drawn transistor: schematic instance path -> (model, W, L, fingers), W in total;
 # the gain stages and the bias replica are drawn as `fingers` copies of their chains
 SIZES = {
-    "xsink": (NFET, 0.5, 4, 1),
+    "xsink": (NFET, 1.35, 2, 1),
     "xbias.xbe": (PFET, 1, 0.15, 2),
     "xbias.xbs": (PLVT, 8, 1, 2),
     "xbias.xbc": (PLVT, 8, 1, 2),
-    "xbias.xbn": (NFET, 2.5, 4, 5),
+    "xbias.xbn": (NFET, 5.4, 2, 4),
+    "xbias.xbnc": (NFET, 1.35, 2, 1),
     "xbias.xccn": (NFET, 5, 4, 1),
     "xk1low": (NFET, 0.42, 0.15, 1),
     "xscrst.xn": (NLVT, 1.26, 0.3, 1),
@@ -1016,22 +1017,27 @@ def cell_row(d, pins, x, y, cells, flip=False):
 
 
 def bias_parts(d, pins, x, y):
-    """xbn's five copies, xccn on its substrate tap and the replica's resistor, in a row
-    from x, their tops at y. Gates and drains leave upwards, the resistor's ends to the
-    bypass plates' lines. Returns the tap's centre."""
+    """xbnc and xbn's four copies, xccn on its substrate tap and the replica's resistor, in a
+    row from x, their tops at y. Gates and drains leave upwards, xbnc's drain downwards to
+    the VCP plate's line, the resistor's ends to the bypass plates' lines. Returns the tap's
+    centre."""
     y -= 5.0
 
-    # xbn: VCP | VBN | VSS five times, in pairs that face one shared gate contact
+    # xbnc, then xbn: drain | VBN | VSS, in pairs that face one shared gate contact
     model, w, l, copies = SIZES["xbias.xbn"]
     w /= copies
-    rows, level = [], y - 0.2
-    for k in range(copies):
+    cells = ["xbias.xbnc"] + ["xbias.xbn"] * copies
+    assert SIZES["xbias.xbnc"] == (model, w, l, 1)
+    height = len(cells) * w + 2 * (GATE_CONTACT + 0.085) * (len(cells) // 2) + 0.5 * ((len(cells) - 1) // 2)
+    rows, level = [], y + 4.8 - height
+    for k in range(len(cells)):
         rows.append((level, "t" if k % 2 == 0 else "b"))
         level += w + (2 * (GATE_CONTACT + 0.085) if k % 2 == 0 else 0.5)
     ends = {}
-    for level, side in rows:
+    for (level, side), cell in zip(rows, cells):
         cols, bars = mosfet(d, x, level, model, w, l, 1, side)
-        for net, cx in zip(("VCP", "VSS"), cols):
+        drain = "VCP" if cell == "xbias.xbnc" else "VBP"
+        for net, cx in zip((drain, "VSS"), cols):
             via_stack(d, cx, level + w / 2, "met1", "met2")
             ends.setdefault(net, []).append((cx, level + w / 2))
         via_stack(d, *bars[0], "met1", "met2")
@@ -1039,13 +1045,27 @@ def bias_parts(d, pins, x, y):
     d.box("nsdm", x - 0.125, rows[0][0] - 0.125, cols[-1] + SD / 2 + 0.125, rows[-1][0] + w + 0.125)
     for net, points in ends.items():
         (cx, low), (_, high) = points[0], points[-1]
-        d.box("met2", cx - 0.1, low, cx + 0.1, high)
-        if net != "VSS":
+        if high > low:
+            d.box("met2", cx - 0.1, low, cx + 0.1, high)
+        if net == "VBN":
             pins.line(net, cx, high)
+
+    # VBP rises a little right of its column, because the VBP track would otherwise reach
+    # the line that rises past the row's left end
+    (cx, high) = ends["VBP"][-1]
+    path(d, "VBP", ("met2", cx, high), ("met2", cx + 0.6, high))
+    pins.line("VBP", cx + 0.6, high)
+
+    # xbnc's drain under the row, clear of the resistor's lower end, to the VCP plate's line
+    (cx, cy), = ends["VCP"]
+    (plate_x, _), = pins.lines["VCP_plate"]
+    below = rows[0][0] - 0.4
+    path(d, "VCP", ("met2", cx, cy), ("met2", cx, below), ("met2", plate_x, below), ("met4", plate_x, below))
+
     x = cols[-1] + SD / 2 + 0.7
-    vss_x, vss_y = ends["VSS"][0]
-    d.box("met2", vss_x - 0.1, vss_y - 0.1, x + 0.145, vss_y + 0.1)
-    via_stack(d, x + 0.145, vss_y, "met1", "met2")
+    vss_x = ends["VSS"][0][0]
+    d.box("met2", vss_x - 0.1, y + 2.4, x + 0.145, y + 2.6)
+    via_stack(d, x + 0.145, y + 2.5, "met1", "met2")
 
     tap(d, x, y, x + 0.29, y + 5.0, "ptap")
     cols, bars = device(d, x + 0.8, y, "xbias.xccn", "t")
@@ -1053,7 +1073,7 @@ def bias_parts(d, pins, x, y):
     via_stack(d, *bars[0], "met1", "met2")
     pins.line("VCN", *bars[0])
 
-    first, last = poly_resistor(d, cols[-1] + SD / 2 + 2.0, y + 5.0 - 7.0 - RES_HEAD - 0.3, 7, 7.0)
+    first, last = poly_resistor(d, cols[-1] + SD / 2 + 2.0, y + 5.0 - 7.0 - RES_HEAD - 0.3, 35, 7.0)
     # the resistor's ends over to the bypass plates' lines on met3, so that no line rises
     # from them through the bias lines coming down from the amplifier row
     for (cx, cy), net in ((first, "VBP"), (last, "VCP")):
@@ -1063,7 +1083,7 @@ def bias_parts(d, pins, x, y):
 
 
 def bypass(d, pins, x, y):
-    """xcbp and xccp, MIM units on one bottom plate (VDD) from (x, y). Their top plates
+    """xcbp and xccp, MIM units on one bottom plate (VSS) from (x, y). Their top plates
     leave upwards on met4. Returns the bottom plate's right edge."""
     start = x
     for name, net in (("xbias.xcbp", "VBP"), ("xbias.xccp", "VCP")):
@@ -1277,8 +1297,8 @@ def power(d, right, top, rails, supplies, amp_y):
     track = amp_y - 13.2
     path(d, "VSS", ("met1", x, y), ("met3", x, y), ("met3", x, track), ("met3", sides["VSS"][1], track),
          ("met2", sides["VSS"][1], track))
-    path(d, "VDD", ("met3", supplies["VDD"] - 0.5, 6.0), ("met3", sides["VDD"][1], 6.0),
-         ("met2", sides["VDD"][1], 6.0), width=1.0)
+    path(d, "VSS", ("met3", supplies["plate"] - 0.5, 6.0), ("met3", sides["VSS"][1], 6.0),
+         ("met2", sides["VSS"][1], 6.0), width=1.0)
 
 
 def tgdrive(source, on, off):
@@ -1358,7 +1378,7 @@ def build():
     # and xccn below them, the bypass MIMs in the corner
     amp_y = ARRAY - AMP_VDD - 3.0
     amp_x = ARRAY + 2.0
-    supplies = {"VDD": bypass(d, pins, amp_x + 1.5, 2.5)}
+    supplies = {"plate": bypass(d, pins, amp_x + 1.5, 2.5)}
     supplies["VSS"] = bias_parts(d, pins, amp_x - 1.3, amp_y - 5.5)
     rising = [x for net in ("VBP", "VCP") for x, _ in pins.lines.get(net, [])]
     amp_end, quiet = amplifier_row(d, pins, amp_x, amp_y, rising)
