@@ -27,7 +27,7 @@ xmo1 IBUF N1 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.
 * column sink line, 1 uA
 * xmo5 has the shape of the element's sinks, in moderate inversion (pe_bias)
 xmo4 VBNI PG VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=2 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
-xmo5 VBNI VBNI VSS VSS sky130_fd_pr__nfet_01v8 w=1.35 l=2 nf=1 ad=0.392 as=0.392 pd=3.28 ps=3.28
+xmo5 VBNI VBNI VSS VSS sky130_fd_pr__nfet_01v8 w=1.32 l=2 nf=1 ad=0.383 as=0.383 pd=3.22 ps=3.22
 
 * nfet cascode line
 * a replica of a gain stage's enable, cascode and input devices at 5 uA, with a high-po

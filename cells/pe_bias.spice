@@ -13,8 +13,8 @@ xbc VBP VCP bp2 VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=2 ad=1.16 as=2.32 pd=
 * as steeply as K1's input current and K1's trip point holds against the ramp. Four pull
 * on VBP itself, because below xbr a ground step first had to slew VCP, and K1 tripped on
 * the step before VBP followed
-xbn VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1.35 L=2 ad=0.392 as=0.392 pd=3.28 ps=3.28 m=4
-xbnc VCP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1.35 L=2 ad=0.392 as=0.392 pd=3.28 ps=3.28
+xbn VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1.32 L=2 ad=0.383 as=0.383 pd=3.22 ps=3.22 m=4
+xbnc VCP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1.32 L=2 ad=0.383 as=0.383 pd=3.22 ps=3.22
 xbr VBP VCP VSS sky130_fd_pr__res_high_po w=0.35 l=245
 
 * bypass

@@ -8,7 +8,7 @@ xpix3 VDD PD3 RSTN3 SELN3 COL pixel
 xpix4 VDD PD4 RSTN4 SELN4 COL pixel
 
 * column sink, 1 uA
-xsink COL VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1.35 L=2 ad=0.392 as=0.392 pd=3.28 ps=3.28
+xsink COL VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1.32 L=2 ad=0.383 as=0.383 pd=3.22 ps=3.22
 
 * load bias on the element's own supply
 xbias VDD VSS VBN VCN VBP VCP pe_bias

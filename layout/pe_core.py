@@ -23,12 +23,12 @@ PLVT = "sky130_fd_pr__pfet_01v8_lvt"
 # every drawn transistor: schematic instance path -> (model, W, L, fingers), W in total;
 # the gain stages and the bias replica are drawn as `fingers` copies of their chains
 SIZES = {
-    "xsink": (NFET, 1.35, 2, 1),
+    "xsink": (NFET, 1.32, 2, 1),
     "xbias.xbe": (PFET, 1, 0.15, 2),
     "xbias.xbs": (PLVT, 8, 1, 2),
     "xbias.xbc": (PLVT, 8, 1, 2),
-    "xbias.xbn": (NFET, 5.4, 2, 4),
-    "xbias.xbnc": (NFET, 1.35, 2, 1),
+    "xbias.xbn": (NFET, 5.28, 2, 4),
+    "xbias.xbnc": (NFET, 1.32, 2, 1),
     "xbias.xccn": (NFET, 5, 4, 1),
     "xk1low": (NFET, 0.42, 0.15, 1),
     "xscrst.xn": (NLVT, 1.26, 0.3, 1),
