@@ -7,7 +7,7 @@ xpix2 VDD PD2 RSTN2 SELN2 COL pixel
 xpix3 VDD PD3 RSTN3 SELN3 COL pixel
 xpix4 VDD PD4 RSTN4 SELN4 COL pixel
 
-* column sink, 1 uA
+* column sink, 1 uA, in the shape of the bias replica's sinks (pe_bias)
 xsink COL VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1.32 L=2 ad=0.383 as=0.383 pd=3.22 ps=3.22
 
 * load bias on the element's own supply
