@@ -6,14 +6,13 @@ olapex code error, nine levels on pixel 1 in 24-code windows, logic in the loop
 .include $ROOT/benches/logic_harness.inc
 .include $ROOT/benches/element.inc
 
-* levels in nA for codes 20 to 236 in steps of 27 on the typical transfer of the drawn
-* element (extracted, 75.0 codes a nanoampere), placed with each code taken as 4.14 codes
-* above its CDS output and then 0.32 code lower, where the corners' offsets and gains, read
-* from a first run, were to keep every level off a code edge; the corners' gains differ by
-* up to 2.1 codes over the nine levels, so a level can still fall at an edge
+* levels in nA at the centres of codes 20 to 236 in steps of 27 on the typical transfer
+* of the drawn element: Y at read-back of this bench at tt (76.8 codes a nanoampere),
+* the comparator's offset of 4.0 codes (compdelay) and the buffer's offset from bufstep,
+* all on the extracted element at commit ddc2a02; the other corners are left where they fall
 * each window starts 12 codes above its level's code
-.param level0=0.1326 level1=0.4935 level2=0.8540 level3=1.2143 level4=1.5742
-+ level5=1.9338 level6=2.2931 level7=2.6520 level8=3.0107
+.param level0=0.1681 level1=0.5194 level2=0.8713 level3=1.2230 level4=1.5740
++ level5=1.9245 level6=2.2749 level7=2.6255 level8=2.9762
 
 * a windowed cycle is 135 ticks from 150 ns, and the level steps in its reset
 .param cycle=6.75u step=250n readback=5.225u
