@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
 // CDS stage: amplifier A with C and the selected C_S, as a transfer table
-// the table maps the pixel's drop between the two samples to Y at the end of read-back
+// the table maps the pixel's drop over the exposure to Y at the end of read-back
 module cds_model #(
     parameter int POINTS = 32
 ) (
@@ -12,6 +12,7 @@ module cds_model #(
     input  real        drop_v [POINTS],
     input  real        y_v [POINTS],
     input  int         points,
+    input  real        lead_ns,
     output real        stored_v
 );
 
@@ -19,13 +20,13 @@ module cds_model #(
     logic integrating = 1'b0;
     int   pixel;
 
-    // the selected pixel's level, from the element's pixels
-    function automatic real sample();
+    // the selected pixel's level, ns before now
+    function automatic real sample(input real ns);
         case (pixel)
-            0: return olapex_model.pixels[0].pixel.level();
-            1: return olapex_model.pixels[1].pixel.level();
-            2: return olapex_model.pixels[2].pixel.level();
-            default: return olapex_model.pixels[3].pixel.level();
+            0: return olapex_model.pixels[0].pixel.level_before(ns);
+            1: return olapex_model.pixels[1].pixel.level_before(ns);
+            2: return olapex_model.pixels[2].pixel.level_before(ns);
+            default: return olapex_model.pixels[3].pixel.level_before(ns);
         endcase
     endfunction
 
@@ -39,20 +40,22 @@ module cds_model #(
     endfunction
 
     // C_S closes the loop of A when REF opens, and opens at the first WR fall after it
+    // C_S takes charge from before REF's fall: the exposure that the block run measured
+    // exceeds the window between the two edges by lead_ns
     always @(negedge REF) begin
         pixel = -1;
         for (int i = 0; i < 4; i++)
             if (!SELN[i])
                 pixel = i;
         if (pixel >= 0) begin
-            first       = sample();
+            first       = sample(lead_ns);
             integrating = 1'b1;
         end
     end
 
     always @(negedge WR[0] or negedge WR[1] or negedge WR[2] or negedge WR[3])
         if (integrating) begin
-            held        = transfer(first - sample());
+            held        = transfer(first - sample(0.0));
             integrating = 1'b0;
         end
 

@@ -27,7 +27,7 @@ module olapex_model #(
 
     localparam int POINTS = 32;
 
-    real c_pd_ff, v_reset;
+    real c_pd_ff, v_reset, exposure_ns, window_ns, lead_ns;
     real drop_v [POINTS], y_v [POINTS];
     int  points = 0;
     real comp_offset_v, comp_delay_ns, comp_slope_ns;
@@ -68,6 +68,8 @@ module olapex_model #(
             seen++;
             if (name == "c_pd_ff")             c_pd_ff = value;
             else if (name == "v_reset")        v_reset = value;
+            else if (name == "exposure_ns")    exposure_ns = value;
+            else if (name == "window_ns")      window_ns = value;
             else if (name == "comp_offset_mv") comp_offset_v = 1e-3 * value;
             else if (name == "comp_delay_ns")  comp_delay_ns = value;
             else if (name == "comp_slope_ns")  comp_slope_ns = value;
@@ -82,12 +84,13 @@ module olapex_model #(
                 $fatal(1, "olapex_model: %s: unknown parameter %s", path, name);
         end
         $fclose(file);
-        if (seen != 12 || points < 2)
-            $fatal(1, "olapex_model: %s holds %0d of 12 parameters and %0d table points", path, seen, points);
+        if (seen != 14 || points < 2)
+            $fatal(1, "olapex_model: %s holds %0d of 14 parameters and %0d table points", path, seen, points);
         for (int k = 1; k < points; k++)
             if (drop_v[k] <= drop_v[k - 1])
                 $fatal(1, "olapex_model: %s: cds_point drops must rise", path);
-        lsb_v = dac_lsb_v * buf_gain;
+        lsb_v   = dac_lsb_v * buf_gain;
+        lead_ns = exposure_ns - window_ns;
     end
 
     genvar i;
@@ -95,7 +98,9 @@ module olapex_model #(
         pixel_model pixel (.rstn(RSTN[i]), .light_na(light_na[i]), .c_pd_ff, .v_reset);
     end
 
-    cds_model #(.POINTS(POINTS)) cds (.SELN, .WR, .REF, .RD, .drop_v, .y_v, .points, .stored_v);
+    cds_model #(.POINTS(POINTS)) cds (
+        .SELN, .WR, .REF, .RD, .drop_v, .y_v, .points, .lead_ns, .stored_v
+    );
 
     ramp_buffer_model buffer (
         .code(ramp_code), .dac_zero_v, .dac_lsb_v, .gain(buf_gain), .offset_v(buf_offset_v), .bow_v(buf_bow_v),

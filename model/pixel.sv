@@ -22,6 +22,11 @@ module pixel_model (
         return v_reset - charge_now() / c_pd_ff;
     endfunction
 
+    // the level ns earlier, for a photocurrent that has not changed since
+    function automatic real level_before(input real ns);
+        return level() + 1e-3 * current_na * ns / c_pd_ff;
+    endfunction
+
     always @(rstn or light_na) begin
         charge_fc  = charge_now();
         current_na = light_na;

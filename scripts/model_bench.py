@@ -11,17 +11,13 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from codes_report import ReportError, endpoint_errors, read_codes, read_levels  # noqa: E402
 
-TICK = 50e-9
-CYCLE_START = 150e-9
-CYCLE = 6.75e-6
-REF_OPENS, HOLD = 13, 94
-# the pixel is sampled a few nanoseconds after the edges that REF and WR take from the logic
-EDGE = 4e-9
 LEVELS = 9
+TABLE = 7
 DAC_ZERO, DAC_LSB = 0.49, 2.5e-3
 BUFSTEP_LOW, BUFSTEP_HIGH = 0.49, 1.13
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+LEVEL_PARAM = re.compile(r"\blevel(\d+)\s*=\s*(\S+)")
 STDCELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 MODEL_SOURCES = ["model/pixel.sv", "model/cds.sv", "model/ramp_buffer.sv", "model/comparator.sv",
                  "model/olapex_model.sv", "rtl/conv_ctrl.sv", "benches/model/nine_level.sv"]
@@ -73,14 +69,90 @@ def run_deck(folder, text):
     return output
 
 
-def pixel_measures():
-    """Pixel 1's node a few nanoseconds after REF opens and after the hold, each level."""
-    lines = []
-    for level in range(LEVELS):
-        start = CYCLE_START + level * CYCLE
-        lines.append(f".meas tran pdref_{level} find v(PD1) at={start + REF_OPENS * TICK + EDGE:.6e}")
-        lines.append(f".meas tran pdhold_{level} find v(PD1) at={start + HOLD * TICK + EDGE:.6e}")
-    return lines
+def bench_levels(deck):
+    """The codes bench's photocurrents (nA), level0 to level8 of its .param lines."""
+    statements = []
+    for line in Path(deck).read_text().splitlines():
+        if line.startswith("+") and statements:
+            statements[-1] += " " + line[1:]
+        else:
+            statements.append(line)
+    found = {}
+    for statement in statements:
+        if not statement.lower().startswith(".param"):
+            continue
+        for index, value in LEVEL_PARAM.findall(statement):
+            try:
+                found.setdefault(int(index), []).append(float(value))
+            except ValueError:
+                raise BenchError(f"{deck}: level{index} is not a number: {value}") from None
+    levels = [found[index][0] if len(found.get(index, [])) == 1 else None for index in range(LEVELS)]
+    if None in levels or len(found) != LEVELS:
+        raise BenchError(f"{deck} does not set level0 to level{LEVELS - 1} once each")
+    if any(high <= low for low, high in zip(levels, levels[1:])) or levels[0] <= 0:
+        raise BenchError(f"{deck}: the levels do not rise from above zero")
+    return levels
+
+
+def table_levels(levels):
+    """Photocurrents of the CDS block run: dark, half-way between bench levels, and half a
+    step above the top one, so that every bench level lies between two of them."""
+    half = lambda low, high: 0.5 * (levels[low] + levels[high])
+    return [0.0, half(0, 1), half(1, 2), half(3, 4), half(5, 6), half(7, 8),
+            levels[8] + 0.5 * (levels[8] - levels[7])]
+
+
+def inverse(points, y):
+    """x at y on a rising piecewise-linear table of (x, y), extended along its end segments."""
+    k = 0
+    while k < len(points) - 2 and y > points[k + 1][1]:
+        k += 1
+    (x0, y0), (x1, y1) = points[k], points[k + 1]
+    return x0 + (x1 - x0) * (y - y0) / (y1 - y0)
+
+
+def cds_stage(log):
+    """Pixel capacitance, exposure and CDS transfer from the CDS block run's log."""
+    names = (["ref_fall", "late_ref_fall", "wr_fall", "pd_span", "pd_early_7", "pd_late_7", "pd_dark", "vref_level"]
+             + [f"level_{k}" for k in range(1, TABLE + 2)] + [f"y_{k}" for k in range(1, TABLE + 2)])
+    figures = read_figures(log, names)
+    currents = [figures[f"level_{k}"] * 1e-9 for k in range(1, TABLE + 1)]
+    outputs = [figures[f"y_{k}"] for k in range(1, TABLE + 1)]
+    if any(high <= low for low, high in zip(currents, currents[1:])):
+        raise BenchError("the CDS run's photocurrents do not rise")
+    if any(high <= low for low, high in zip(outputs, outputs[1:])):
+        raise BenchError("the CDS outputs do not rise with the photocurrent")
+
+    window = figures["wr_fall"] - figures["ref_fall"]
+    short = figures["wr_fall"] - figures["late_ref_fall"]
+    if not 0 < short < window:
+        raise BenchError(f"the integration windows are {window * 1e9:.1f} ns and {short * 1e9:.1f} ns")
+    drop = figures["pd_early_7"] - figures["pd_late_7"]
+    if drop <= 0 or figures["pd_span"] <= 0:
+        raise BenchError("the brightest pixel did not fall during integration")
+    c_pd = currents[-1] * figures["pd_span"] / drop
+
+    # the short element holds the charge of a long one; any charge taken outside the edges
+    # scales with its own current, which the long table turns back into a window
+    current = figures[f"level_{TABLE + 1}"] * 1e-9
+    equal = inverse(list(zip(currents, outputs)), figures[f"y_{TABLE + 1}"])
+    if abs(current - equal) < 1e-3 * current:
+        raise BenchError("the short element's current equals the long one's, so it tells no exposure")
+    exposure = window + (current * short - equal * window) / (equal - current)
+
+    points = [(light * exposure / c_pd, output) for light, output in zip(currents, outputs)]
+    gain = (points[-1][1] - points[0][1]) / (points[-1][0] - points[0][0])
+    bows = [output - (points[0][1] + gain * (drop - points[0][0])) for drop, output in points]
+    return {
+        "c_pd": c_pd,
+        "v_reset": figures["pd_dark"],
+        "window": window,
+        "exposure": exposure,
+        "points": points,
+        "gain": gain,
+        "offset": points[0][1] - gain * points[0][0] - figures["vref_level"],
+        "bow_lsb": max(bows, key=abs) / DAC_LSB,
+    }
 
 
 def window_starts(path):
@@ -94,26 +166,18 @@ def window_starts(path):
     return starts
 
 
-def parameters(nine_log, comparator, buffer):
-    """The model's parameter lines from the three block runs."""
-    levels = read_levels(nine_log)
-    pixel = read_figures(nine_log, [f"pd{kind}_{level}" for level in range(LEVELS) for kind in ("ref", "hold")])
-    integration = (HOLD - REF_OPENS) * TICK
-    currents = [levels[level, 1]["iph"] for level in range(LEVELS)]
-    drops = [pixel[f"pdref_{level}"] - pixel[f"pdhold_{level}"] for level in range(LEVELS)]
-    if min(drops) <= 0:
-        raise BenchError("a pixel level did not fall during integration")
-    # charge over drop, from the brightest level, where the samples' own errors count least
-    c_pd = currents[-1] * integration / drops[-1]
-    v_reset = pixel["pdref_0"] + currents[0] * (REF_OPENS - 10) * TICK / c_pd
+def parameters(cds, comparator, buffer):
+    """The model's parameter lines from the block runs."""
     gain = 1 + (buffer["offset_hi_mv"] - buffer["offset_lo_mv"]) * 1e-3 / (BUFSTEP_HIGH - BUFSTEP_LOW)
     offset = buffer["offset_lo_mv"] * 1e-3 - (gain - 1) * BUFSTEP_LOW
     # bufstep's ends and middle are codes 0, 128 and 256 of the model's span
     bow = buffer["offset_mid_mv"] - 0.5 * (buffer["offset_lo_mv"] + buffer["offset_hi_mv"])
     slope = (comparator["delay_small_ns"] - comparator["delay_ns"]) / math.log(5)
     lines = [
-        f"c_pd_ff {c_pd * 1e15:.6f}",
-        f"v_reset {v_reset:.6f}",
+        f"c_pd_ff {cds['c_pd'] * 1e15:.6f}",
+        f"v_reset {cds['v_reset']:.6f}",
+        f"exposure_ns {cds['exposure'] * 1e9:.4f}",
+        f"window_ns {cds['window'] * 1e9:.4f}",
         f"comp_offset_mv {comparator['offset_mv']:.6f}",
         f"comp_delay_ns {comparator['delay_ns']:.4f}",
         f"comp_slope_ns {slope:.4f}",
@@ -125,10 +189,36 @@ def parameters(nine_log, comparator, buffer):
         f"buf_dead_ns {buffer['dead_ns']:.4f}",
         f"buf_tau_ns {buffer['tau_ns']:.4f}",
     ]
-    # the CDS table: the level's charge over c_pd, against Y at the end of read-back
+    # the CDS table: the pixel's drop over the exposure against Y at the end of read-back
+    lines += [f"cds_point {drop:.6f} {output:.6f}" for drop, output in cds["points"]]
+    return lines
+
+
+def read_stored(text):
+    """Stored levels (V) by conversion, from the model's lines: conversion stored_v."""
+    stored = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        try:
+            conversion, level = int(words[0]), float(words[1])
+        except (ValueError, IndexError):
+            raise BenchError(f"stored-level line {number} is not 'conversion stored_v': {line.strip()}") from None
+        if len(words) != 2 or not math.isfinite(level) or conversion in stored:
+            raise BenchError(f"stored-level line {number} is garbled or repeated: {line.strip()}")
+        stored[conversion] = level
+    return stored
+
+
+def stored_difference(levels, stored):
+    """The model's stored level less the transistors' Y at read-back, level by level, in LSB."""
+    differences = []
     for level in range(LEVELS):
-        lines.append(f"cds_point {currents[level] * integration / c_pd:.6f} {levels[level, 1]['vs']:.6f}")
-    return lines, currents
+        if "vs" not in levels.get((level, 1), {}) or level not in stored:
+            raise BenchError(f"no stored level for level {level}")
+        differences.append((stored[level] - levels[level, 1]["vs"]) / DAC_LSB)
+    return differences
 
 
 def max_error(currents, codes):
@@ -150,9 +240,10 @@ def main():
         return 2
     root = Path.cwd()
     try:
-        # transistor nine-level conversion, with pixel 1's node sampled for the pixel's capacitance
-        nine = run_deck(folder / "nine", compose(root / "benches/codes.sp", root, header, netlist, pixel_measures()))
-        transistor_codes = read_codes((folder / "nine/codes.txt").read_text())
+        # pixel and CDS stage between the codes bench's levels
+        table = table_levels(bench_levels(root / "benches/codes.sp"))
+        setting = ".param " + " ".join(f"level{k}={light:.6f}" for k, light in enumerate(table, 1))
+        cds = cds_stage(run_deck(folder / "cds", compose(root / "benches/model/cds.sp", root, header, netlist, [setting])))
 
         # comparator and ramp buffer
         comparator = read_figures(run_deck(folder / "comparator", compose(root / "benches/compdelay.sp", root, header, netlist)),
@@ -160,10 +251,16 @@ def main():
         buffer = read_figures(run_deck(folder / "buffer", compose(root / "benches/bufstep.sp", root, header, netlist)),
                               ["offset_lo_mv", "offset_mid_mv", "offset_hi_mv", "tau_ns", "dead_ns"])
 
-        lines, currents = parameters(nine, comparator, buffer)
         params = folder / "model.par"
         params.write_text(f"# generated by scripts/model_bench.py (make model-params) from block runs at corner {corner}\n"
-                          + "\n".join(lines) + "\n")
+                          + "\n".join(parameters(cds, comparator, buffer)) + "\n")
+
+        # the transistor nine-level conversion, which the model is compared with
+        nine = read_levels(run_deck(folder / "nine", compose(root / "benches/codes.sp", root, header, netlist)))
+        transistor_codes = read_codes((folder / "nine/codes.txt").read_text())
+        if missing := [level for level in range(LEVELS) if "iph" not in nine.get((level, 1), {})]:
+            raise BenchError(f"the nine-level run gives no photocurrent for level {missing[0]}")
+        currents = [nine[level, 1]["iph"] for level in range(LEVELS)]
 
         # the same nine levels on the model
         starts = window_starts(root / "benches/cosim/codes.svh")
@@ -175,11 +272,13 @@ def main():
         if build.returncode != 0:
             raise BenchError(f"iverilog: {build.stderr.strip()}")
         model_run = subprocess.run(["vvp", "-n", "nine_level.vvp", "+model=model.par", "+levels=levels.txt",
-                                    "+codes=model_codes.txt"], cwd=folder, capture_output=True, text=True)
+                                    "+codes=model_codes.txt", "+stored=model_stored.txt"],
+                                   cwd=folder, capture_output=True, text=True)
         (folder / "model.log").write_text(model_run.stdout + model_run.stderr)
         if model_run.returncode != 0 or "FATAL" in model_run.stdout + model_run.stderr:
             raise BenchError("the model's nine-level run failed, see model.log")
         model_codes = read_codes((folder / "model_codes.txt").read_text())
+        stored = stored_difference(nine, read_stored((folder / "model_stored.txt").read_text()))
 
         transistor_error, transistor_list = max_error(currents, transistor_codes)
         model_error, model_list = max_error(currents, model_codes)
@@ -187,12 +286,18 @@ def main():
         print(f"model_bench: {error}", file=sys.stderr)
         return 1
 
-    print("level  iph_nA  transistor  model")
+    print("level  iph_nA  transistor  model  stored_lsb")
     for level, current in enumerate(currents):
-        print(f"{level:5d} {current * 1e9:7.4f} {transistor_list[level]:11d} {model_list[level]:6d}")
+        print(f"{level:5d} {current * 1e9:7.4f} {transistor_list[level]:11d} {model_list[level]:6d} {stored[level]:11.4f}")
+    print(f"exposure_ns = {cds['exposure'] * 1e9:.2f}")
+    print(f"c_pd_ff = {cds['c_pd'] * 1e15:.3f}")
+    print(f"cds_gain = {cds['gain']:.5f}")
+    print(f"cds_offset_mv = {cds['offset'] * 1e3:.3f}")
+    print(f"cds_bow_lsb = {cds['bow_lsb']:.4f}")
     print(f"transistor_err_lsb = {transistor_error:.4f}")
     print(f"model_err_lsb = {model_error:.4f}")
     print(f"agree_lsb = {abs(model_error - transistor_error):.4f}")
+    print(f"stored_lsb = {max(abs(value) for value in stored):.4f}")
     return 0
 
 

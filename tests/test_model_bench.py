@@ -11,18 +11,26 @@ import model_bench  # noqa: E402
 
 CASES = Path(__file__).parent / "cases" / "model_bench"
 
-CURRENTS = [0.1326e-9, 0.4935e-9, 0.854e-9, 1.2143e-9, 1.5742e-9, 1.9338e-9, 2.2931e-9, 2.652e-9, 3.0107e-9]
 INTEGRATION = 81 * 50e-9
 
+# a CDS block run whose pixel has exactly 25 fF, whose exposure is 90 ns longer than its
+# 81-tick window, and whose CDS output is VREF + 0.97 times the drop, bowed by bow_mv
+TABLE_NA = [0.0, 0.3, 0.7, 1.4, 2.1, 2.8, 3.2]
+WINDOW, SHORT, LEAD, C_PD, VREF = 4050e-9, 1050e-9, 90e-9, 25e-15, 0.5
 
-def nine_log(c_pd=25e-15, reset=1.75):
-    """A nine-level log whose pixel has exactly c_pd and whose CDS output is 0.5 V + drop."""
-    lines = []
-    for level, current in enumerate(CURRENTS):
-        before = reset - current * 3 * 50e-9 / c_pd
-        drop = current * INTEGRATION / c_pd
-        lines += [f"iph_{level}_1 = {current:.6e}", f"vs_{level}_1 = {0.5 + drop:.6f}",
-                  f"pdref_{level} = {before:.6f}", f"pdhold_{level} = {before - drop:.6f}"]
+
+def cds_output(drop, bow_mv=0.0):
+    top = TABLE_NA[-1] * 1e-9 * (WINDOW + LEAD) / C_PD
+    return VREF + 0.97 * drop + 4e-3 * bow_mv * (drop / top) * (1 - drop / top)
+
+
+def cds_log(bow_mv=0.0, lead=LEAD, short_na=2.8 * 81 / 21):
+    lines = [f"ref_fall = {200e-9 + 13 * 50e-9:.6e}", f"late_ref_fall = {200e-9 + 73 * 50e-9:.6e}",
+             f"wr_fall = {200e-9 + 94 * 50e-9:.6e}", "pd_span = 3.5e-06", "pd_dark = 1.889", f"vref_level = {VREF}"]
+    for k, light in enumerate(TABLE_NA + [short_na], 1):
+        window = SHORT if k == 8 else WINDOW
+        lines += [f"level_{k} = {light:.6e}", f"y_{k} = {cds_output(light * 1e-9 * (window + lead) / C_PD, bow_mv):.9f}"]
+    lines += ["pd_early_7 = 1.8", f"pd_late_7 = {1.8 - TABLE_NA[-1] * 1e-9 * 3.5e-6 / C_PD:.9f}"]
     return "\n".join(lines) + "\n"
 
 
@@ -43,12 +51,46 @@ def values(lines):
 
 # known answers
 
+def test_cds_stage_known_answer():
+    cds = model_bench.cds_stage(cds_log())
+    assert cds["c_pd"] == pytest.approx(C_PD, rel=1e-6)
+    assert cds["window"] == pytest.approx(WINDOW, abs=1e-12)
+    assert cds["exposure"] == pytest.approx(WINDOW + LEAD, abs=1e-11)
+    assert cds["v_reset"] == pytest.approx(1.889)
+    assert cds["gain"] == pytest.approx(0.97, rel=1e-6)
+    assert cds["offset"] == pytest.approx(0.0, abs=1e-7)
+    assert cds["bow_lsb"] == pytest.approx(0.0, abs=1e-5)
+    drops = [drop for drop, _ in cds["points"]]
+    assert drops == pytest.approx([light * 1e-9 * (WINDOW + LEAD) / C_PD for light in TABLE_NA], rel=1e-6)
+
+
+def test_cds_exposure_follows_the_lead():
+    # a window that takes charge after its edges reads short
+    short = model_bench.cds_stage(cds_log(lead=-30e-9))
+    assert short["exposure"] == pytest.approx(WINDOW - 30e-9, abs=1e-11)
+
+
+def test_cds_exposure_from_a_point_between_table_levels():
+    # the short element's charge between table levels is read through the table
+    cds = model_bench.cds_stage(cds_log(short_na=1.0 * 81 / 21))
+    assert cds["exposure"] == pytest.approx(WINDOW + LEAD, abs=1e-11)
+
+
+@pytest.mark.parametrize("bow_mv", [2.5, -5.0])
+def test_cds_bow_either_sign(bow_mv):
+    # the bow's peak lies at half the top drop, between table points 4 and 5; its largest
+    # value on the table is at 1.4 nA of 3.2
+    cds = model_bench.cds_stage(cds_log(bow_mv=bow_mv))
+    x = 1.4 / 3.2
+    assert cds["bow_lsb"] == pytest.approx(bow_mv / 2.5 * 4 * x * (1 - x), rel=2e-3)
+
+
 def test_parameters_known_answer():
-    lines, currents = model_bench.parameters(nine_log(), COMPARATOR, BUFFER)
-    table = values(lines)
-    assert currents == pytest.approx(CURRENTS)
-    assert table["c_pd_ff"] == pytest.approx(25.0, rel=1e-4)
-    assert table["v_reset"] == pytest.approx(1.75, abs=1e-5)
+    table = values(model_bench.parameters(model_bench.cds_stage(cds_log()), COMPARATOR, BUFFER))
+    assert table["c_pd_ff"] == pytest.approx(25.0, rel=1e-6)
+    assert table["v_reset"] == pytest.approx(1.889)
+    assert table["exposure_ns"] == pytest.approx(4140.0, abs=1e-3)
+    assert table["window_ns"] == pytest.approx(4050.0, abs=1e-3)
     assert table["comp_offset_mv"] == pytest.approx(10.0)
     assert table["comp_slope_ns"] == pytest.approx(10.0 / math.log(5), rel=1e-4)
     # out = gain in + offset through (0.49, 0.4903) and (1.13, 1.12966)
@@ -57,19 +99,40 @@ def test_parameters_known_answer():
     # the middle lies 0.1 mV below the line through the ends, which passes -0.02 mV there
     assert table["buf_bow_mv"] == pytest.approx(-0.1, abs=1e-6)
     points = table["cds_point"]
-    assert len(points) == 9
-    assert all(y - x == pytest.approx(0.5, abs=2e-6) for x, y in points)
-
-
-def test_capacitance_scales():
-    small = values(model_bench.parameters(nine_log(c_pd=12.5e-15), COMPARATOR, BUFFER)[0])
-    assert small["c_pd_ff"] == pytest.approx(12.5, rel=1e-4)
+    assert len(points) == 7
+    assert all(y - 0.97 * x == pytest.approx(VREF, abs=2e-6) for x, y in points)
 
 
 def test_buffer_gain_sign():
     rising = dict(BUFFER, offset_lo_mv=-0.34, offset_hi_mv=0.3)
-    table = values(model_bench.parameters(nine_log(), COMPARATOR, rising)[0])
+    table = values(model_bench.parameters(model_bench.cds_stage(cds_log()), COMPARATOR, rising))
     assert table["buf_gain"] == pytest.approx(1.001)
+
+
+def test_bench_levels_from_the_codes_deck():
+    levels = model_bench.bench_levels(ROOT / "benches/codes.sp")
+    assert levels == pytest.approx([0.1326, 0.4935, 0.8540, 1.2143, 1.5742, 1.9338, 2.2931, 2.6520, 3.0107])
+
+
+def test_table_levels_between_bench_levels():
+    levels = model_bench.bench_levels(ROOT / "benches/codes.sp")
+    table = model_bench.table_levels(levels)
+    assert len(table) == 7 and table == sorted(table)
+    assert table[0] < levels[0] and table[-1] > levels[-1]
+    # the deck places its levels 27 codes apart
+    codes_per_na = 27 * 8 / (levels[-1] - levels[0])
+    assert min(abs(a - b) for a in table for b in levels) * codes_per_na >= 5
+    assert model_bench.table_levels([1.0 * k + 1 for k in range(9)]) == pytest.approx([0, 1.5, 2.5, 4.5, 6.5, 8.5, 9.5])
+
+
+def test_stored_difference_either_sign():
+    levels = {(k, 1): {"iph": 1e-9 * k, "vs": 0.5 + 0.01 * k} for k in range(9)}
+    stored = {k: 0.5 + 0.01 * k for k in range(9)}
+    stored[3] += 0.5e-3
+    stored[6] -= 1.25e-3
+    differences = model_bench.stored_difference(levels, stored)
+    assert differences[3] == pytest.approx(0.2) and differences[6] == pytest.approx(-0.5)
+    assert max(differences, key=abs) == pytest.approx(-0.5)
 
 
 def test_max_error_either_sign():
@@ -100,9 +163,10 @@ def test_compose_adds_corner_and_drops_own_cells(tmp_path):
 # the model on known parameters: with no offset, no delay and a settled ramp, each level's
 # code is the highest ramp code below its stored level
 
-def ideal_codes(tmp_path, bow_mv):
+def ideal_codes(tmp_path, bow_mv, lead_ns=0.0):
     params = tmp_path / "ideal.par"
-    lines = ["c_pd_ff 25", "v_reset 1.75", "comp_offset_mv 0", "comp_delay_ns 0", "comp_slope_ns 0",
+    lines = ["c_pd_ff 25", "v_reset 1.75", f"exposure_ns {4050 + lead_ns}", "window_ns 4050",
+             "comp_offset_mv 0", "comp_delay_ns 0", "comp_slope_ns 0",
              "dac_zero_v 0.49", "dac_lsb_mv 2.5", "buf_gain 1", "buf_offset_mv 0", f"buf_bow_mv {bow_mv}",
              "buf_dead_ns 0", "buf_tau_ns 0.01", "cds_point 0 0.49", "cds_point 1 1.49"]
     params.write_text("\n".join(lines) + "\n")
@@ -117,21 +181,31 @@ def ideal_codes(tmp_path, bow_mv):
     vvp = tmp_path / "nine.vvp"
     subprocess.run(["iverilog", "-g2012", "-Wno-timescale", "-I", str(ROOT / "benches/model"), "-s", "nine_level", "-o", str(vvp)]
                    + [str(ROOT / source) for source in model_bench.MODEL_SOURCES], check=True)
-    subprocess.run(["vvp", "-n", str(vvp), f"+model={params}", f"+levels={levels}", "+codes=codes.txt"],
-                   cwd=tmp_path, check=True, capture_output=True)
+    subprocess.run(["vvp", "-n", str(vvp), f"+model={params}", f"+levels={levels}", "+codes=codes.txt",
+                    "+stored=stored.txt"], cwd=tmp_path, check=True, capture_output=True)
     got = [int(line.split()[2]) for line in (tmp_path / "codes.txt").read_text().splitlines()]
+    stored = model_bench.read_stored((tmp_path / "stored.txt").read_text())
+    scale = (4050 + lead_ns) / 4050
 
     def ramp(code):
         x = code / 256
         return 0.49 + 2.5e-3 * code + 4e-3 * bow_mv * x * (1 - x)
 
-    expected = [max(code for code in range(256) if ramp(code) < 0.49 + (place + 0.5) * 2.5e-3) for place in places]
+    expected_stored = [0.49 + (place + 0.5) * scale * 2.5e-3 for place in places]
+    assert [stored[k] for k in range(4)] == pytest.approx(expected_stored, abs=1e-6)
+    expected = [max(code for code in range(256) if ramp(code) < level) for level in expected_stored]
     return got[:4], expected
 
 
 def test_model_ideal_codes(tmp_path):
     got, expected = ideal_codes(tmp_path, 0)
     assert got == expected == [20, 47, 128, 200]
+
+
+def test_model_exposure_lead(tmp_path):
+    # 5% more exposure than window stores 5% more drop: 200.5 codes become 210.5
+    got, expected = ideal_codes(tmp_path, 0, lead_ns=202.5)
+    assert got == expected == [21, 49, 134, 210]
 
 
 def test_model_buffer_bow(tmp_path):
@@ -155,10 +229,51 @@ def test_garbled_figure_fails():
         model_bench.read_figures("offset_mv = nan\n", ["offset_mv"])
 
 
-def test_missing_pixel_sample_fails():
-    text = "\n".join(line for line in nine_log().splitlines() if not line.startswith("pdhold_4"))
-    with pytest.raises(model_bench.BenchError, match="pdhold_4"):
-        model_bench.parameters(text, COMPARATOR, BUFFER)
+def test_missing_cds_figure_fails():
+    text = "\n".join(line for line in cds_log().splitlines() if not line.startswith("y_4 "))
+    with pytest.raises(model_bench.BenchError, match="y_4"):
+        model_bench.cds_stage(text)
+
+
+def test_falling_cds_output_fails():
+    lines = cds_log().splitlines()
+    falling = [("y_5 = 0.1" if line.startswith("y_5 ") else line) for line in lines]
+    with pytest.raises(model_bench.BenchError, match="do not rise"):
+        model_bench.cds_stage("\n".join(falling))
+    garbled = [("y_5 = 0.5.3" if line.startswith("y_5 ") else line) for line in lines]
+    with pytest.raises(model_bench.BenchError, match="not a number"):
+        model_bench.cds_stage("\n".join(garbled))
+
+
+def test_swapped_windows_fail():
+    swapped = cds_log().replace("late_ref_fall = ", "late_ref_fall = -")
+    with pytest.raises(model_bench.BenchError, match="integration windows"):
+        model_bench.cds_stage(swapped)
+
+
+@pytest.mark.parametrize("text, message", [
+    (".param level0=0.1 level1=0.2\n", "level0 to level8"),
+    (".param " + " ".join(f"level{k}={0.1 * (k + 1)}" for k in range(9)) + " level3=0.5\n", "level0 to level8"),
+    (".param " + " ".join(f"level{k}={0.1 * (9 - k)}" for k in range(9)) + "\n", "rise"),
+    (".param " + " ".join(f"level{k}={0.1 * (k + 1)}" for k in range(8)) + "\n+ level8=0..9\n", "not a number"),
+])
+def test_garbled_bench_levels_fail(tmp_path, text, message):
+    deck = tmp_path / "codes.sp"
+    deck.write_text("title\n" + text)
+    with pytest.raises(model_bench.BenchError, match=message):
+        model_bench.bench_levels(deck)
+
+
+@pytest.mark.parametrize("text", ["0 0.51\n1 x\n", "0 0.51\n0 0.52\n", "0 0.51 7\n", "0 nan\n"])
+def test_garbled_stored_levels_fail(text):
+    with pytest.raises(model_bench.BenchError):
+        model_bench.read_stored(text)
+
+
+def test_missing_stored_level_fails():
+    levels = {(k, 1): {"iph": 1e-9 * k, "vs": 0.5} for k in range(9)}
+    with pytest.raises(model_bench.BenchError, match="level 8"):
+        model_bench.stored_difference(levels, {k: 0.5 for k in range(8)})
 
 
 def test_unconverted_level_fails():

@@ -12,8 +12,8 @@ module nine_level;
     real             levels_na [LEVELS];
     int              starts [LEVELS];
     int              conversions = 0;
-    string           params, level_file, code_file;
-    int              file;
+    string           params, level_file, code_file, stored_file;
+    int              file, stored;
 
     initial #141 rst_n = 1'b1;
 
@@ -21,6 +21,12 @@ module nine_level;
         int count;
         if (!$value$plusargs("levels=%s", level_file) || !$value$plusargs("codes=%s", code_file))
             $fatal(1, "nine_level: +levels=FILE and +codes=FILE are needed");
+        stored = 0;
+        if ($value$plusargs("stored=%s", stored_file)) begin
+            stored = $fopen(stored_file, "w");
+            if (stored == 0)
+                $fatal(1, "nine_level: cannot write %s", stored_file);
+        end
         file = $fopen(level_file, "r");
         if (file == 0)
             $fatal(1, "nine_level: cannot read %s", level_file);
@@ -49,11 +55,15 @@ module nine_level;
     always @(posedge clk)
         if (code_strobe[0]) begin
             $fdisplay(file, "%0d 1 %0d %0d %.3f", conversions, code[0], overflow[0], $realtime);
+            if (stored != 0)
+                $fdisplay(stored, "%0d %.7f", conversions, element.stored_v);
             conversions++;
             if (conversions < LEVELS)
                 window_start = 8'(starts[conversions]);
             if (conversions == LEVELS) begin
                 $fclose(file);
+                if (stored != 0)
+                    $fclose(stored);
                 $finish;
             end
         end

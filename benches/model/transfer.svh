@@ -1,5 +1,6 @@
 // element transfer from the model's own parameters
-// the including module names its olapex_model instance element and sets integration_ns
+// the including module names its olapex_model instance element and sets integration_ns to
+// the window between the logic's REF and WR edges, which the model's exposure extends
 
 real integration_ns;
 
@@ -22,14 +23,14 @@ endfunction
 // decision level in codes: the comparator decides on the first code below it
 function automatic real position(input real light_na, input real shift_v);
     real drop;
-    drop = 1e-3 * light_na * integration_ns / element.c_pd_ff;
+    drop = 1e-3 * light_na * (integration_ns + element.lead_ns) / element.c_pd_ff;
     return (cds_output(drop) + element.comp_offset_v + shift_v - ramp_v(0.0)) / element.lsb_v;
 endfunction
 
 function automatic real light_for(input real place, input real shift_v);
     real y;
     y = ramp_v(place) - element.comp_offset_v - shift_v;
-    return cds_drop(y) * element.c_pd_ff / (1e-3 * integration_ns);
+    return cds_drop(y) * element.c_pd_ff / (1e-3 * (integration_ns + element.lead_ns));
 endfunction
 
 // the inverse needs a table that rises up to a few codes above the ramp's top
