@@ -12,8 +12,6 @@ MODEL_PARAMS ?= model/params/tt.par
 MODEL_BUILD  := build/model
 MODEL_SV     := $(wildcard model/*.sv) benches/model/transfer.svh
 
-# the fixed-pattern spread at mid-scale from the fpn bench (30 mismatch samples at tt, commit 2e7c96c)
-FPN_SIGMA_LSB ?= 0.126
 SPREAD_SEED   ?= 1
 ELEMENTS      ?= 1000
 
@@ -51,10 +49,11 @@ model-linearity: $(MODEL_BUILD)/linearity.vvp
 	$(VVP) -n $< +model=$(MODEL_PARAMS) +out=$(MODEL_BUILD)/transitions.txt
 	$(PYTHON) scripts/model_records.py linearity $(MODEL_BUILD)/transitions.txt $(MODEL_BUILD)/linearity.csv
 
-# the codes bench's nine levels on elements with their own decision-level shift
+# the codes bench's nine levels on elements with their own offset and gain, drawn from the
+# model's sigmas
 model-spread: $(MODEL_BUILD)/spread.vvp
 	$(VVP) -n $< +model=$(MODEL_PARAMS) +levels=benches/model/codes_levels.txt +out=$(MODEL_BUILD)/spread.txt \
-		+elements=$(ELEMENTS) +sigma=$(FPN_SIGMA_LSB) +seed=$(SPREAD_SEED)
+		+elements=$(ELEMENTS) +seed=$(SPREAD_SEED)
 	$(PYTHON) scripts/model_records.py spread $(MODEL_BUILD)/spread.txt $(MODEL_BUILD)/spread.csv
 
 test: test-scripts test-logic

@@ -13,6 +13,7 @@ module cds_model #(
     input  real        y_v [POINTS],
     input  int         points,
     input  real        lead_ns,
+    input  real        gain,
     output real        stored_v
 );
 
@@ -55,7 +56,7 @@ module cds_model #(
 
     always @(negedge WR[0] or negedge WR[1] or negedge WR[2] or negedge WR[3])
         if (integrating) begin
-            held        = transfer(first - sample(0.0));
+            held        = transfer((1.0 + gain) * (first - sample(0.0)));
             integrating = 1'b0;
         end
 

@@ -3,6 +3,8 @@
 // olapex element with its ramp buffer, as a real-number model
 // parameters come from a file of "name value" lines and "cds_point drop_v y_v" lines,
 // written by the model bench from block runs at one corner, named by PARAMS or +model=FILE
+// the spread's sigmas are read for the benches that draw elements; the element itself
+// takes its own shift and gain error from its mismatch inputs
 module olapex_model #(
     parameter string PARAMS = ""
 ) (
@@ -20,8 +22,9 @@ module olapex_model #(
     input  logic       COMP,
     input  logic [7:0] ramp_code,
     input  real        light_na [4],
-    // this element's shift of its decision level, for mismatch
+    // this element's shift of its decision level and relative error of its CDS gain
     input  real        mismatch_v,
+    input  real        mismatch_gain,
     output logic       EOC
 );
 
@@ -32,6 +35,7 @@ module olapex_model #(
     int  points = 0;
     real comp_offset_v, comp_delay_ns, comp_slope_ns;
     real dac_zero_v, dac_lsb_v, buf_gain, buf_offset_v, buf_bow_v, buf_dead_ns, buf_tau_ns;
+    real offset_sigma_lsb, gain_sigma;
     real lsb_v;
 
     real     stored_v, from_v, to_v;
@@ -80,12 +84,14 @@ module olapex_model #(
             else if (name == "buf_bow_mv")     buf_bow_v = 1e-3 * value;
             else if (name == "buf_dead_ns")    buf_dead_ns = value;
             else if (name == "buf_tau_ns")     buf_tau_ns = value;
+            else if (name == "offset_sigma_lsb") offset_sigma_lsb = value;
+            else if (name == "gain_sigma")     gain_sigma = value;
             else
                 $fatal(1, "olapex_model: %s: unknown parameter %s", path, name);
         end
         $fclose(file);
-        if (seen != 14 || points < 2)
-            $fatal(1, "olapex_model: %s holds %0d of 14 parameters and %0d table points", path, seen, points);
+        if (seen != 16 || points < 2)
+            $fatal(1, "olapex_model: %s holds %0d of 16 parameters and %0d table points", path, seen, points);
         for (int k = 1; k < points; k++)
             if (drop_v[k] <= drop_v[k - 1])
                 $fatal(1, "olapex_model: %s: cds_point drops must rise", path);
@@ -99,7 +105,7 @@ module olapex_model #(
     end
 
     cds_model #(.POINTS(POINTS)) cds (
-        .SELN, .WR, .REF, .RD, .drop_v, .y_v, .points, .lead_ns, .stored_v
+        .SELN, .WR, .REF, .RD, .drop_v, .y_v, .points, .lead_ns, .gain(mismatch_gain), .stored_v
     );
 
     ramp_buffer_model buffer (

@@ -100,39 +100,39 @@ def linearity_report(source, table):
 # spread
 
 def read_spread(text):
-    """{element: (shift_lsb, [(light_na, code, overflow), ...])} from lines:
-    element shift_lsb level light_na code overflow."""
+    """{element: (shift_lsb, gain, [(light_na, code, overflow), ...])} from lines:
+    element shift_lsb gain level light_na code overflow."""
     elements = {}
-    for element, shift, level, light, code, overflow in numbers(text, "spread file", 6):
+    for element, shift, gain, level, light, code, overflow in numbers(text, "spread file", 7):
         if (element != int(element) or level != int(level) or code != int(code) or not 0 <= code <= 255
                 or overflow not in (0, 1)):
             raise ReportError(f"spread file holds element {element} level {level} code {code} overflow {overflow}")
-        shift_lsb, levels = elements.setdefault(int(element), (shift, {}))
-        if shift != shift_lsb:
-            raise ReportError(f"element {int(element)} has two shifts")
+        shift_lsb, gain_error, levels = elements.setdefault(int(element), (shift, gain, {}))
+        if shift != shift_lsb or gain != gain_error:
+            raise ReportError(f"element {int(element)} has two shifts or gains")
         if int(level) in levels:
             raise ReportError(f"element {int(element)} lists level {int(level)} twice")
         levels[int(level)] = (light, int(code), int(overflow))
     if not elements:
         raise ReportError("spread file holds no conversions")
-    count = len(next(iter(elements.values()))[1])
-    for element, (shift, levels) in elements.items():
+    count = len(next(iter(elements.values()))[2])
+    for element, (_, _, levels) in elements.items():
         if sorted(levels) != list(range(count)):
             raise ReportError(f"element {element} has levels {sorted(levels)}, expected 0 to {count - 1}")
-    return {element: (shift, [levels[k] for k in range(count)]) for element, (shift, levels) in elements.items()}
+    return {element: (shift, gain, [levels[k] for k in range(count)]) for element, (shift, gain, levels) in elements.items()}
 
 
 def spread(elements):
     """Per element the worst end-point error, or None where a conversion overflowed; the
     sigma of the middle level's code over the elements that converted it."""
     worst_errors = {}
-    for element, (_, conversions) in elements.items():
+    for element, (_, _, conversions) in elements.items():
         if any(overflow for _, _, overflow in conversions):
             worst_errors[element] = None
             continue
         errors = endpoint_errors([(light, code) for light, code, _ in conversions])
         worst_errors[element] = max(abs(error) for error in errors)
-    middle = [conversions[len(conversions) // 2] for _, conversions in elements.values()]
+    middle = [conversions[len(conversions) // 2] for _, _, conversions in elements.values()]
     middle_codes = [code for _, code, overflow in middle if not overflow]
     if len(middle_codes) < 2:
         raise ReportError("fewer than two elements converted the middle level")
@@ -143,20 +143,22 @@ def spread_report(source, table):
     elements = read_spread(Path(source).read_text())
     worst_errors, middle_sigma = spread(elements)
     converted = [error for error in worst_errors.values() if error is not None]
-    shifts = [shift for shift, _ in elements.values()]
-    levels = len(next(iter(elements.values()))[1])
+    shifts = [shift for shift, _, _ in elements.values()]
+    gains = [gain for _, gain, _ in elements.values()]
+    levels = len(next(iter(elements.values()))[2])
 
     with open(table, "w", newline="") as stream:
         writer = csv.writer(stream)
-        writer.writerow(["element", "shift_lsb"] + [f"code_{k}" for k in range(levels)] + ["max_err_lsb"])
+        writer.writerow(["element", "shift_lsb", "gain"] + [f"code_{k}" for k in range(levels)] + ["max_err_lsb"])
         for element in sorted(elements):
-            shift, conversions = elements[element]
+            shift, gain, conversions = elements[element]
             codes = [str(code) if not overflow else "overflow" for _, code, overflow in conversions]
             error = worst_errors[element]
-            writer.writerow([element, f"{shift:.4f}"] + codes + ["" if error is None else f"{error:.4f}"])
+            writer.writerow([element, f"{shift:.4f}", f"{gain:.7f}"] + codes + ["" if error is None else f"{error:.4f}"])
 
     print(f"elements = {len(elements)}")
     print(f"shift_sigma_lsb = {statistics.stdev(shifts):.4f}")
+    print(f"gain_sigma = {statistics.stdev(gains):.6f}")
     print(f"mid_code_sigma_lsb = {middle_sigma:.4f}")
     print(f"lost_elements = {len(worst_errors) - len(converted)}")
     if converted:

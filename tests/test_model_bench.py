@@ -1,4 +1,5 @@
 import math
+import statistics
 import subprocess
 import sys
 from pathlib import Path
@@ -35,6 +36,7 @@ def cds_log(bow_mv=0.0, lead=LEAD, short_na=2.8 * 81 / 21):
 
 
 COMPARATOR = {"offset_mv": 10.0, "delay_ns": 15.0, "delay_small_ns": 25.0}
+SPREAD = {"samples": 4, "offset_sigma_lsb": 0.125, "gain_sigma": 0.0004}
 BUFFER = {"offset_lo_mv": 0.3, "offset_mid_mv": -0.12, "offset_hi_mv": -0.34, "tau_ns": 1.3, "dead_ns": 2.8}
 
 
@@ -86,7 +88,7 @@ def test_cds_bow_either_sign(bow_mv):
 
 
 def test_parameters_known_answer():
-    table = values(model_bench.parameters(model_bench.cds_stage(cds_log()), COMPARATOR, BUFFER))
+    table = values(model_bench.parameters(model_bench.cds_stage(cds_log()), COMPARATOR, BUFFER, SPREAD))
     assert table["c_pd_ff"] == pytest.approx(25.0, rel=1e-6)
     assert table["v_reset"] == pytest.approx(1.889)
     assert table["exposure_ns"] == pytest.approx(4140.0, abs=1e-3)
@@ -98,6 +100,8 @@ def test_parameters_known_answer():
     assert table["buf_offset_mv"] == pytest.approx(0.79, abs=1e-5)
     # the middle lies 0.1 mV below the line through the ends, which passes -0.02 mV there
     assert table["buf_bow_mv"] == pytest.approx(-0.1, abs=1e-6)
+    assert table["offset_sigma_lsb"] == pytest.approx(0.125)
+    assert table["gain_sigma"] == pytest.approx(0.0004)
     points = table["cds_point"]
     assert len(points) == 7
     assert all(y - 0.97 * x == pytest.approx(VREF, abs=2e-6) for x, y in points)
@@ -105,8 +109,52 @@ def test_parameters_known_answer():
 
 def test_buffer_gain_sign():
     rising = dict(BUFFER, offset_lo_mv=-0.34, offset_hi_mv=0.3)
-    table = values(model_bench.parameters(model_bench.cds_stage(cds_log()), COMPARATOR, rising))
+    table = values(model_bench.parameters(model_bench.cds_stage(cds_log()), COMPARATOR, rising, SPREAD))
     assert table["buf_gain"] == pytest.approx(1.001)
+
+
+# a mismatch run whose elements decide at 230 LSB at zero drop, 15 LSB above it at the low
+# level and 177 LSB at the high one (0.5 and 5.9 nA), each with its own offset and gain
+OFFSETS = [0.3, -0.1, 0.0, -0.2]
+GAINS = [0.002, -0.001, 0.0005, -0.0015]
+
+
+def mismatch_log(offsets=OFFSETS, gains=GAINS, low_na=0.5, high_na=5.9):
+    lines = []
+    for level, light in (("low", low_na), ("high", high_na)):
+        for k, (offset, gain) in enumerate(zip(offsets, gains), 1):
+            lines.append(f"level_{level}{k} = {230 + (1 + gain) * 30 * light + offset:.6f}")
+    return "\n".join(lines + [f"light_low_na = {low_na}", f"light_high_na = {high_na}"]) + "\n"
+
+
+def test_mismatch_spread_known_answer():
+    spread = model_bench.mismatch_spread(mismatch_log())
+    assert spread["samples"] == 4
+    assert spread["offset_sigma_lsb"] == pytest.approx(statistics.stdev(OFFSETS), rel=1e-4)
+    assert spread["gain_sigma"] == pytest.approx(statistics.stdev(GAINS), rel=1e-4)
+
+
+def test_mismatch_gain_apart_from_offset():
+    # gains alone leave no offset at zero drop, and offsets alone no gain
+    gains_only = model_bench.mismatch_spread(mismatch_log(offsets=[0.0] * 4))
+    assert gains_only["offset_sigma_lsb"] == pytest.approx(0.0, abs=1e-4)
+    assert gains_only["gain_sigma"] == pytest.approx(statistics.stdev(GAINS), rel=1e-4)
+    offsets_only = model_bench.mismatch_spread(mismatch_log(gains=[0.0] * 4))
+    assert offsets_only["gain_sigma"] == pytest.approx(0.0, abs=1e-6)
+    assert offsets_only["offset_sigma_lsb"] == pytest.approx(statistics.stdev(OFFSETS), rel=1e-4)
+
+
+@pytest.mark.parametrize("text, message", [
+    (mismatch_log().replace("level_high3 = ", "level_hgh3 = "), "three or more"),
+    (mismatch_log(offsets=OFFSETS[:2], gains=GAINS[:2]), "three or more"),
+    (mismatch_log().replace("level_low2 = ", "level_low2 = x"), "not a number"),
+    (mismatch_log() + "level_low2 = 245.0\n", "repeated"),
+    (mismatch_log(low_na=5.9, high_na=0.5), "not above"),
+    (mismatch_log().replace("light_high_na", "light_hi_na"), "light_high_na"),
+])
+def test_garbled_mismatch_run_fails(text, message):
+    with pytest.raises(model_bench.BenchError, match=message):
+        model_bench.mismatch_spread(text)
 
 
 def test_bench_levels_from_the_codes_deck():
@@ -168,7 +216,8 @@ def ideal_codes(tmp_path, bow_mv, lead_ns=0.0):
     lines = ["c_pd_ff 25", "v_reset 1.75", f"exposure_ns {4050 + lead_ns}", "window_ns 4050",
              "comp_offset_mv 0", "comp_delay_ns 0", "comp_slope_ns 0",
              "dac_zero_v 0.49", "dac_lsb_mv 2.5", "buf_gain 1", "buf_offset_mv 0", f"buf_bow_mv {bow_mv}",
-             "buf_dead_ns 0", "buf_tau_ns 0.01", "cds_point 0 0.49", "cds_point 1 1.49"]
+             "buf_dead_ns 0", "buf_tau_ns 0.01", "offset_sigma_lsb 0.5", "gain_sigma 0.01",
+             "cds_point 0 0.49", "cds_point 1 1.49"]
     params.write_text("\n".join(lines) + "\n")
     # 25 fF, 4.05 us: a stored level of code c + 0.5 needs (c + 0.5) 2.5 mV of drop
     places = [20, 47, 128, 200]
@@ -213,6 +262,35 @@ def test_model_buffer_bow(tmp_path):
     got, expected = ideal_codes(tmp_path, 2.5)
     assert got == expected
     assert expected == [20, 46, 127, 199]
+
+
+def test_spread_draws_offset_and_gain(tmp_path):
+    # each element's codes follow from its own drawn shift and gain on ideal parameters
+    params = tmp_path / "ideal.par"
+    params.write_text("\n".join(["c_pd_ff 25", "v_reset 1.75", "exposure_ns 4050", "window_ns 4050",
+                                 "comp_offset_mv 0", "comp_delay_ns 0", "comp_slope_ns 0", "dac_zero_v 0.49",
+                                 "dac_lsb_mv 2.5", "buf_gain 1", "buf_offset_mv 0", "buf_bow_mv 0", "buf_dead_ns 0",
+                                 "buf_tau_ns 0.01", "offset_sigma_lsb 0.5", "gain_sigma 0.01",
+                                 "cds_point 0 0.49", "cds_point 1 1.49"]) + "\n")
+    places = [20 + 27 * k for k in range(9)]
+    levels = tmp_path / "levels.txt"
+    levels.write_text("".join(f"{(place + 0.5) * 2.5e-3 * 25e-15 / INTEGRATION * 1e9:.6f} {place + 12}\n" for place in places))
+    vvp = tmp_path / "spread.vvp"
+    sources = [source for source in model_bench.MODEL_SOURCES if "nine_level" not in source] + ["benches/model/spread.sv"]
+    subprocess.run(["iverilog", "-g2012", "-Wno-timescale", "-I", str(ROOT / "benches/model"), "-s", "model_spread", "-o", str(vvp)]
+                   + [str(ROOT / source) for source in sources], check=True)
+    subprocess.run(["vvp", "-n", str(vvp), f"+model={params}", f"+levels={levels}", "+out=spread.txt", "+elements=6",
+                    "+seed=3"], cwd=tmp_path, check=True, capture_output=True)
+    rows = [line.split() for line in (tmp_path / "spread.txt").read_text().splitlines() if not line.startswith("#")]
+    assert len(rows) == 54
+    shifts = {int(row[0]): float(row[1]) for row in rows}
+    gains = {int(row[0]): float(row[2]) for row in rows}
+    assert len(set(shifts.values())) == 6 and len(set(gains.values())) == 6
+    assert max(abs(gain) for gain in gains.values()) > 0.005
+    for row in rows:
+        element, place = int(row[0]), places[int(row[3])]
+        threshold = (1 + gains[element]) * (place + 0.5) + shifts[element]
+        assert int(row[5]) == math.ceil(threshold) - 1, row
 
 
 # missing or garbled input

@@ -146,7 +146,10 @@ def test_spread_worst_either_order(tmp_path, name):
     assert int(figures["max_err_over_1p5"]) == 1
     assert float(figures["mid_code_sigma_lsb"]) == pytest.approx(2 ** 0.5, abs=1e-4)
     assert float(figures["shift_sigma_lsb"]) == pytest.approx(0.3 / 2 ** 0.5, abs=1e-4)
+    assert float(figures["gain_sigma"]) == pytest.approx(0.003 / 2 ** 0.5, abs=1e-6)
     rows = list(csv.DictReader(open(tmp_path / "spread.csv")))
+    gains = [-0.001, 0.002] if name.endswith("first") else [0.002, -0.001]
+    assert [float(row["gain"]) for row in rows] == pytest.approx(gains)
     assert [float(row["max_err_lsb"]) for row in rows] == pytest.approx([0.0, 2.0] if name.endswith("second") else [2.0, 0.0])
 
 
@@ -166,7 +169,7 @@ def test_spread_lost_conversion(tmp_path):
 
 # spread: inputs that must fail
 
-@pytest.mark.parametrize("name", ["spread_missing_level", "spread_garbled"])
+@pytest.mark.parametrize("name", ["spread_missing_level", "spread_garbled", "spread_two_gains"])
 def test_bad_spread_file_fails(tmp_path, name):
     code, figures, _ = run("spread", CASES / f"{name}.txt", tmp_path / "spread.csv")
     assert code != 0 and not figures

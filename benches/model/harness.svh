@@ -1,7 +1,7 @@
 // conv_ctrl and the element's model, wired as in the cosimulation: clock edges 0.7 ns into
 // each tick, and the logic's outputs reaching the element 2 ns after each edge
-// the including module drives rst_n, the logic's inputs, light_na and shift_v, and eoc
-// from eoc_model or a stand-in
+// the including module drives rst_n, the logic's inputs, light_na, shift_v and gain_shift,
+// and eoc from eoc_model or a stand-in
 
 localparam real PERIOD = 50.0;
 
@@ -22,6 +22,7 @@ logic [7:0]      ramp_code_d;
 
 real             light_na [4] = '{0.0, 0.0, 0.0, 0.0};
 real             shift_v = 0.0;
+real             gain_shift = 0.0;
 
 conv_ctrl control (
     .clk, .rst_n, .eoc, .pixel_enable, .window_mode, .window_start, .window_ticks,
@@ -35,7 +36,7 @@ assign #2 {RSTN_d, SELN_d, WR_d, ACQ_d, AZ_d, REF_d, ENA_d, RD_d, CRST_d, CONV_d
 olapex_model #(.PARAMS("")) element (
     .RSTN(RSTN_d), .SELN(SELN_d), .ACQ(ACQ_d), .AZ(AZ_d), .REF(REF_d), .WR(WR_d), .ENA(ENA_d),
     .RD(RD_d), .CRST(CRST_d), .CONV(CONV_d), .ENK(ENK_d), .COMP(COMP_d), .ramp_code(ramp_code_d),
-    .light_na, .mismatch_v(shift_v), .EOC(eoc_model)
+    .light_na, .mismatch_v(shift_v), .mismatch_gain(gain_shift), .EOC(eoc_model)
 );
 
 initial begin

@@ -1,7 +1,8 @@
 `timescale 1ns / 1ps
 
-// elements with their own decision-level shift, each converting the nine levels of the codes
-// bench on pixel 1, one 24-code window a level
+// elements with their own decision-level shift and CDS gain error, drawn from the model's
+// offset and gain sigmas, each converting the nine levels of the codes bench on pixel 1, one
+// 24-code window a level
 module model_spread;
 
     localparam int  LEVELS = 9;
@@ -50,11 +51,13 @@ module model_spread;
     initial begin
         string path, level_path;
         int    file, count, elements, seed;
-        real   sigma_lsb, shift_lsb;
+        real   shift_lsb, gain;
         if (!$value$plusargs("levels=%s", level_path) || !$value$plusargs("out=%s", path)
-            || !$value$plusargs("elements=%d", elements) || !$value$plusargs("sigma=%f", sigma_lsb)
-            || !$value$plusargs("seed=%d", seed))
-            $fatal(1, "model_spread: +levels=FILE +out=FILE +elements=N +sigma=LSB +seed=N are needed");
+            || !$value$plusargs("elements=%d", elements) || !$value$plusargs("seed=%d", seed))
+            $fatal(1, "model_spread: +levels=FILE +out=FILE +elements=N +seed=N are needed");
+        #1;
+        if (element.offset_sigma_lsb <= 0.0 || element.gain_sigma <= 0.0)
+            $fatal(1, "model_spread: the model's offset and gain sigmas must be above zero");
 
         file = $fopen(level_path, "r");
         if (file == 0)
@@ -69,15 +72,18 @@ module model_spread;
         file = $fopen(path, "w");
         if (file == 0)
             $fatal(1, "model_spread: cannot write %s", path);
-        $fdisplay(file, "# element, shift (LSB), level, photocurrent (nA), code, overflow");
+        $fdisplay(file, "# element, shift (LSB), gain error, level, photocurrent (nA), code, overflow; sigmas %.5f LSB and %.7f",
+                  element.offset_sigma_lsb, element.gain_sigma);
 
-        // the shift is set after the last element's decision, before the next cycle's
+        // the shift and gain are set after the last element's decision, before the next cycle's
         for (int e = 0; e < elements; e++) begin
-            shift_lsb = sigma_lsb * $dist_normal(seed, 0, 1000000) / 1.0e6;
-            shift_v = shift_lsb * element.dac_lsb_v;
+            shift_lsb  = element.offset_sigma_lsb * $dist_normal(seed, 0, 1000000) / 1.0e6;
+            gain       = element.gain_sigma * $dist_normal(seed, 0, 1000000) / 1.0e6;
+            shift_v    = shift_lsb * element.dac_lsb_v;
+            gain_shift = gain;
             for (int k = 0; k < LEVELS; k++) begin
                 convert(levels_na[k], starts[k]);
-                $fdisplay(file, "%0d %.6f %0d %.4f %0d %0d", e, shift_lsb, k, levels_na[k], result, result_overflow);
+                $fdisplay(file, "%0d %.6f %.8f %0d %.4f %0d %0d", e, shift_lsb, gain, k, levels_na[k], result, result_overflow);
             end
         end
         $fclose(file);
