@@ -15,7 +15,7 @@ MODEL_SV     := $(wildcard model/*.sv) benches/model/transfer.svh
 SPREAD_SEED   ?= 1
 ELEMENTS      ?= 1000
 
-.PHONY: cosim test test-logic test-scripts logic-bench model-linearity model-spread model-params plots flow main9 known-answers layout layout-png crossed clean
+.PHONY: cosim test test-logic test-scripts logic-bench model-linearity model-spread model-array model-params plots flow main9 known-answers layout layout-png crossed clean
 
 cosim: $(COSIM)/main9.vvp $(COSIM)/frame.vvp $(COSIM)/supply.vvp $(COSIM)/codes.vvp
 
@@ -55,6 +55,12 @@ model-spread: $(MODEL_BUILD)/spread.vvp
 	$(VVP) -n $< +model=$(MODEL_PARAMS) +levels=benches/model/codes_levels.txt +out=$(MODEL_BUILD)/spread.txt \
 		+elements=$(ELEMENTS) +seed=$(SPREAD_SEED)
 	$(PYTHON) scripts/model_records.py spread $(MODEL_BUILD)/spread.txt $(MODEL_BUILD)/spread.csv
+
+# a row of 128 elements on a ground rail tapped at one end, half dark and half bright, over a
+# sweep of the rail's resistance between neighbours
+model-array: $(MODEL_BUILD)/array.vvp
+	$(VVP) -n $< +model=$(MODEL_PARAMS) +out=$(MODEL_BUILD)/array.txt +dark=0 +bright=3.0107
+	$(PYTHON) scripts/model_array.py $(MODEL_BUILD)/array.txt $(MODEL_BUILD)/array.csv
 
 test: test-scripts test-logic
 

@@ -18,33 +18,35 @@ module comparator_model (
 
     localparam realtime NEVER = 1e30;
 
-    realtime armed_at, decide_at = NEVER;
+    realtime armed_at, decide_at = NEVER, crossing_at = NEVER, crossing;
     event    rescheduled;
 
     function automatic real threshold();
         return stored_v + offset_v;
     endfunction
 
-    // the settled ramp reaches the threshold, then the comparator takes its delay
-    function automatic realtime decision();
-        real     overdrive, delay;
-        realtime crossing;
+    // the settled ramp reaches the threshold, no sooner than earliest, then the comparator
+    // takes its delay; the crossing is left in crossing
+    function automatic realtime decision(input realtime earliest);
+        real delay, overdrive;
         overdrive = threshold() - to_v;
+        crossing  = NEVER;
         if (overdrive <= 0.0)
             return NEVER;
         if (from_v <= threshold())
             crossing = start;
         else
             crossing = start + tau_ns * $ln((from_v - to_v) / overdrive);
-        if (crossing < armed_at)
-            crossing = armed_at;
+        if (crossing < earliest)
+            crossing = earliest;
         delay = delay_ns + slope_ns * $ln(0.5 * lsb_v / overdrive);
         return crossing + (delay > 0.0 ? delay : 0.0);
     endfunction
 
     always @(posedge COMP) begin
-        armed_at  = $realtime;
-        decide_at = decision();
+        armed_at    = $realtime;
+        decide_at   = decision(armed_at);
+        crossing_at = crossing;
         -> rescheduled;
     end
 
@@ -52,16 +54,27 @@ module comparator_model (
     always @(start)
         if (COMP && EOC) begin
             realtime candidate;
-            candidate = decision();
+            candidate = decision(armed_at);
             if (candidate < decide_at) begin
-                decide_at = candidate;
+                decide_at   = candidate;
+                crossing_at = crossing;
                 -> rescheduled;
             end
         end
 
+    // a threshold that moves during the conversion, with the element's ground, moves the
+    // decision as long as the ramp has not crossed it yet
+    always @(offset_v)
+        if (COMP && EOC && crossing_at > $realtime) begin
+            decide_at   = decision($realtime);
+            crossing_at = crossing;
+            -> rescheduled;
+        end
+
     always @(negedge COMP) begin
-        decide_at = NEVER;
-        EOC       = 1'b1;
+        decide_at   = NEVER;
+        crossing_at = NEVER;
+        EOC         = 1'b1;
         -> rescheduled;
     end
 

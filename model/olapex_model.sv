@@ -25,6 +25,10 @@ module olapex_model #(
     // this element's shift of its decision level and relative error of its CDS gain
     input  real        mismatch_v,
     input  real        mismatch_gain,
+    // the element's ground against the ramp's, and the current it draws into that ground
+    // from K1's auto-zero to the end of its conversion
+    input  real        ground_v,
+    output real        current_ua,
     output logic       EOC
 );
 
@@ -36,6 +40,7 @@ module olapex_model #(
     real comp_offset_v, comp_delay_ns, comp_slope_ns;
     real dac_zero_v, dac_lsb_v, buf_gain, buf_offset_v, buf_bow_v, buf_dead_ns, buf_tau_ns;
     real offset_sigma_lsb, gain_sigma;
+    real ground_sensitivity, current_az_ua, current_on_ua, current_off_ua;
     real lsb_v;
 
     real     stored_v, from_v, to_v;
@@ -86,12 +91,16 @@ module olapex_model #(
             else if (name == "buf_tau_ns")     buf_tau_ns = value;
             else if (name == "offset_sigma_lsb") offset_sigma_lsb = value;
             else if (name == "gain_sigma")     gain_sigma = value;
+            else if (name == "ground_sensitivity") ground_sensitivity = value;
+            else if (name == "current_az_ua")  current_az_ua = value;
+            else if (name == "current_on_ua")  current_on_ua = value;
+            else if (name == "current_off_ua") current_off_ua = value;
             else
                 $fatal(1, "olapex_model: %s: unknown parameter %s", path, name);
         end
         $fclose(file);
-        if (seen != 16 || points < 2)
-            $fatal(1, "olapex_model: %s holds %0d of 16 parameters and %0d table points", path, seen, points);
+        if (seen != 20 || points < 2)
+            $fatal(1, "olapex_model: %s holds %0d of 20 parameters and %0d table points", path, seen, points);
         for (int k = 1; k < points; k++)
             if (drop_v[k] <= drop_v[k - 1])
                 $fatal(1, "olapex_model: %s: cds_point drops must rise", path);
@@ -113,8 +122,25 @@ module olapex_model #(
         .dead_ns(buf_dead_ns), .tau_ns(buf_tau_ns), .from_v, .to_v, .start
     );
 
+    // ground: the decision follows the element's ground from the end of K1's auto-zero
+    real ground_az = 0.0, ground_shift_v = 0.0;
+
+    always @(negedge CRST)
+        ground_az = ground_v;
+
+    always @(ground_v or ground_az)
+        ground_shift_v = ground_sensitivity * (ground_v - ground_az);
+
+    always @(ENA or EOC or ENK or current_az_ua)
+        if (ENA || !ENK)
+            current_ua = current_az_ua;
+        else if (EOC)
+            current_ua = current_on_ua;
+        else
+            current_ua = current_off_ua;
+
     comparator_model comparator (
-        .COMP, .stored_v, .offset_v(comp_offset_v + mismatch_v), .delay_ns(comp_delay_ns),
+        .COMP, .stored_v, .offset_v(comp_offset_v + mismatch_v + ground_shift_v), .delay_ns(comp_delay_ns),
         .slope_ns(comp_slope_ns), .lsb_v, .from_v, .to_v, .start, .tau_ns(buf_tau_ns), .EOC
     );
 

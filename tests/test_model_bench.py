@@ -37,6 +37,7 @@ def cds_log(bow_mv=0.0, lead=LEAD, short_na=2.8 * 81 / 21):
 
 COMPARATOR = {"offset_mv": 10.0, "delay_ns": 15.0, "delay_small_ns": 25.0}
 SPREAD = {"samples": 4, "offset_sigma_lsb": 0.125, "gain_sigma": 0.0004}
+GROUND = {"sensitivity": 0.56, "current_az_ua": 18.6, "current_on_ua": 19.5, "current_off_ua": 5.0}
 BUFFER = {"offset_lo_mv": 0.3, "offset_mid_mv": -0.12, "offset_hi_mv": -0.34, "tau_ns": 1.3, "dead_ns": 2.8}
 
 
@@ -88,7 +89,7 @@ def test_cds_bow_either_sign(bow_mv):
 
 
 def test_parameters_known_answer():
-    table = values(model_bench.parameters(model_bench.cds_stage(cds_log()), COMPARATOR, BUFFER, SPREAD))
+    table = values(model_bench.parameters(model_bench.cds_stage(cds_log()), COMPARATOR, BUFFER, SPREAD, GROUND))
     assert table["c_pd_ff"] == pytest.approx(25.0, rel=1e-6)
     assert table["v_reset"] == pytest.approx(1.889)
     assert table["exposure_ns"] == pytest.approx(4140.0, abs=1e-3)
@@ -102,6 +103,8 @@ def test_parameters_known_answer():
     assert table["buf_bow_mv"] == pytest.approx(-0.1, abs=1e-6)
     assert table["offset_sigma_lsb"] == pytest.approx(0.125)
     assert table["gain_sigma"] == pytest.approx(0.0004)
+    assert table["ground_sensitivity"] == pytest.approx(0.56)
+    assert (table["current_az_ua"], table["current_on_ua"], table["current_off_ua"]) == pytest.approx((18.6, 19.5, 5.0))
     points = table["cds_point"]
     assert len(points) == 7
     assert all(y - 0.97 * x == pytest.approx(VREF, abs=2e-6) for x, y in points)
@@ -109,7 +112,7 @@ def test_parameters_known_answer():
 
 def test_buffer_gain_sign():
     rising = dict(BUFFER, offset_lo_mv=-0.34, offset_hi_mv=0.3)
-    table = values(model_bench.parameters(model_bench.cds_stage(cds_log()), COMPARATOR, rising, SPREAD))
+    table = values(model_bench.parameters(model_bench.cds_stage(cds_log()), COMPARATOR, rising, SPREAD, GROUND))
     assert table["buf_gain"] == pytest.approx(1.001)
 
 
@@ -155,6 +158,22 @@ def test_mismatch_gain_apart_from_offset():
 def test_garbled_mismatch_run_fails(text, message):
     with pytest.raises(model_bench.BenchError, match=message):
         model_bench.mismatch_spread(text)
+
+
+def test_ground_run_reads_its_figures():
+    log = "sensitivity = 5.5873e-01\ncurrent_az_ua = 18.6\ncurrent_on_ua = 19.5\ncurrent_off_ua = 4.99\n"
+    assert model_bench.ground_run(log) == pytest.approx(
+        {"sensitivity": 0.55873, "current_az_ua": 18.6, "current_on_ua": 19.5, "current_off_ua": 4.99})
+
+
+@pytest.mark.parametrize("log, message", [
+    ("sensitivity = 0.56\ncurrent_az_ua = 18.6\ncurrent_on_ua = 4.99\ncurrent_off_ua = 19.5\n", "latch off"),
+    ("sensitivity = 0.56\ncurrent_az_ua = 18.6\ncurrent_on_ua = 19.5\n", "current_off_ua"),
+    ("sensitivity = 0.5.6\ncurrent_az_ua = 18.6\ncurrent_on_ua = 19.5\ncurrent_off_ua = 5\n", "not a number"),
+])
+def test_garbled_ground_run_fails(log, message):
+    with pytest.raises(model_bench.BenchError, match=message):
+        model_bench.ground_run(log)
 
 
 def test_bench_levels_from_the_codes_deck():
@@ -217,6 +236,7 @@ def ideal_codes(tmp_path, bow_mv, lead_ns=0.0):
              "comp_offset_mv 0", "comp_delay_ns 0", "comp_slope_ns 0",
              "dac_zero_v 0.49", "dac_lsb_mv 2.5", "buf_gain 1", "buf_offset_mv 0", f"buf_bow_mv {bow_mv}",
              "buf_dead_ns 0", "buf_tau_ns 0.01", "offset_sigma_lsb 0.5", "gain_sigma 0.01",
+             "ground_sensitivity 0.5", "current_az_ua 18", "current_on_ua 19", "current_off_ua 5",
              "cds_point 0 0.49", "cds_point 1 1.49"]
     params.write_text("\n".join(lines) + "\n")
     # 25 fF, 4.05 us: a stored level of code c + 0.5 needs (c + 0.5) 2.5 mV of drop
@@ -271,7 +291,8 @@ def test_spread_draws_offset_and_gain(tmp_path):
                                  "comp_offset_mv 0", "comp_delay_ns 0", "comp_slope_ns 0", "dac_zero_v 0.49",
                                  "dac_lsb_mv 2.5", "buf_gain 1", "buf_offset_mv 0", "buf_bow_mv 0", "buf_dead_ns 0",
                                  "buf_tau_ns 0.01", "offset_sigma_lsb 0.5", "gain_sigma 0.01",
-                                 "cds_point 0 0.49", "cds_point 1 1.49"]) + "\n")
+                                 "ground_sensitivity 0.5", "current_az_ua 18", "current_on_ua 19",
+                                 "current_off_ua 5", "cds_point 0 0.49", "cds_point 1 1.49"]) + "\n")
     places = [20 + 27 * k for k in range(9)]
     levels = tmp_path / "levels.txt"
     levels.write_text("".join(f"{(place + 0.5) * 2.5e-3 * 25e-15 / INTEGRATION * 1e9:.6f} {place + 12}\n" for place in places))

@@ -23,6 +23,7 @@ logic [7:0]      ramp_code_d;
 real             light_na [4] = '{0.0, 0.0, 0.0, 0.0};
 real             shift_v = 0.0;
 real             gain_shift = 0.0;
+real             current_ua;
 
 conv_ctrl control (
     .clk, .rst_n, .eoc, .pixel_enable, .window_mode, .window_start, .window_ticks,
@@ -36,7 +37,7 @@ assign #2 {RSTN_d, SELN_d, WR_d, ACQ_d, AZ_d, REF_d, ENA_d, RD_d, CRST_d, CONV_d
 olapex_model #(.PARAMS("")) element (
     .RSTN(RSTN_d), .SELN(SELN_d), .ACQ(ACQ_d), .AZ(AZ_d), .REF(REF_d), .WR(WR_d), .ENA(ENA_d),
     .RD(RD_d), .CRST(CRST_d), .CONV(CONV_d), .ENK(ENK_d), .COMP(COMP_d), .ramp_code(ramp_code_d),
-    .light_na, .mismatch_v(shift_v), .mismatch_gain(gain_shift), .EOC(eoc_model)
+    .light_na, .mismatch_v(shift_v), .mismatch_gain(gain_shift), .ground_v(0.0), .current_ua, .EOC(eoc_model)
 );
 
 initial begin
