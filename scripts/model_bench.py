@@ -206,11 +206,15 @@ def window_starts(path):
 def ground_run(log):
     """The element's decision shift for its own ground (V/V) and its ground current (uA) at
     the end of K1's auto-zero and either side of its EOC, from the ground block run."""
-    figures = read_figures(log, ["sensitivity", "current_az_ua", "current_on_ua", "current_off_ua"])
+    figures = read_figures(log, ["level_rise_v", "level_fall_v", "ground_step_v", "current_az_ua", "current_on_ua",
+                                 "current_off_ua"])
+    if figures["ground_step_v"] <= 0:
+        raise BenchError(f"the ground run steps by {figures['ground_step_v']} V")
     if not figures["current_on_ua"] > figures["current_off_ua"] >= 0:
         raise BenchError(f"the element draws {figures['current_on_ua']} uA before its EOC and "
                          f"{figures['current_off_ua']} uA after, so it did not latch off")
-    return figures
+    sensitivity = (figures["level_rise_v"] - figures["level_fall_v"]) / (2 * figures["ground_step_v"])
+    return {"sensitivity": sensitivity, **{name: figures[name] for name in ("current_az_ua", "current_on_ua", "current_off_ua")}}
 
 
 def parameters(cds, comparator, buffer, spread, ground):

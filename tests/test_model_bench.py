@@ -160,16 +160,28 @@ def test_garbled_mismatch_run_fails(text, message):
         model_bench.mismatch_spread(text)
 
 
-def test_ground_run_reads_its_figures():
-    log = "sensitivity = 5.5873e-01\ncurrent_az_ua = 18.6\ncurrent_on_ua = 19.5\ncurrent_off_ua = 4.99\n"
-    assert model_bench.ground_run(log) == pytest.approx(
-        {"sensitivity": 0.55873, "current_az_ua": 18.6, "current_on_ua": 19.5, "current_off_ua": 4.99})
+def ground_log(rise=0.8538214, fall=0.8482341, step=0.005, on=19.5439, off=4.987):
+    return (f"level_rise_v = {rise}\nlevel_fall_v = {fall}\nground_step_v = {step}\ncurrent_az_ua = 18.648\n"
+            f"current_on_ua = {on}\ncurrent_off_ua = {off}\n")
+
+
+def test_ground_run_known_answer():
+    # 5.5873 mV between the two decisions for steps of +5 and -5 mV
+    ground = model_bench.ground_run(ground_log())
+    assert ground["sensitivity"] == pytest.approx(0.55873, abs=1e-5)
+    assert (ground["current_az_ua"], ground["current_on_ua"], ground["current_off_ua"]) == pytest.approx((18.648, 19.5439, 4.987))
+
+
+def test_ground_run_sign():
+    # a decision that falls as the ground rises has a negative sensitivity
+    assert model_bench.ground_run(ground_log(rise=0.8482341, fall=0.8538214))["sensitivity"] == pytest.approx(-0.55873, abs=1e-5)
 
 
 @pytest.mark.parametrize("log, message", [
-    ("sensitivity = 0.56\ncurrent_az_ua = 18.6\ncurrent_on_ua = 4.99\ncurrent_off_ua = 19.5\n", "latch off"),
-    ("sensitivity = 0.56\ncurrent_az_ua = 18.6\ncurrent_on_ua = 19.5\n", "current_off_ua"),
-    ("sensitivity = 0.5.6\ncurrent_az_ua = 18.6\ncurrent_on_ua = 19.5\ncurrent_off_ua = 5\n", "not a number"),
+    (ground_log(on=4.987, off=19.5439), "latch off"),
+    (ground_log().replace("current_off_ua", "current_of_ua"), "current_off_ua"),
+    (ground_log().replace("level_rise_v = 0.8538214", "level_rise_v = 0.85.38"), "not a number"),
+    (ground_log(step=0), "steps by"),
 ])
 def test_garbled_ground_run_fails(log, message):
     with pytest.raises(model_bench.BenchError, match=message):

@@ -114,12 +114,13 @@ foreach pass 1 2 3
 end
 meas tran current_az find i(v.xep.vsense) at=$&taz
 
-let sensitivity = (level_rise - level_fall)/(2*ground_step)
-let shift_lsb_per_mv = sensitivity*1m/lsb
+let level_rise_v = level_rise
+let level_fall_v = level_fall
+let ground_step_v = ground_step
 let current_az_ua = current_az*1e6
 let current_on_ua = current_before*1e6
 let current_off_ua = current_after*1e6
-print sensitivity shift_lsb_per_mv current_az_ua current_on_ua current_off_ua
+print level_rise_v level_fall_v ground_step_v current_az_ua current_on_ua current_off_ua
 .endc
 
 .end

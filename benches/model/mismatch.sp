@@ -10,7 +10,7 @@ model mismatch: decision level of each element at a low and a high level, read a
 * its operating point, so reset lasts 2 ticks, and the other phases keep the logic's ticks
 .param low=0.4935 high=2.652
 .param hold=86
-.param lead=20m rate=0.625m
+.param lead=25m rate=0.625m
 
 .param phase_tick=50n phase_edge=1n
 .func tk(n) {n*phase_tick}
@@ -80,8 +80,9 @@ chold held 0 1p
 rhold held 0 1T
 
 * ramp lead above the held level, falling at rate a tick from the tick after COMP rises
-* the lead must clear the comparator's offset (10 mV above the stored level at tt), or
-* every element decides as soon as COMP rises and the run reads only the stored levels
+* the lead must clear the comparator's offset (10 mV above the stored level at tt, 14 mV
+* at ff_hot), or every element decides as soon as COMP rises and the run reads only the
+* stored levels
 * each element has its own line, so that no element's decision kicks another's ramp
 * a behavioural ramp with max() stalls KLU here, so the fall is a PWL source on the held level
 vfall rampsrc lifted pwl(0 {lead} {tk(hold + 15)} {lead} {tk(hold + 115)} {lead - 100*rate})
@@ -127,7 +128,9 @@ vcheckeoc checkeoc 0 pwl(0 0 {tk(hold + 2)} 0 {tk(hold + 2)+2n} {vdd} {tk(hold +
 .option klu
 
 .control
-set elements = ( 1 2 3 4 )
+set ramps = ( checkramp ramp1 ramp2 ramp3 ramp4 )
+set eocs = ( checkeoc eoc1 eoc2 eoc3 eoc4 )
+set names = ( check 1 2 3 4 )
 set levels = ( low high )
 set currents = ( $&light_low $&light_high )
 save v(decided) v(checkramp) v(checkeoc) v(ramp1) v(ramp2) v(ramp3) v(ramp4)
@@ -138,28 +141,29 @@ let tstart = tfall
 
 * one transient a level, each from the operating point; the mismatch drawn at parse time
 * holds for both
+* decision levels; the first of each pass checks the measure on the known ramp
 foreach pass 1 2
   alter vlight dc = $currents[$pass]
   delete all
   stop when v(decided) < 0.1
   tran 10n $&tend
-  meas tran tcheck when v(checkeoc)=$&half fall=1
-  meas tran check find v(checkramp) at=$&tcheck
-  let check_lsb = check/2.5m
-  if abs(check_lsb - 398) > 0.01
-    echo "error: level measure reads $&check_lsb LSB on a known ramp, 398 LSB expected"
-    quit 1
-  end
-  foreach element $elements
+  foreach index 1 2 3 4 5
     let tdecide = 0
-    meas tran tdecide when v(eoc$element)=$&half fall=1
-    if tdecide < tstart
-      echo "error: element $element decided before the ramp fell, or never"
-      quit 1
-    end
-    meas tran level find v(ramp$element) at=$&tdecide
+    meas tran tdecide when v($eocs[$index])=$&half fall=1
+    meas tran level find v($ramps[$index]) at=$&tdecide
     let level_lsb = level/2.5m
-    echo "level_$levels[$pass]$element = $&level_lsb"
+    if $index = 1
+      if abs(level_lsb - 398) > 0.01
+        echo "error: level measure reads $&level_lsb LSB on a known ramp, 398 LSB expected"
+        quit 1
+      end
+    else
+      if tdecide < tstart
+        echo "error: element $names[$index] decided before the ramp fell, or never"
+        quit 1
+      end
+      echo "level_$levels[$pass]$names[$index] = $&level_lsb"
+    end
   end
 end
 echo "light_low_na = $currents[1]"
