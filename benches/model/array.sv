@@ -5,7 +5,7 @@
 // for each resistance and arrangement
 module model_array #(
     parameter int ELEMENTS = 128
-) ;
+);
 
     localparam real PERIOD = 50.0;
     localparam int  STEPS = 11;
