@@ -62,8 +62,9 @@ vcheckramp checkramp 0 pwl(0 1.2 {tk(108)} 1.2 {tk(208)} 1.0)
 vcheckeoc checkeoc 0 pwl(0 0 {tk(90)} 0 {tk(90)+2n} {vdd} {tk(116)-1n} {vdd} {tk(116)+1n} 0)
 vcheckcurrent checkcurrent 0 pwl(0 10 {tk(116)-20n} 10 {tk(116)+20n} 2)
 
-.csparam tstop={tk(140)} taz={tk(104.5)} tstart={tk(110)} ground_step={step}
-.option klu
+.csparam tstop={tk(140)} taz={tk(103.5)} taz_end={tk(104.5)} tstart={tk(110)} ground_step={step}
+
+* KLU is left out, because at the slow corners it took seven times as long
 
 .control
 save v(zero) v(rampp) v(rampm) v(eocp) v(eocm) v(vssp) v(vssm) v(checkramp) v(checkeoc) v(checkcurrent)
@@ -72,6 +73,8 @@ let half = 0.5*@vdd[dc]
 let lsb = 2.5m
 let tend = tstop
 let tlate = tstart
+let taz_start = taz
+let taz_stop = taz_end
 tran 10n $&tend
 
 * decision levels and currents; the first pass checks the measures on known signals
@@ -112,7 +115,10 @@ foreach pass 1 2 3
     let level_fall = level
   end
 end
-meas tran current_az find i(v.xep.vsense) at=$&taz
+* the current at the end of auto-zero is an average over its last tick, because in read-back
+* the sense current alternates by 10 uA from one 10 ns step to the next at tt while Y stays
+* still, which is the trapezoidal rule on the element's capacitors to ground
+meas tran current_az avg i(v.xep.vsense) from=$&taz_start to=$&taz_stop
 
 let level_rise_v = level_rise
 let level_fall_v = level_fall
