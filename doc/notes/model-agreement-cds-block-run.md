@@ -1,4 +1,4 @@
-# Model agreement at tt with the CDS stage from its own block run
+# Model agreement with the CDS stage from its own block run
 
 The model bench takes the pixel's capacitance, the exposure and the CDS transfer from a
 block run of their own (benches/model/cds.sp), at seven photocurrents half-way between the
@@ -12,8 +12,7 @@ comparator's offset from compdelay) is 0.540232 V, and the model's ramp at code 
 0.540236 V, 4 uV or 0.0016 LSB above it. For the first code to agree, the model's stored
 level must come within 4 uV of the transistors' Y, together with the comparator's offset
 and the ramp's level. The block runs resolve the stored level to a few hundredths of an
-LSB, so the row at tt turns on which side of the edge their error falls. The other eight
-levels agree at every corner run.
+LSB, so the row at tt turns on which side of the edge their error falls.
 
 The stored level below is the model's level less the transistors' Y at read-back, worst of
 the nine levels by magnitude (model.stored_lsb), with level 0's own difference. Attempts 1
@@ -36,8 +35,18 @@ with a buffer for each element the same corner reads 0.113 and 0.106. trtol 1 to
 more CPU and changed nothing, so it was not kept. Moving the lowest point from dark to
 0.053 nA changed level 0 by 0.007 LSB at ss_hot, so the transfer is not curved there.
 
-Level 0 reads 0.04 to 0.06 LSB higher on the model than the trend of the other levels at
-both corners. It is the codes run's first conversion; the cause was not found.
+Level 0 reads 0.03 to 0.1 LSB higher on the model than the trend of the other levels at
+every corner. It is the codes run's first conversion; the cause was not found.
 
-The bench keeps attempt 2. model_agreement stays unmet at tt with 0.598 LSB, the best
-figure of the three attempts; ss_hot meets it.
+The bench keeps attempt 2. At the other corners it gave the following, with ss_hot and
+ff_hot run at commit 83da7ad and ss_cold at commit be71401, whose CDS run is the same:
+
+| Corner | Stored level, worst (LSB) | Level 0 (LSB) | Codes that differ | agree_lsb |
+|---|---|---|---|---|
+| tt | 0.059 | +0.041 | level 0 (20 for 19) | 0.598 |
+| ss_cold | 0.101 | +0.101 | level 0 (17 for 16) | 0.598 |
+| ss_hot | 0.106 | +0.106 | level 5 (153 for 152) | 0.113 |
+| ff_hot | 0.073 | +0.033 | none | 0 |
+
+model_agreement stays unmet at tt and ss_cold with 0.598 LSB, the best figure of the three
+attempts, each time on the first level. ss_hot and ff_hot meet it.
