@@ -10,12 +10,13 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from codes_report import ReportError, endpoint_errors, read_codes, read_levels  # noqa: E402
+from codes_report import RAMP, ReportError, endpoint_errors, read_codes, read_levels, read_span  # noqa: E402
 
 LEVELS = 9
 TABLE = 7
-DAC_ZERO, DAC_LSB = 0.49, 2.5e-3
-BUFSTEP_LOW, BUFSTEP_HIGH = 0.49, 1.13
+# the bench staircase's span, whose codes 0 and 256 bufstep steps at
+DAC_ZERO, DAC_LSB = read_span(RAMP.read_text())
+BUFSTEP_LOW, BUFSTEP_HIGH = DAC_ZERO, DAC_ZERO + 256 * DAC_LSB
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 LEVEL_PARAM = re.compile(r"\blevel(\d+)\s*=\s*(\S+)")

@@ -88,7 +88,9 @@ def test_cds_bow_either_sign(bow_mv):
     assert cds["bow_lsb"] == pytest.approx(bow_mv / 2.5 * 4 * x * (1 - x), rel=2e-3)
 
 
-def test_parameters_known_answer():
+def test_parameters_known_answer(monkeypatch):
+    monkeypatch.setattr(model_bench, "BUFSTEP_LOW", 0.49)
+    monkeypatch.setattr(model_bench, "BUFSTEP_HIGH", 1.13)
     table = values(model_bench.parameters(model_bench.cds_stage(cds_log()), COMPARATOR, BUFFER, SPREAD, GROUND))
     assert table["c_pd_ff"] == pytest.approx(25.0, rel=1e-6)
     assert table["v_reset"] == pytest.approx(1.889)
@@ -190,7 +192,7 @@ def test_garbled_ground_run_fails(log, message):
 
 def test_bench_levels_from_the_codes_deck():
     levels = model_bench.bench_levels(ROOT / "benches/codes.sp")
-    assert levels == pytest.approx([0.1326, 0.4935, 0.8540, 1.2143, 1.5742, 1.9338, 2.2931, 2.6520, 3.0107])
+    assert levels == pytest.approx([0.1681, 0.5194, 0.8713, 1.2230, 1.5740, 1.9245, 2.2749, 2.6255, 2.9762])
 
 
 def test_table_levels_between_bench_levels():

@@ -12,7 +12,7 @@ model cds: pixel and CDS stage from reset to read-back, one element a photocurre
 vdd vdd 0 {vdd}
 
 * ramp held at the top code, as while the logic reads back
-vramp ramp 0 1.1275
+vramp ramp 0 {ramp_zero + 255*ramp_lsb}
 
 * late phases of the short element
 xrstn1s rstn1s vdd phase_low a=0 b={10 + late}
