@@ -7,7 +7,7 @@ fpn: decision level at the element's ramp input for one mismatch sample
 
 .param iph=1.8n
 .include $ROOT/benches/ramp.inc
-.param top={ramp_zero + 255*ramp_lsb} lead=7.5m slope=0.125m
+.param top={ramp_zero + 255*ramp_lsb} lead=15m slope=0.125m
 
 vdd vdd 0 {vdd}
 
@@ -39,8 +39,11 @@ bhold 0 held i = v(track)*1m*(v(xdut.y) - v(held))
 chold held 0 1p
 rhold held 0 1T
 
-* ramp at the top code through acquisition, 3 LSB above the held level from read-back,
+* ramp at the top code through acquisition, 6 LSB above the held level from read-back,
 * then falling 0.05 LSB a tick from tick 108
+* the lead must clear the comparator's decision level, about 4 LSB above the held level at
+* tt (compdelay's offset_mv); with 3 LSB every sample decided as COMP rose and the run read
+* the held level alone
 vplace place 0 pwl(0 0 {tk(96)} 0 {tk(96)+phase_edge} 1)
 bramp rampsrc 0 v = (1 - v(place))*{top} + v(place)*(v(held) + {lead})
 + - {slope}*max(time - {tk(108)}, 0)/{phase_tick}
@@ -84,10 +87,12 @@ foreach pass 1 2
   end
 end
 meas tran eocmin min v(eoc) from=$&tarm to=$&tmove
-let early_eoc = eocmin lt half
+if eocmin lt half
+  echo "error: EOC fell before the ramp moved, so the level read is the ramp's start"
+  set failed = 1
+end
 if $failed = 0
   echo "level_lsb = $&level_lsb"
-  echo "early_eoc = $&early_eoc"
 end
 .endc
 
