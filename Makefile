@@ -59,7 +59,7 @@ model-spread: $(MODEL_BUILD)/spread.vvp
 # a row of 128 elements on a ground rail tapped at one end, half dark and half bright, over a
 # sweep of the rail's resistance between neighbours
 model-array: $(MODEL_BUILD)/array.vvp
-	$(VVP) -n $< +model=$(MODEL_PARAMS) +out=$(MODEL_BUILD)/array.txt +dark=0 +bright=3.0107
+	$(VVP) -n $< +model=$(MODEL_PARAMS) +out=$(MODEL_BUILD)/array.txt +dark=0 +bright=2.9762
 	$(PYTHON) scripts/model_array.py $(MODEL_BUILD)/array.txt $(MODEL_BUILD)/array.csv
 
 test: test-scripts test-logic

@@ -8,8 +8,10 @@ from pathlib import Path
 from codes_report import ReportError
 from model_records import numbers, worst
 
-# the element's ground may move this much between K1's auto-zero and its decision
+# the element's ground may move this much between K1's auto-zero and its decision, and its
+# decision level this much, the bound of the project's own supply-step rows
 BUDGET_MV = 0.75
+BUDGET_LSB = 0.25
 ARRANGEMENTS = {1: "bright far", 0: "bright at tap"}
 
 
@@ -64,20 +66,21 @@ def shifts(groups):
     return table
 
 
-def largest_resistance(table, budget_mv=BUDGET_MV):
-    """The segment resistance at which the worst ground excursion of the row reaches the budget,
-    interpolated between the two resistances of the sweep that bracket it."""
+def largest_resistance(table, budget=BUDGET_MV, figure="excursion_mv"):
+    """The segment resistance at which the row's worst figure (the ground excursion, or the
+    level shift) reaches the budget, interpolated between the two resistances of the sweep
+    that bracket it."""
     excursions = {}
     for (resistance, _), row in table.items():
-        excursions[resistance] = max(excursions.get(resistance, 0.0), abs(row["excursion_mv"]))
+        excursions[resistance] = max(excursions.get(resistance, 0.0), abs(row[figure]))
     sweep = sorted(excursions)
     for low, high in zip(sweep, sweep[1:]):
-        if excursions[low] > budget_mv:
+        if excursions[low] > budget:
             break
-        if excursions[high] > budget_mv:
-            return low + (high - low) * (budget_mv - excursions[low]) / (excursions[high] - excursions[low])
-    raise ReportError(f"no resistance of the sweep ({sweep[0]} to {sweep[-1]} ohm) brings the row's worst excursion "
-                      f"from within {budget_mv} mV to over it")
+        if excursions[high] > budget:
+            return low + (high - low) * (budget - excursions[low]) / (excursions[high] - excursions[low])
+    raise ReportError(f"no resistance of the sweep ({sweep[0]} to {sweep[-1]} ohm) brings the row's worst {figure} "
+                      f"from within {budget} to over it")
 
 
 def report(source, output):
@@ -107,6 +110,8 @@ def report(source, output):
               f"{excursion:13.4f} {sum(entry['lost'] for entry in rows.values()):5d}")
     print(f"budget_mv = {BUDGET_MV}")
     print(f"largest_r_ohm = {largest_resistance(table):.5f}")
+    print(f"budget_lsb = {BUDGET_LSB}")
+    print(f"largest_r_ohm_for_level = {largest_resistance(table, BUDGET_LSB, 'level_shift_lsb'):.5f}")
 
 
 def main(argv):

@@ -63,6 +63,12 @@ def test_largest_resistance_interpolates():
     assert model_array.largest_resistance(table) == pytest.approx(0.0375)
 
 
+def test_largest_resistance_for_level_shift():
+    # the same element's level moves 0.088 LSB a millivolt, 1.76 LSB an ohm: 0.25 LSB at 142 mohm
+    table = model_array.shifts(model_array.read_array(record(sweep())))
+    assert model_array.largest_resistance(table, 0.25, "level_shift_lsb") == pytest.approx(0.25 / 1.76)
+
+
 @pytest.mark.parametrize("far, tap", [(10.0, 4.0), (4.0, 10.0)])
 def test_worst_arrangement_either_order(tmp_path, far, tap):
     # the arrangement with the larger drop sets the budget, whichever it is
@@ -72,6 +78,7 @@ def test_worst_arrangement_either_order(tmp_path, far, tap):
     assert code == 0, output
     assert int(figures["elements"]) == 4
     assert float(figures["largest_r_ohm"]) == pytest.approx(0.0375, abs=1e-5)
+    assert float(figures["largest_r_ohm_for_level"]) == pytest.approx(0.25 / (0.088 * 2 * max(far, tap)), abs=1e-5)
     line = next(line for line in output.splitlines() if line.strip().startswith("0.200"))
     assert ("bright far" if far > tap else "bright at tap") in line
     rows = list(csv.DictReader(open(tmp_path / "array.csv")))
@@ -146,7 +153,7 @@ def test_array_bench_known_answer(tmp_path):
     subprocess.run(["vvp", "-n", str(vvp), f"+model={params}", "+out=array.txt", f"+dark={light(20.5):.6f}",
                     f"+bright={light(200.5):.6f}"], cwd=tmp_path, check=True, capture_output=True)
     groups = model_array.read_array((tmp_path / "array.txt").read_text())
-    assert sorted({resistance for resistance, _ in groups}) == [0.0, 0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1, 0.2, 0.5, 1.0]
+    assert sorted({resistance for resistance, _ in groups}) == [0.0, 0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1, 0.2, 0.5, 1.0, 2.0]
     assert [groups[0.0, far][element][1] for far in (1, 0) for element in range(4)] == [20, 20, 200, 200, 200, 200, 20, 20]
 
     # bright far at 1 ohm: element 0 decides first, 1800 uA through its segment since

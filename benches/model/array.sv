@@ -8,7 +8,7 @@ module model_array #(
 );
 
     localparam real PERIOD = 50.0;
-    localparam int  STEPS = 11;
+    localparam int  STEPS = 12;
 
     // segment resistances of the sweep, in ohms
     function automatic real sweep(input int step);
@@ -23,7 +23,8 @@ module model_array #(
             7:       return 0.1;
             8:       return 0.2;
             9:       return 0.5;
-            default: return 1.0;
+            10:      return 1.0;
+            default: return 2.0;
         endcase
     endfunction
 
