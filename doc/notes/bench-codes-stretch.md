@@ -33,3 +33,22 @@ The bench keeps the levels of run 3, the best worst-corner figure, and the stret
 is listed as unmet. A bench that shows the converter's own linearity would place more
 levels (or dither them over a code) rather than nine fixed ones; that is the model's
 256-code linearity, which the real-number model is to carry.
+
+## After the shield on X and the ground-tracking bias
+
+With X drawn between VREF and a grounded track and the bias sinks in moderate inversion,
+the element's transfer moved (76.8 codes a nanoampere at tt where it was 75.0), and the
+levels of run 3 gave 0.65, 0.69, 0.54 and 0.71 LSB at tt, ss_cold, ss_hot and ff_hot
+(codes bench at commit ddc2a02). Those levels had been placed with the corners in view,
+so they were placed again once, at the centres of codes 20 to 236 on the drawn element's
+typical transfer alone (its Y at read-back, compdelay's offset and bufstep's buffer
+offset, at tt), with code 0 of the ramp moved to 0.4925 V:
+
+| Levels | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| 4. at the centres of codes 20 to 236 on the typical transfer (commit 715698c) | 0.1433 | 0.1433 | 0.1433 | **0.8970** |
+
+At ff_hot the comparator decides 5.7 codes above the stored level where it decides 4.0
+at tt, and the first level then lies 0.02 code above the edge of code 23, so the
+end-point fit tilts by almost one code. The bench keeps these levels, because levels
+placed with the corners in view would suit the corners rather than the element.

@@ -50,3 +50,13 @@ ff_hot run at commit 83da7ad and ss_cold at commit be71401, whose CDS run is the
 
 model_agreement stays unmet at tt and ss_cold with 0.598 LSB, the best figure of the three
 attempts, each time on the first level. ss_hot and ff_hot meet it.
+
+## After the levels were placed again
+
+The codes bench's nine levels now sit at the centres of their codes on the drawn
+element's typical transfer (note "Code error over its stretch limit on the drawn
+element", run 4). With the same model bench, model_agreement reads 0 at every corner, and
+the model's stored levels lie within 0.108, 0.100, 0.110 and 0.143 LSB of the
+transistors' Y at tt, ss_cold, ss_hot and ff_hot (`signoff sim signoff/olapex.toml model
+--corner CORNER` at commit 74acde9). At ff_hot the first level lies 0.02 LSB above a code
+edge on the transistors, and the model converts it to the same code.
