@@ -49,6 +49,7 @@ offset, at tt), with code 0 of the ramp moved to 0.4925 V:
 | 4. at the centres of codes 20 to 236 on the typical transfer (commit 715698c) | 0.1433 | 0.1433 | 0.1433 | **0.8970** |
 
 At ff_hot the comparator decides 5.7 codes above the stored level where it decides 4.0
-at tt, and the first level then lies 0.02 code above the edge of code 23, so the
-end-point fit tilts by almost one code. The bench keeps these levels, because levels
+at tt. The first level then lies about 0.2 code above the edge of code 23 and the second
+at the edge of code 50, which it misses by one, so the end-point fit tilts by almost one
+code. The bench keeps these levels, because levels
 placed with the corners in view would suit the corners rather than the element.

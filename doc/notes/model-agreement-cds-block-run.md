@@ -58,5 +58,6 @@ element's typical transfer (note "Code error over its stretch limit on the drawn
 element", run 4). With the same model bench, model_agreement reads 0 at every corner, and
 the model's stored levels lie within 0.108, 0.100, 0.110 and 0.143 LSB of the
 transistors' Y at tt, ss_cold, ss_hot and ff_hot (`signoff sim signoff/olapex.toml model
---corner CORNER` at commit 74acde9). At ff_hot the first level lies 0.02 LSB above a code
-edge on the transistors, and the model converts it to the same code.
+--corner CORNER` at commit 74acde9). At ff_hot, where the first two levels lie within a
+quarter of a code of a code edge on the transistors, the model converts both to the same
+codes.
