@@ -256,3 +256,108 @@ hand and with single-device runs of the kit's models.
        array lengthens it about 22 and 13 times, and the datasheet states the settling
        before the first frame.
      - biasloop's line kick
+
+Review of the built specification
+---------------------------------
+
+With every locked row passing on the drawn element, the cells, benches, layout script,
+extracted netlist, model, model bench and logic were read again, and a few benches were
+run on a scratch copy. Each finding has its row and the run that shows it fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 24
+     - The model's CDS table and pixel capacitance came from the same transistor
+       nine-level run whose codes the model was compared with, so at tt its stored levels
+       equalled the transistors' Y to 1 uV and model_agreement could not fail on the CDS
+       stage.
+     - high
+     - The model bench runs a block run of its own (benches/model/cds.sp): seven
+       photocurrents between and beyond the nine, each on its own element, giving the
+       pixel's capacitance, the exposure and the CDS table. The nine-level run only
+       compares, and the bench prints the worst difference between the model's stored
+       level and the transistors' Y (stored_lsb). With the nine levels first placed, the
+       row missed at tt and ss_cold (0.598 LSB, a level on a code edge); with the levels
+       placed again at code centres it reads 0 at every corner, stored_lsb 0.10 to 0.14.
+     - model at every corner
+   * - 25
+     - noise.sp took the X and Z islands' strays as typed constants (16 and 7 fF), where
+       the drawn element holds about 60 fF of wiring on the AZ island alone.
+     - medium
+     - Each phase holds the element's own sampling switch off and closes the island
+       through a bench copy of it and a charge sense, so that every capacitance on the
+       island counts at the operating point; the charge is referred through the
+       capacitor unit's own capacitance at the corner. Known answers check the sense.
+       The stretch row now reads 0.736 mV at ff_hot and stands in the pending list after
+       four recorded attempts.
+     - noise at every corner
+   * - 26
+     - The model's 1000-element spread drew one shift from a sigma typed into the Makefile.
+     - medium
+     - The model bench runs four mismatch samples at two levels (benches/model/mismatch.sp)
+       and writes an offset and a gain sigma into the parameter file; the spread record
+       draws both. The fpn bench itself read the stored level only (row 36).
+     - model at every corner; make model-spread
+   * - 27
+     - A 20 mV step on VSS alone moved the decision by 4.4 to 6.6 LSB, because the
+       replica's sinks (gm/Id 6 to 8) did not follow the element's ground as K1's input
+       (gm/Id 14 to 19) does, and a rising step slewed VCP before VBP followed.
+     - high
+     - The VBN devices (bias_gen's diode, the column sink, the replica's sinks) run in
+       moderate inversion at W = 1.32 um, L = 2 um, four replica sinks pull on VBP itself
+       and the replica's bypass goes to VSS. The shift is at most 0.157 LSB; the own row
+       ground_step bounds it at 0.2 LSB. The noise estimate rises by about 0.08 mV at
+       ff_hot. The model takes the sensitivity and the latch-off current from a block
+       run, and its array record (make model-array) gives the rail that holds a line.
+     - supplystep at every corner; model array record
+   * - 28
+     - K1's gain was shown only on the schematic, and the 32.7 dB quoted for the extracted
+       element was the gain from the ramp, which C divides onto Z's strays.
+     - low
+     - noise prints K1's gain from Z on the extracted element, as stability reads it on
+       the schematic (35.8 to 42.0 dB), and the gain from the ramp beside it. The decision
+       delay grows by about 0.2 ns a dB, so a higher gain costs margin and a lower one
+       none (note "K1's gain on the extracted element").
+     - noise and stability at every corner
+   * - 29
+     - X ran beside Y and YS, 6.9 fF across C_S, so the CDS gain was 4 % low, and dark
+       converted to codes 7 to 11.
+     - medium
+     - X runs between VREF and a grounded track, with grounded lines between A's input
+       and output lines (0.59 fF left), and code 0 of the ramp is placed so that dark sits
+       in code 4 at ss_cold, the lowest corner. The datasheet states the CDS gain,
+       offset and converted range of the block run at each corner.
+     - codes, frame and the model bench's CDS run
+   * - 30
+     - The stated exposure (81 ticks) was not the element's.
+     - low
+     - The CDS block run measures it from two integration times with the same charge:
+       4115 to 4116 ns at the four corners, 82.3 ticks. The model's pixel takes it.
+     - model at every corner
+
+Found in the repairs
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 36
+     - fpn placed its ramp 3 LSB above the held level, below the comparator's decision
+       level (about 4 LSB at tt), so every sample decided as COMP rose and the
+       fixed-pattern figure was the stored level's spread alone.
+     - high
+     - The lead is 6 LSB, and a sample whose EOC falls before the ramp moves is voided.
+     - fpn, 30 samples at tt
