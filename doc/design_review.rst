@@ -367,3 +367,9 @@ Found in the repairs
      - medium
      - The loops are opened inside pe_core, COL driven by a pixel: 66.4 deg extracted.
      - stability, every corner
+   * - 38
+     - The documents quoted earlier elements: both stretch rows read as met, VCN
+       settled in seven time constants, the model's CDS table was called exact.
+     - low
+     - Figures from the CI run at 4c416fc.
+     - each figure read against its run

@@ -52,38 +52,37 @@ are simulated from their schematics.
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone of commit 3d2d618, with
+Every figure below comes from one `.ci/run` on a clean clone of commit 4c416fc, with
 nothing beside it but the shared documents and an empty HOME, which ran `signoff run` on
 signoff/olapex.toml and signoff/pe_core.toml; both ended in SIGNOFF PASS, and the four
-planted faults were caught. The run at commit 41115e5 gave every figure the same, and
-the rows that the earlier runs at commits 2e7c96c and c38981e also made gave the same
-figures. The stability rows are the exception: they come from `signoff sim
-signoff/olapex.toml stability --corner CORNER` at commit 6ab0019, one run a corner, and
-the CI run at commit 4c416fc gave them the same.
+planted faults were caught. The stability rows also come from `signoff sim
+signoff/olapex.toml stability --corner CORNER` at commit 6ab0019, one run a corner, which
+gave the same figures.
 pe_core is the netlist extracted from its layout (Magic, through signoff) wherever a row
 simulates it, as the Netlist column says. The stability bench opens the CDS loop and the
 auto-zero loops inside pe_core, and builds the read-back loop and A's gain copies from
 the cells' schematics; ramp_buffer, bias_gen and the kit buffers of the logic's phases
 are always their schematics. Corners
 are tt (1.8 V, 27 C), ss_cold (1.7 V, -20 C), ss_hot (1.7 V, 85 C) and ff_hot
-(1.9 V, 85 C). The margin is the worst corner's distance from the limit.
+(1.9 V, 85 C). The margin is the worst corner's distance from the limit, negative where
+the limit is missed.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Margin | Netlist | Bench |
 |---|---|---|---|---|---|---|---|---|
-| code error after end-point fit, nine levels, 24-code windows (LSB) | 1.5 (0.75 stretch) | 0.79 | 0.79 | 0.81 | 0.81 | 0.69 (stretch missed by 0.06) | extracted | codes |
+| code error after end-point fit, nine levels, 24-code windows (LSB) | 1.5 (0.75 stretch) | 0.143 | 0.143 | 0.143 | 0.897 | 0.603 (stretch missed at ff_hot, by 0.147) | extracted | codes |
 | nine levels on four pixels, full ramps: conversions | 36 | 36 |  |  |  | 0 | extracted | main9 |
-| nine levels on four pixels: worst code error (LSB) | 1.5 | 0.62 |  |  |  | 0.88 | extracted | main9 |
+| nine levels on four pixels: worst code error (LSB) | 1.5 | 0.64 |  |  |  | 0.86 | extracted | main9 |
 | one frame, four levels: conversions | 4 | 4 | 4 | 4 | 4 | 0 | extracted | frame |
-| one frame: worst code error (LSB) | 1.5 | 0.43 | 0.49 | 0.43 | 0.82 | 0.68 | extracted | frame |
-| fixed-pattern spread at mid-scale, 30 mismatch samples (LSB sigma) | 0.8 | 0.126 |  |  |  | 0.67 | extracted | fpn |
-| comparator decision delay, 1 LSB step (ns) | 25 | 15.4 | 16.1 | 18.7 | 14.3 | 6.3 | extracted | compdelay |
-| the same on its own, signoff/pe_core.toml (ns) | 25 | 15.3 | 15.7 | 18.6 | 14.3 | 6.4 | extracted | compdelay |
-| element supply current, four-pixel frame, dark (uA) | 24 | 17.5 |  |  |  | 6.5 | extracted | supply |
-| supply step: decision shift for 20 mV on VDD alone (LSB) | 0.25 (own) | 0.094 | 0.088 | 0.099 | 0.107 | 0.143 | extracted | supplystep |
-| the same for 20 mV on VSS alone (LSB, printed, no limit) |  | 6.0 | 4.4 | 6.6 | 4.6 |  | extracted | supplystep |
-| noise at the CDS output, .noise by phase (mV rms) | 0.6 (stretch) | 0.505 | 0.433 | 0.516 | 0.590 | 0.010 | extracted | noise |
+| one frame: worst code error (LSB) | 1.5 | 0.25 | 0.25 | 0.25 | 1.16 | 0.34 | extracted | frame |
+| fixed-pattern spread at mid-scale, 30 mismatch samples (LSB sigma) | 0.8 | 0.118 |  |  |  | 0.68 | extracted | fpn |
+| comparator decision delay, 1 LSB step (ns) | 25 | 14.6 | 15.4 | 17.8 | 13.6 | 7.2 | extracted | compdelay |
+| the same on its own, signoff/pe_core.toml (ns) | 25 | 14.5 | 15.0 | 17.8 | 13.6 | 7.2 | extracted | compdelay |
+| element supply current, four-pixel frame, dark (uA) | 24 | 18.2 |  |  |  | 5.8 | extracted | supply |
+| supply step: decision shift for 20 mV on VDD alone (LSB) | 0.25 (own) | 0.059 | 0.064 | 0.072 | 0.086 | 0.164 | extracted | supplystep |
+| ground step: decision shift for 20 mV on VSS alone (LSB) | 0.2 (own) | 0.148 | 0.068 | 0.177 | 0.086 | 0.023 | extracted | supplystep |
+| noise at the CDS output, .noise by phase (mV rms) | 0.6 (stretch) | 0.618 | 0.517 | 0.622 | 0.736 | -0.136 (stretch missed at tt, ss_hot and ff_hot) | extracted | noise |
 | PD-node leakage (pA) | 1 (own) | 0.0038 | 0.0032 | 0.28 | 0.28 | 0.72 | extracted | pdleak |
-| ramp buffer settling to 0.1 LSB into 4 pF (ns) | 35 | 6.0 | 6.3 | 6.8 | 5.6 | 28.2 | schematic | bufstep |
+| ramp buffer settling to 0.1 LSB into 4 pF (ns) | 35 | 6.0 | 6.4 | 6.8 | 5.6 | 28.2 | schematic | bufstep |
 | ramp buffer static bend over the ramp, 10 mismatch samples (LSB) | 0.1 (own) | 0.013 |  |  |  | 0.087 | schematic | bufbend |
 | ramp buffer quiescent current with its bias (uA) | 600 | 363 |  |  |  | 237 | schematic | bufiq |
 | CDS loop phase margin, in integration (deg) | 60 | 87.7 | 66.4 | 81.0 | 89.8 | 6.4 | extracted | stability |
@@ -95,21 +94,32 @@ are tt (1.8 V, 27 C), ss_cold (1.7 V, -20 C), ss_hot (1.7 V, 85 C) and ff_hot
 | bias core loop gain, peak (dB) | -3 (own) | -7.2 | -7.4 | -7.3 | -6.8 | 3.8 | schematic | biasloop |
 | bias line kick: ring (%) | 5 (own) | 0 | 0 | 0 | 0 | 5 | schematic | biasloop |
 | bias generator start-up, 1 us and 1 ms ramps (us) | 10 | 0 | 0.009 | 0 | 0 | 10.0 | schematic | startup |
-| ramp buffer settling time constant, the model's (ns) | 6 (own) | 1.33 | 1.24 | 1.69 | 1.29 | 4.3 | schematic | bufstep |
-| model against transistors, nine-level code error difference (LSB) | 0.3 | 0 | 0 | 0 | 0.085 | 0.215 | model, extracted | model |
+| ramp buffer settling time constant, the model's (ns) | 6 (own) | 1.34 | 1.25 | 1.69 | 1.29 | 4.3 | schematic | bufstep |
+| model against transistors, nine-level code error difference (LSB) | 0.3 | 0 | 0 | 0 | 0 | 0.3 | model, extracted | model |
 | logic testbench around the model: failures | 0 | 0 |  |  |  | 0 | logic | logic |
 | reset test: outputs unknown after reset | 0 | 0 |  |  |  | 0 | logic | logic |
 | conv_ctrl routed by the stock OpenROAD flow: violations | 0 | 0 |  |  |  | 0 | logic | flow |
 | worst setup slack, slow and fast Liberty, 5% derate (ns) | 0 (at least) | 35.81 |  |  |  | 35.81 | logic | flow |
 | worst hold slack, slow and fast Liberty, 5% derate (ns) | 0 (at least) | 0.179 |  |  |  | 0.179 | logic | flow |
 
-The supply current is 17.5 uA where the first cut drew 5.4 uA: K1 runs at 12 to 20 uA
-for its decision time on the drawn element, and each element now makes its own load bias
-in pe_bias (a replica branch of 5 uA). The noise figure is the `.noise` estimate of the
-CDS output, by phase, at its sampling instants. A start-up time of 0 means that the
-reference current was within 2% of its final value before the supply reached 90%. The
-code table of the codes and main9 benches prints each level's CDS output in codes beside
-its code.
+The supply current is 18.2 uA at tt, where the first cut drew 5.4 uA: K1 runs from
+read-back until its crossing at the current its decision time needs, and each element
+makes its own load bias in pe_bias (a replica branch of 5 uA). The model bench's ground
+block run in the same CI run reads the element's current at tt as 25.8 uA at the end of
+K1's auto-zero, 19.5 uA in conversion before the decision and 5.0 uA after the
+latch-off, so a dark pixel, which crosses near the end of the ramp, draws the most. The
+noise figure is the `.noise` estimate of the CDS output, by phase, at its sampling
+instants. A start-up time of 0 means that the reference current was within 2% of its
+final value before the supply reached 90%. The code table of the codes and main9 benches
+prints each level's CDS output in codes beside its code.
+
+The codes bench's nine levels sit at the centres of codes 20 to 236 on the drawn
+element's typical transfer. At tt, ss_cold and ss_hot the nine codes are 27 apart, and
+the code error is the bow of the CDS outputs against the photocurrent, which lie up to
+0.14 LSB from the line through their ends at tt. At ff_hot the comparator decides
+1.7 codes further above the stored level than at tt, which puts the first two levels
+within a quarter of a code of a code edge, and level 1 converts 0.897 LSB below the line
+through the end codes.
 
 The CDS loop is read in integration with pixel 1 selected and its photodiode 0.3 V below
 VDD, so that C's bottom plate sits on COL as the pixel's follower and the column sink
@@ -120,17 +130,19 @@ meets it. The auto-zero row's worst stage is K1 in read-back at every corner.
 
 The model bench compares the real-number model with the transistors on the codes
 bench's nine levels at each corner, with the model's parameters from block runs made
-inside the same bench (the transistor nine-level run for the CDS table, compdelay for
-the comparator, bufstep for the ramp buffer). At tt, ss_cold and ss_hot the model gives
-the transistors' nine codes; at ff_hot it puts level 2 one code lower, a level that in
-the model lies 0.004 mV from its code edge (note "Model converted nothing on its first
-run"). The logic and flow rows run once, as their benches print no corner of the
-element: the logic testbench uses the model's typical parameters, and the flow times
-conv_ctrl at ss_n40C_1v60 and ff_n40C_1v95.
+inside the same bench: its own CDS block run (benches/model/cds.sp) at photocurrents
+between the codes bench's levels for the CDS table, the pixel capacitance and the
+exposure, compdelay for the comparator, bufstep for the ramp buffer, and block runs of
+four mismatch samples and of a ground step. At every corner the model gives the
+transistors' nine codes. The logic and flow rows run once, as their benches print no
+corner of the element: the logic testbench uses the model's typical parameters, and the
+flow times conv_ctrl at ss_n40C_1v60 and ff_n40C_1v95.
 
-The one row not met stands in signoff/pending with its figure: the code error's stretch
-limit (three recorded attempts, note "Code error over its stretch limit on the drawn
-element"). A stretch row gates nothing.
+The rows not met stand in signoff/pending with their figures: the code error's stretch
+limit, missed at ff_hot (three recorded attempts, note "Code error over its stretch limit
+on the drawn element"), and the noise's stretch limit, missed at tt, ss_hot and ff_hot
+(four recorded attempts, note "Noise estimate over the stretch limit"). A stretch row
+gates nothing.
 
 ### Logic bench
 
@@ -165,28 +177,28 @@ each of the 256 code transitions to 0.001 LSB. DNL covers codes 1 to 254 and INL
 from the line through the first and last transitions. Transitions below the dark level are
 reached with negative photocurrents, which the model takes as a pixel level above reset on
 the first segment of its CDS table. `make model-spread` gives each element a decision-level
-shift drawn from a normal distribution with a fixed seed (SPREAD_SEED) and a sigma of
-FPN_SIGMA_LSB, 0.126 LSB by default, the fixed-pattern spread of the run at commit
-2e7c96c. That spread is of the level at which each mismatch sample decides, after CDS
-and auto-zero, so it holds the comparator's residual offset with the CDS stage's, and
-the model draws the two as one shift. Each element converts the codes bench's nine levels in its 24-code windows, and
-its codes are fitted at their end points.
+shift and a CDS gain error, drawn from normal distributions with a fixed seed (SPREAD_SEED)
+and the sigmas of the model's parameter file, which the model bench reads from its
+mismatch block run. Each element converts the codes bench's nine levels in its 24-code
+windows, and its codes are fitted at their end points. `make model-array` puts a row of
+128 elements, half dark and half bright, on one ground rail tapped at one end and sweeps
+the rail's resistance between neighbours.
 
-The records below were made at commit 6e2e993 with `make model-linearity` and `make
-model-spread` on model/params/tt.par, which `make model-params` generated from the model
-bench at commit 10ce190.
+The records below were made at commit 84a3806 on model/params/tt.par (offset sigma
+0.1167 LSB, gain sigma 0.000905), which `make model-params` generated for commit d56294b;
+the model bench of the CI run at commit 4c416fc wrote the same four parameter files.
 
 | Record | Figure |
 |---|---|
-| linearity, 3086 conversions | no missing code; worst DNL -0.011 LSB (code 254); worst end-point INL 0.230 LSB (code 128); dark level at code 10 |
-| spread, 1000 elements, drawn shift 0.1247 LSB sigma | mid-scale code 127 or 128, 0.431 LSB sigma; code error after the end-point fit 0.432 LSB on average, 0.920 LSB at worst, none over 1.5 LSB |
+| linearity, 3086 conversions | no missing code; worst DNL -0.0078 LSB (code 254); worst end-point INL 0.225 LSB (code 115); dark level at code 7 |
+| spread, 1000 elements, drawn shift 0.1179 LSB sigma, gain error 0.000863 sigma | mid-scale code 128 on 999 elements and 127 on one (0.032 LSB sigma); code error after the end-point fit 0.177 LSB on average, 0.899 LSB at worst, none over 1.5 LSB |
+| array, 128 elements | no code moved up to 1 ohm between neighbours, one code at 2 ohm; each decision level within 0.25 LSB up to 0.73 ohm |
 
-The INL is the bow of the CDS table, which the model interpolates linearly between the
-nine levels of the codes bench. The mid-scale code's spread is that of a level which a
-quarter of the elements put on the other side of one code edge, so it says more about
-where that level lies than about the elements. The code error of the typical element
-(0.79 LSB) comes from its first level, which lies within 0.02 LSB of a code edge: on
-elements shifted up by that much the same nine levels give 0.19 LSB.
+The INL is the bow of the CDS table, which the model interpolates linearly between its
+points. The code error of the typical element (0.143 LSB) is the same bow between the
+nine levels, which sit at the centres of their codes; on the 58 elements over 0.5 LSB
+the drawn gain error or shift moves the top level to code 235 or 237, and the end-point
+fit tilts by a code.
 
 ### Run time
 
