@@ -55,9 +55,10 @@ are simulated from their schematics.
 Every figure below comes from one `.ci/run` on a clean clone of commit 4c416fc, with
 nothing beside it but the shared documents and an empty HOME, which ran `signoff run` on
 signoff/olapex.toml and signoff/pe_core.toml; both ended in SIGNOFF PASS, and the four
-planted faults were caught. The stability rows also come from `signoff sim
-signoff/olapex.toml stability --corner CORNER` at commit 6ab0019, one run a corner, which
-gave the same figures.
+planted faults were caught. The CI run at commit 2f2bff5, which changes only documents,
+plots and the reasons in signoff/pending, gave every figure the same. The stability rows
+also come from `signoff sim signoff/olapex.toml stability --corner CORNER` at commit
+6ab0019, one run a corner, which gave the same figures.
 pe_core is the netlist extracted from its layout (Magic, through signoff) wherever a row
 simulates it, as the Netlist column says. The stability bench opens the CDS loop and the
 auto-zero loops inside pe_core, and builds the read-back loop and A's gain copies from
@@ -204,31 +205,28 @@ fit tilts by a code.
 
 | Configuration | Wall time on 8 cores | CPU (user + system) |
 |---|---|---|
-| signoff/olapex.toml (SIGNOFF PASS) | 2424 s | 13,178 s |
-| signoff/pe_core.toml (SIGNOFF PASS) | 182 s | 692 s |
-| the whole of .ci/run | 2614 s | not timed as a whole |
+| signoff/olapex.toml (SIGNOFF PASS) | 2568 s | 13,422 s |
+| signoff/pe_core.toml (SIGNOFF PASS) | 163 s | 623 s |
+| the whole of .ci/run | 2744 s | not timed as a whole |
 
-These are the times of the last full run, the CI run at commit 4c416fc, with nothing
+These are the times of the last full run, the CI run at commit 2f2bff5, with nothing
 else running on the machine; the whole run's wall time is read from its log's first and
-last lines. Time by bench in the same run, from each run's deck to its last output, one
-thread a run, so about its CPU: model 5020 s (4 corners), main9 2049 s, codes 1208 s,
-frame 1158 s, supplystep 856 s, compdelay 754 s, fpn 593 s (30 samples), noise 570 s,
-flow 267 s, supply 228 s, stability 107 s, and 253 s for the other seven benches
+last lines. Time by bench in the same run, from each run's first file to its last, one
+thread a run, so about its CPU: model 4845 s (4 corners), main9 2072 s, codes 1641 s,
+frame 1024 s, compdelay 927 s, fpn 832 s (30 samples), supplystep 778 s, noise 528 s,
+flow 240 s, supply 192 s, stability 94 s, and 263 s for the other seven benches
 together. The model bench repeats the codes bench's transistor conversion and
 compdelay's runs at each corner, because a bench takes no result from another, and adds
 its own block runs of the CDS stage, four mismatch samples and the ground step. The
-model itself runs in under a second.
+model itself runs in under a second. The run before it, at commit 4c416fc, took
+13,178 s of CPU for signoff/olapex.toml with the same benches.
 
-The run before it, at commit 3d2d618, took 9325 s of CPU for signoff/olapex.toml, with
-the model bench at 1907 s; the model bench's block runs account for most of the growth
-since.
-
-Against the aims, the sign-off is over on three counts: main9 takes 2049 s of CPU
-against 20 minutes; the two configurations take 13,870 s (3.9 hours) of CPU against 2
-hours; and CI took 44 minutes on 8 cores against 30, since signoff starts main9 about
-five minutes in and main9 then runs for 34 minutes. On a 2-core machine the same work
-needs about 116 minutes, at CI's cut of 120 minutes. The attempts on main9 are in the
-note "main9 over its CPU aim on the drawn element"; the model bench is now the largest
+Against the aims, the sign-off is over on three counts: main9 takes 2072 s of CPU
+against 20 minutes; the two configurations take 14,045 s (3.9 hours) of CPU against 2
+hours; and CI took 46 minutes on 8 cores against 30, since signoff starts main9 about
+eight minutes in and main9 then runs for 35 minutes. On a 2-core machine the same work
+needs about 117 minutes, at CI's cut of 120 minutes. The attempts on main9 are in the
+note "main9 over its CPU aim on the drawn element"; the model bench is the largest
 share.
 
 ### Crossed corners

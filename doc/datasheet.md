@@ -189,7 +189,9 @@ at the four corners below. There is no trim, so every error is untrimmed.
 Two runs made the figures below:
 
 - CI: `.ci/run` on a clean clone of commit 4c416fc, which ran `signoff run` on
-  signoff/olapex.toml and signoff/pe_core.toml, both SIGNOFF PASS.
+  signoff/olapex.toml and signoff/pe_core.toml, both SIGNOFF PASS. The CI run at commit
+  2f2bff5, which changes only documents, plots and the reasons in signoff/pending, gave
+  every figure the same.
 - loops: `signoff sim signoff/olapex.toml stability --corner CORNER` at commit 6ab0019,
   one run a corner, for the stability testbench's rows. The CI run gave the same
   figures.
