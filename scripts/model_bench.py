@@ -72,16 +72,21 @@ def run_deck(folder, text):
     return output
 
 
+def statements(text):
+    """Lines of a netlist with their '+' continuations joined."""
+    joined = []
+    for line in text.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line)
+    return joined
+
+
 def bench_levels(deck):
     """The codes bench's photocurrents (nA), level0 to level8 of its .param lines."""
-    statements = []
-    for line in Path(deck).read_text().splitlines():
-        if line.startswith("+") and statements:
-            statements[-1] += " " + line[1:]
-        else:
-            statements.append(line)
     found = {}
-    for statement in statements:
+    for statement in statements(Path(deck).read_text()):
         if not statement.lower().startswith(".param"):
             continue
         for index, value in LEVEL_PARAM.findall(statement):

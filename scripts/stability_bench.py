@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from model_bench import STDCELLS, BenchError, read_figures, run_deck  # noqa: E402
+from model_bench import STDCELLS, BenchError, read_figures, run_deck, statements  # noqa: E402
 
 CELLS_DECK = "benches/stability.sp"
 ELEMENT_DECK = "benches/stability_element.sp"
@@ -30,17 +30,6 @@ SPLITS = [("y", "ya", "xa", ("xa_n2", "xa_p2")),
           ("k1out", "k1a", "xk1", ("xk1_n2", "xk1_p2"))]
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.IGNORECASE)
 INCLUDE_CELLS = re.compile(r"^\.include\s+\$ROOT/(cells/\S+)", re.IGNORECASE)
-
-
-def statements(text):
-    """Lines of a netlist with their '+' continuations joined."""
-    joined = []
-    for line in text.splitlines():
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:].strip()
-        else:
-            joined.append(line)
-    return joined
 
 
 def split_outputs(text):
