@@ -340,10 +340,10 @@ failed item stands in signoff/pending, which CI prints with its reasons.
 
 - signoff/olapex.toml includes the locked limits in signoff/olapex.limits.toml and adds
   the cells, the benches and the project's own rows (readback_phase_margin,
-  bias_core_loop, bias_line_ring, supply_step, ground_step, pd_leakage, buf_bend). Its planted circuit
-  fault, tests/faults/crst_minimum_switch.patch, draws K1's auto-zero switch at the
-  kit's minimum size in the schematic and the layout script, whose layout the fault's
-  build redraws, and the auto-zero phase margin must fail on it.
+  bias_core_loop, bias_line_ring, supply_step, ground_step, pd_leakage, buf_bend). Its
+  planted circuit fault, tests/faults/crst_minimum_switch.patch, draws K1's auto-zero
+  switch at the kit's minimum size in the schematic and the layout script, whose layout
+  the fault's build redraws, and the auto-zero phase margin must fail on it.
 - The command bench stability (scripts/stability_bench.py) splits A's and K1's output
   nodes in a copy of pe_core's netlist, extracted or schematic as signoff gives it, and
   reads the CDS loop in integration and each auto-zero loop there by voltage and current

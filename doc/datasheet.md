@@ -359,11 +359,12 @@ ss_cold, a time constant of about 11 us. Each element loads the lines with gates
 same kind: 21.5 um2 on VCN (20 um2 of it the bypass device in pe_bias) and 16 um2 on
 VBN (the column sink and pe_bias's five sinks), against 1000 um2 in each filter
 capacitor. Each element therefore adds about 2.2% (VCN) and 1.6% (VBN) to the time
-constant, so 1000 elements make it about 22 and 17 times its testbench value. The lines must have settled before the first frame starts. VCN charges
-from ground through its filter device, a pfet_01v8_lvt with its gate on VSS, which
-conducts little until the line nears its level, so after power-up it settles more slowly
-than its time constant suggests, and at ss_cold it is not within 0.1% seven time
-constants after the supply is up.
+constant, so 1000 elements make it about 22 and 17 times its testbench value. The lines
+must have settled before the first frame starts. VCN charges from ground through its
+filter device, a pfet_01v8_lvt with its gate on VSS, which conducts little until the line
+nears its level, so after power-up it settles more slowly than its time constant
+suggests, and at ss_cold it is not within 0.1% seven time constants after the supply is
+up.
 
 ## Real-number model
 
