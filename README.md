@@ -205,27 +205,27 @@ fit tilts by a code.
 
 | Configuration | Wall time on 8 cores | CPU (user + system) |
 |---|---|---|
-| signoff/olapex.toml (SIGNOFF PASS) | 2568 s | 13,422 s |
-| signoff/pe_core.toml (SIGNOFF PASS) | 163 s | 623 s |
-| the whole of .ci/run | 2744 s | not timed as a whole |
+| signoff/olapex.toml (SIGNOFF PASS) | 2767 s | 13,626 s |
+| signoff/pe_core.toml (SIGNOFF PASS) | 177 s | 682 s |
+| the whole of .ci/run | 2952 s | not timed as a whole |
 
-These are the times of the last full run, the CI run at commit 2f2bff5, with nothing
+These are the times of the last full run, the CI run at commit 1133072, with nothing
 else running on the machine; the whole run's wall time is read from its log's first and
 last lines. Time by bench in the same run, from each run's first file to its last, one
-thread a run, so about its CPU: model 4845 s (4 corners), main9 2072 s, codes 1641 s,
-frame 1024 s, compdelay 927 s, fpn 832 s (30 samples), supplystep 778 s, noise 528 s,
-flow 240 s, supply 192 s, stability 94 s, and 263 s for the other seven benches
+thread a run, so about its CPU: model 5069 s (4 corners), main9 2358 s, codes 1317 s,
+frame 1093 s, supplystep 885 s, compdelay 754 s, fpn 716 s (30 samples), noise 536 s,
+flow 264 s, supply 203 s, stability 108 s, and 241 s for the other seven benches
 together. The model bench repeats the codes bench's transistor conversion and
 compdelay's runs at each corner, because a bench takes no result from another, and adds
 its own block runs of the CDS stage, four mismatch samples and the ground step. The
-model itself runs in under a second. The run before it, at commit 4c416fc, took
-13,178 s of CPU for signoff/olapex.toml with the same benches.
+model itself runs in under a second. The runs before it, at commits 4c416fc and 2f2bff5
+with the same benches, took 13,178 s and 13,422 s of CPU for signoff/olapex.toml.
 
-Against the aims, the sign-off is over on three counts: main9 takes 2072 s of CPU
-against 20 minutes; the two configurations take 14,045 s (3.9 hours) of CPU against 2
-hours; and CI took 46 minutes on 8 cores against 30, since signoff starts main9 about
-eight minutes in and main9 then runs for 35 minutes. On a 2-core machine the same work
-needs about 117 minutes, at CI's cut of 120 minutes. The attempts on main9 are in the
+Against the aims, the sign-off is over on three counts: main9 takes 2358 s of CPU
+against 20 minutes; the two configurations take 14,308 s (4.0 hours) of CPU against 2
+hours; and CI took 49 minutes on 8 cores against 30, since signoff starts main9 about
+six minutes in and main9 then runs for 39 minutes. On a 2-core machine the same work
+needs about 119 minutes, at CI's cut of 120 minutes. The attempts on main9 are in the
 note "main9 over its CPU aim on the drawn element"; the model bench is the largest
 share.
 
