@@ -15,7 +15,7 @@ MODEL_SV     := $(wildcard model/*.sv) benches/model/transfer.svh
 SPREAD_SEED   ?= 1
 ELEMENTS      ?= 1000
 
-.PHONY: cosim test test-logic test-scripts logic-bench model-linearity model-spread model-array model-params plots flow main9 known-answers layout layout-png crossed clean
+.PHONY: cosim test test-logic test-scripts logic-bench model-linearity model-spread model-array model-params plots flow main9 known-answers layout layout-rules layout-png crossed clean
 
 cosim: $(COSIM)/main9.vvp $(COSIM)/frame.vvp $(COSIM)/supply.vvp $(COSIM)/codes.vvp
 
@@ -82,6 +82,10 @@ layout: build/layout/pe_core.gds
 build/layout/pe_core.gds: layout/pe_core.py
 	@mkdir -p $(@D)
 	$(PYTHON_EXE) layout/pe_core.py $@
+
+# licon.15, which the kit's KLayout deck checks only inside areaid:core
+layout-rules: build/layout/pe_core.gds
+	$(PYTHON_EXE) scripts/layout_rules.py $< pe_core
 
 layout-png: build/layout/pe_core.gds
 	GDS=$< PNG=doc/pe_core_layout.png $(KLAYOUT) -zz -r layout/render.py

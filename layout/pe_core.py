@@ -302,7 +302,7 @@ def chain(d, x, y, names, top=False, wide=None, far=(), bare=()):
         right = end if k == count - 1 else (gates[k] + l + 0.25 if widths[k + 1] < w else gates[k + 1])
         d.box("diff", left, *span(w)[:1], right, span(w)[1])
 
-    bars = []
+    bars, near_cuts = [], []
     near = snap(y + (1 if top else -1) * (GATE_CONTACT + 0.085))
     for k, (model, l) in enumerate((size[0], size[2]) for size in sizes):
         bottom, upper = span(widths[k])
@@ -319,7 +319,13 @@ def chain(d, x, y, names, top=False, wide=None, far=(), bare=()):
         cuts = contacts(pad_left, pad_right, 0.17, 0.17, 0.05)
         gate_bar(d, cuts, centre, middle)
         bars.append((middle, centre))
-    d.box("npc", gates[0] - 0.1, near - 0.185, gates[-1] + sizes[-1][2] + 0.1, near + 0.185)
+        if centre == near:
+            near_cuts += cuts
+    # one npc along the near bars, 0.1 beyond each gate and each licon (licon.15): the pad
+    # of a gate under 0.27 long is wider than its poly
+    if near_cuts:
+        d.box("npc", min(gates[0] - 0.1, near_cuts[0] - 0.185), near - 0.185,
+              max(gates[-1] + sizes[-1][2] + 0.1, near_cuts[-1] + 0.185), near + 0.185)
 
     for k, cx in enumerate(columns):
         bottom, upper = span(min(widths[max(k - 1, 0)], widths[min(k, count - 1)]))

@@ -268,8 +268,8 @@ crossed corners.
 ## Commands
 
 Run the project's tests (the tests of the reports that the project's scripts make: code
-error, model bench, model records, flow reports and plots, the model on known
-parameters, and the logic's directed testbench); this is the test command that CI calls:
+error, model bench, model records, flow reports and plots, the layout rule check, the
+model on known parameters, and the logic's directed testbench); this is the test command that CI calls:
 
     make test
 
@@ -284,6 +284,12 @@ committed):
 
     make layout
     make layout-png
+
+The sign-off's KLayout deck checks npc around poly licons only inside areaid:core, and
+pe_core has none, so scripts/layout_rules.py checks the drawn cell for licon.15 (npc
+encloses every poly licon by 0.1 um), lists each miss with its place and fails on any:
+
+    make layout-rules
 
 Generate the model's parameter files model/params/CORNER.par, one model bench a corner on
 the extracted element (about 20 minutes of CPU a corner; the files are committed):
@@ -329,8 +335,8 @@ violations and worst setup and hold slack (about 5 minutes of CPU on 2 threads):
     make flow
 
 CI (`.ci/run`) installs what it uses, builds the cosimulated logic, runs `make test`,
-draws the layout and runs `signoff run` on every configuration in signoff/, printing the
-wall and CPU time of each, and then signoff/pending.
+draws the layout and checks it for licon.15, runs `signoff run` on every configuration in
+signoff/, printing the wall and CPU time of each, and then signoff/pending.
 
 ## Sign-off
 
