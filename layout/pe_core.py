@@ -319,7 +319,7 @@ def chain(d, x, y, names, top=False, wide=None, far=(), bare=()):
         cuts = contacts(pad_left, pad_right, 0.17, 0.17, 0.05)
         gate_bar(d, cuts, centre, middle)
         bars.append((middle, centre))
-        if centre == near:
+        if k not in far:
             near_cuts += cuts
     # one npc along the near bars, 0.1 beyond each gate and each licon (licon.15): the pad
     # of a gate under 0.27 long is wider than its poly

@@ -27,7 +27,6 @@ def regions(path, cell):
     for name, (layer, datatype) in LAYERS.items():
         index = layout.find_layer(layer, datatype)
         found[name] = db.Region(top.begin_shapes_rec(index)) if index is not None else db.Region()
-        found[name].merge()
     return layout, found
 
 

@@ -207,7 +207,7 @@ fit tilts by a code.
 |---|---|---|
 | signoff/olapex.toml (SIGNOFF PASS) | 1229 s | 6850 s |
 | signoff/pe_core.toml (SIGNOFF PASS) | 95 s | 356 s |
-| the whole of .ci/run | 1332 s | not timed as a whole |
+| the whole of .ci/run | about 1330 s | not timed as a whole |
 
 These are the times of the last full run, the CI run at commit 29bcfe2, with nothing
 else running on the machine; the whole run's wall time is from the command's start to
@@ -271,7 +271,8 @@ crossed corners.
 
 Run the project's tests (the tests of the reports that the project's scripts make: code
 error, model bench, model records, flow reports and plots, the layout rule check, the
-model on known parameters, and the logic's directed testbench); this is the test command that CI calls:
+model on known parameters, and the logic's directed testbench); this is the test command
+that CI calls:
 
     make test
 
