@@ -205,31 +205,31 @@ fit tilts by a code.
 
 | Configuration | Wall time on 8 cores | CPU (user + system) |
 |---|---|---|
-| signoff/olapex.toml (SIGNOFF PASS) | 1229 s | 6850 s |
-| signoff/pe_core.toml (SIGNOFF PASS) | 95 s | 356 s |
-| the whole of .ci/run | about 1330 s | not timed as a whole |
+| signoff/olapex.toml (SIGNOFF PASS) | 1094 s | 6052 s |
+| signoff/pe_core.toml (SIGNOFF PASS) | 95 s | 363 s |
+| the whole of .ci/run | 1197 s | not timed as a whole |
 
-These are the times of the last full run, the CI run at commit 29bcfe2, with nothing
+These are the times of the last full run, the CI run at commit 1a231f3, with nothing
 else running on the machine; the whole run's wall time is from the command's start to
-its log's last line. Time by bench in the same run, from each run's first file to its
-last, one thread a run, so about its CPU: model 2966 s (4 corners), main9 1205 s, frame
-1160 s, codes 575 s, supplystep 463 s, compdelay 368 s, fpn 347 s (30 samples), noise
-243 s, supply 229 s, flow 143 s, stability 46 s, and 147 s for the other seven benches
-together. The model bench repeats the codes bench's transistor conversion and
-compdelay's runs at each corner, because a bench takes no result from another, and adds
-its own block runs of the CDS stage, four mismatch samples and the ground step. The
-model itself runs in under a second. The run before it, at commit 1133072, ran the same
-benches and gave the same code error, noise, conversion, spread, delay, supply and step
-figures. It took 2767 s of wall time and 13,626 s of CPU for signoff/olapex.toml, and
-most of its benches twice as long as here (frame and supply about as long), so the same
-work differs by up to a factor of two from one run on these machines to the next.
+its end. Time by bench in the same run, from each run's first file to its last, one
+thread a run, so about its CPU: model 2556 s (4 corners), main9 1070 s, frame 1063 s,
+codes 574 s, supplystep 401 s, fpn 334 s (30 samples), compdelay 311 s, supply 228 s,
+noise 191 s, flow 131 s, stability 45 s, and 121 s for the other seven benches together.
+The model bench repeats the codes bench's transistor conversion and compdelay's runs at
+each corner, because a bench takes no result from another, and adds its own block runs
+of the CDS stage, four mismatch samples and the ground step. The model itself runs in
+under a second. The run at commit 1133072 ran the same benches and gave the same code
+error, noise, conversion, spread, delay, supply and step figures. It took 2767 s of wall
+time and 13,626 s of CPU for signoff/olapex.toml, and most of its benches twice as long
+as here (frame and supply about as long), so the same work differs by up to a factor of
+two from one run on these machines to the next.
 
-Against the aims, main9 takes 1205 s of CPU, 5 s over its 20 minutes, and the two
-configurations take 7206 s, 6 s over 2 hours. CI took 22 minutes on 8 cores, within its
-30. On a 2-core machine the same work needs about 60 minutes at this run's speed, and
+Against the aims, main9 takes 1070 s of CPU against 20 minutes, and the two
+configurations take 6415 s against 2 hours. CI took 20 minutes on 8 cores, within its
+30. On a 2-core machine the same work needs about 55 minutes at this run's speed, and
 about 119 minutes, at CI's cut of 120 minutes, at the speed of the run at commit
-1133072. The attempts on main9 are in the note "main9 over its CPU aim on the
-drawn element"; the model bench is the largest share.
+1133072. The attempts on main9 are in the note "main9 over its CPU aim on the drawn
+element"; the model bench is the largest share.
 
 ### Crossed corners
 
